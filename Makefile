@@ -1,0 +1,44 @@
+# Pislew build, benches and tests
+
+PYTHON ?= python3
+BUILD := build
+LOGIC_SO := $(BUILD)/logic/pislew_cosim.so
+TOP_DECKS := top33 top18
+SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)
+BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio i(vvdd) i(vvddio)
+
+.PHONY: all logic saves top test signoff clean
+
+all: logic saves
+
+# Verilator build of the calibration logic for d_cosim
+logic: $(LOGIC_SO)
+
+$(LOGIC_SO): rtl/pislew_cosim.v rtl/pislew_ctrl.sv
+	rm -rf $(BUILD)/logic && mkdir -p $(BUILD)/logic
+	cp rtl/pislew_cosim.v rtl/pislew_ctrl.sv $(BUILD)/logic/
+	cd $(BUILD)/logic && ngspice -- vlnggen pislew_cosim.v pislew_ctrl.sv > vlnggen.log 2>&1
+	test -s $(LOGIC_SO) || { tail -20 $(BUILD)/logic/vlnggen.log; exit 1; }
+
+# .save lists of the whole-circuit benches: every device terminal of the IP
+saves: $(SAVES)
+
+$(BUILD)/stress/%_save.sp: benches/%.sp cells/*.sp pislew/netlist.py pislew/savelist.py
+	$(PYTHON) -m pislew.savelist $< --instance xdut --out $@ --extra $(BENCH_NODES)
+
+# the whole circuit at typical, both modes, every figure printed
+top: all
+	signoff sim signoff/pislew.toml top33 --corner tt
+	signoff sim signoff/pislew.toml top18 --corner tt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,22 @@
+* Pislew whole circuit, 1.8 V mode: calibration after reset, then 200 Mb/s into 5 ohm and 10 pF
+
+.param vio={vddio18}
+
+.include $ROOT/benches/top_stimulus.sp
+.model pislew_ctrl_model d_cosim (simulation="$ROOT/build/logic/pislew_cosim.so" delay=100p)
+.include $ROOT/cells/pislew.sp
+.include $ROOT/build/stress/top18_save.sp
+
+.tran 20p 2010n
+
+* calibration time
+.meas tran t_release WHEN v(resetn)={vdd/2} RISE=1
+.meas tran t_ready WHEN v(ready)={vdd/2} RISE=1
+.meas tran ready_us PARAM='(t_ready - t_release)*1e6'
+
+.control
+set filetype=binary
+run
+write top.raw
+.endc
+.end

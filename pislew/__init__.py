@@ -1,0 +1,1 @@
+"""Pislew measurement and characterisation code."""

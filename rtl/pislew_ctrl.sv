@@ -1,0 +1,190 @@
+// Pislew start-up calibration controller.
+//
+// After RESETn is released and BIAS_OK is seen, GO starts both PVT detector
+// ramps and we count CLK cycles until each trip output rises. Each count is
+// mapped with MODE33 to a 4-bit leg code (a long ramp means weak silicon, so
+// more legs), and READY rises once the enables have settled. Until then the
+// compensation legs are off and PAD follows DATA on the base legs.
+
+module pislew_ctrl #(
+    parameter int unsigned COUNT_BITS = 8,
+    parameter int unsigned TIMEOUT    = 128,  // cycles of CLK
+    parameter int unsigned MIN_COUNT  = 16,   // shortest plausible ramp
+    parameter int unsigned SETTLE     = 4,    // cycles for enables to settle
+    parameter logic [3:0]  MID_CODE   = 4'd8,
+    // Count-to-code maps: code = (count - offset) * gain / 16, saturated.
+    parameter int unsigned N33_OFFSET = 44,
+    parameter int unsigned N33_GAIN   = 8,
+    parameter int unsigned P33_OFFSET = 44,
+    parameter int unsigned P33_GAIN   = 8,
+    parameter int unsigned N18_OFFSET = 44,
+    parameter int unsigned N18_GAIN   = 8,
+    parameter int unsigned P18_OFFSET = 44,
+    parameter int unsigned P18_GAIN   = 8
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       ntrip,
+    input  logic       ptrip,
+    input  logic       mode33,
+    input  logic       bias_ok,
+    output logic       go,
+    output logic [3:0] en_n,
+    output logic [3:0] en_p,
+    output logic       ready
+);
+
+  typedef enum logic [2:0] {
+    S_RESET,
+    S_WAIT_BIAS,
+    S_RAMP,
+    S_SETTLE,
+    S_DONE
+  } state_t;
+
+  state_t state;
+
+  // reset synchroniser: asynchronous assert, synchronous release
+  logic [1:0] rst_sync;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+  wire rst_core_n = rst_sync[1];
+
+  // input synchronisers
+  logic [1:0] ntrip_s, ptrip_s, mode_s, bias_s;
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      ntrip_s <= '0;
+      ptrip_s <= '0;
+      mode_s  <= '0;
+      bias_s  <= '0;
+    end else begin
+      ntrip_s <= {ntrip_s[0], ntrip};
+      ptrip_s <= {ptrip_s[0], ptrip};
+      mode_s  <= {mode_s[0], mode33};
+      bias_s  <= {bias_s[0], bias_ok};
+    end
+  end
+  wire ntrip_q  = ntrip_s[1];
+  wire ptrip_q  = ptrip_s[1];
+  wire mode_q   = mode_s[1];
+  wire bias_q   = bias_s[1];
+
+  // count to code
+  // A count under MIN_COUNT (comparator stuck high, VREF missing) is a fault:
+  // middle code, READY low. A side that never trips keeps all legs.
+  function automatic logic [3:0] map_code(input logic [COUNT_BITS-1:0] count,
+                                          input int unsigned offset,
+                                          input int unsigned gain);
+    int unsigned wide, scaled;
+    wide = 32'(count);
+    if (wide <= offset) return 4'd0;
+    scaled = ((wide - offset) * gain + 8) / 16;
+    if (scaled > 15) return 4'd15;
+    return scaled[3:0];
+  endfunction
+
+  logic [COUNT_BITS-1:0] count, count_n, count_p;
+  logic                  done_n, done_p;
+  logic                  mode_cal;     // MODE33 as seen when the ramps started
+  logic                  mode_moved;   // MODE33 changed after a calibration
+  logic                  fault;
+  logic [$clog2(SETTLE+1)-1:0] settle_count;
+
+  wire timed_out = (count >= COUNT_BITS'(TIMEOUT));
+
+  logic [3:0] code_n, code_p;
+  logic       fault_n, fault_p;
+
+  always_comb begin
+    fault_n = done_n && (count_n < COUNT_BITS'(MIN_COUNT));
+    fault_p = done_p && (count_p < COUNT_BITS'(MIN_COUNT));
+
+    if (!done_n)      code_n = 4'hf;
+    else if (fault_n) code_n = MID_CODE;
+    else if (mode_cal) code_n = map_code(count_n, N33_OFFSET, N33_GAIN);
+    else               code_n = map_code(count_n, N18_OFFSET, N18_GAIN);
+
+    if (!done_p)      code_p = 4'hf;
+    else if (fault_p) code_p = MID_CODE;
+    else if (mode_cal) code_p = map_code(count_p, P33_OFFSET, P33_GAIN);
+    else               code_p = map_code(count_p, P18_OFFSET, P18_GAIN);
+  end
+
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      state        <= S_RESET;
+      go           <= 1'b0;
+      ready        <= 1'b0;
+      en_n         <= '0;
+      en_p         <= '0;
+      count        <= '0;
+      count_n      <= '0;
+      count_p      <= '0;
+      done_n       <= 1'b0;
+      done_p       <= 1'b0;
+      mode_cal     <= 1'b0;
+      mode_moved   <= 1'b0;
+      fault        <= 1'b0;
+      settle_count <= '0;
+    end else begin
+      case (state)
+        S_RESET: begin
+          state <= S_WAIT_BIAS;
+        end
+
+        S_WAIT_BIAS: begin
+          count  <= '0;
+          done_n <= 1'b0;
+          done_p <= 1'b0;
+          if (bias_q) begin
+            go       <= 1'b1;
+            mode_cal <= mode_q;
+            state    <= S_RAMP;
+          end
+        end
+
+        S_RAMP: begin
+          count <= count + 1'b1;
+          if (ntrip_q && !done_n) begin
+            done_n  <= 1'b1;
+            count_n <= count;
+          end
+          if (ptrip_q && !done_p) begin
+            done_p  <= 1'b1;
+            count_p <= count;
+          end
+          if ((done_n && done_p) || timed_out) begin
+            go           <= 1'b0;
+            settle_count <= '0;
+            state        <= S_SETTLE;
+          end
+        end
+
+        S_SETTLE: begin
+          en_n  <= code_n;
+          en_p  <= code_p;
+          fault <= fault_n || fault_p;
+          settle_count <= settle_count + 1'b1;
+          if (settle_count == SETTLE[$bits(settle_count)-1:0]) state <= S_DONE;
+        end
+
+        S_DONE: begin
+          // A MODE33 change recalibrates but keeps READY low until the next
+          // reset, since a code taken while VDDIO still ramps is suspect.
+          ready <= !fault && !mode_moved;
+          if (mode_q != mode_cal) begin
+            mode_moved <= 1'b1;
+            ready      <= 1'b0;
+            state      <= S_WAIT_BIAS;
+          end
+        end
+
+        default: state <= S_RESET;
+      endcase
+    end
+  end
+
+endmodule

@@ -1,0 +1,164 @@
+import numpy as np
+import pytest
+
+from pislew import measure
+
+
+def trapezoid(rise_ns, fall_ns, high=3.3, period_ns=10.0, cycles=4, step_ps=1.0):
+    """Square wave with linear edges; the rise starts at 1 ns of each period."""
+    t = np.arange(0, cycles * period_ns, step_ps / 1000.0) * 1e-9
+    phase = (t * 1e9) % period_ns
+    up_end = 1.0 + rise_ns
+    down_start = period_ns / 2 + 1.0
+    v = np.where(phase < 1.0, 0.0,
+        np.where(phase < up_end, (phase - 1.0) / rise_ns,
+        np.where(phase < down_start, 1.0,
+        np.where(phase < down_start + fall_ns, 1.0 - (phase - down_start) / fall_ns, 0.0))))
+    return t, high * v
+
+
+# slew
+def test_slew_known_edges_not_swapped():
+    t, v = trapezoid(rise_ns=1.5, fall_ns=3.0)
+    rises, falls = measure.slews(t, v, 0.0, 3.3)
+    # 60% of 3.3 V over 60% of the edge time
+    assert rises.size == 4 and falls.size == 4
+    assert np.allclose(rises, 3.3 / 1.5, rtol=0.01)
+    assert np.allclose(falls, 3.3 / 3.0, rtol=0.01)
+
+
+def test_slew_uses_settled_swing():
+    t, v = trapezoid(rise_ns=2.0, fall_ns=2.0, high=1.8)
+    rises, _ = measure.slews(t, v, 0.0, 1.8)
+    assert np.allclose(rises, 0.9, rtol=0.01)
+    # a swing given twice as large would put the 80% point out of reach
+    rises_wrong, _ = measure.slews(t, v, 0.0, 3.6)
+    assert rises_wrong.size == 0
+
+
+def test_slew_ignores_glitch_that_turns_back():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.interp(t, [0, 1e-9, 1.5e-9, 2e-9, 4e-9, 6e-9], [0, 0, 1.5, 0, 0, 3.3])
+    rises, falls = measure.slews(t, v, 0.0, 3.3)
+    assert rises.size == 1
+    assert rises[0] == pytest.approx(0.6 * 3.3 / (0.6 * 2.0), rel=0.01)
+    assert falls.size == 0
+
+
+def test_slew_bad_swing_and_input():
+    t, v = trapezoid(1.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.slews(t, v, 3.3, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.slews(t[:1], v[:1], 0.0, 3.3)
+    bad = v.copy()
+    bad[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.slews(t, bad, 0.0, 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.slews(t[::-1], v, 0.0, 3.3)
+
+
+# duty
+def test_duty_known_answer():
+    t = np.linspace(0, 40e-9, 40001)
+    high = ((t * 1e9) % 10.0) < 4.0
+    duty = measure.duty_cycles(t, np.where(high, 3.3, 0.0), 1.65)
+    assert duty.size == 3
+    assert np.allclose(duty, 40.0, atol=0.1)
+    inverse = measure.duty_cycles(t, np.where(high, 0.0, 3.3), 1.65)
+    assert np.allclose(inverse, 60.0, atol=0.1)
+
+
+def test_duty_slow_fall_moves_duty_up():
+    t, v = trapezoid(rise_ns=1.0, fall_ns=3.0)
+    duty = measure.duty_cycles(t, v, 1.65)
+    # the high time grows by half the extra fall time: (5 + 1.5 - 0.5) / 10
+    assert np.allclose(duty, 60.0, atol=0.2)
+
+
+def test_duty_needs_whole_periods():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.duty_cycles(t, np.zeros_like(t), 1.0).size == 0
+    with pytest.raises(measure.MeasureError):
+        measure.duty_cycles(t, np.full(t.size, np.inf), 1.0)
+
+
+# bit errors
+def _bits_wave(bits, period=5e-9, delay=2e-9, high=1.8):
+    t = np.linspace(0, (len(bits) + 2) * period, (len(bits) + 2) * 500 + 1)
+    idx = np.clip(((t - delay) // period).astype(int), 0, len(bits) - 1)
+    wave = np.where((t >= delay), np.array(bits)[idx], 0) * high
+    return t, wave
+
+
+def test_bit_errors_counts_each_flip():
+    sent = [1, 0, 1, 1, 0, 0, 1, 0]
+    t, data = _bits_wave(sent, delay=0.0)
+    _, pad = _bits_wave(sent, delay=2e-9, high=3.3)
+    starts = 5e-9 * np.arange(len(sent))
+    assert measure.bit_errors(t, data, pad, starts, 5e-9, 0.9, 1.65) == (0, 8)
+    wrong = list(sent)
+    wrong[3] = 0
+    wrong[6] = 0
+    _, pad_bad = _bits_wave(wrong, delay=2e-9, high=3.3)
+    assert measure.bit_errors(t, data, pad_bad, starts, 5e-9, 0.9, 1.65) == (2, 8)
+
+
+def test_bit_errors_stuck_pad_and_bad_slots():
+    sent = [1, 0, 1, 0]
+    t, data = _bits_wave(sent, delay=0.0)
+    starts = 5e-9 * np.arange(len(sent))
+    assert measure.bit_errors(t, data, np.zeros_like(t), starts, 5e-9, 0.9, 1.65) == (2, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors(t, data, data, [], 5e-9, 0.9, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors(t, data, data, [t[-1]], 5e-9, 0.9, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.bit_errors(t, data, data[:-1], starts, 5e-9, 0.9, 0.9)
+
+
+def test_settled_levels():
+    sent = [1, 0, 1, 1, 0]
+    t, pad = _bits_wave(sent, delay=1e-9, high=3.3)
+    ends = 5e-9 * (np.arange(len(sent)) + 1)
+    low, high = measure.settled_levels(t, pad, ends, sent)
+    assert (low, high) == (0.0, 3.3)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(t, pad, ends, [1] * 5)
+
+
+# peak stress
+def test_peak_stress_picks_worst_in_both_orders():
+    t = np.linspace(0, 1e-9, 11)
+    waves = {"a": np.full(11, 3.3), "b": np.full(11, 1.5), "c": np.linspace(0, 2.5, 11)}
+    dev1 = ("x1", "nfet", {"d": "a", "g": "b", "s": "0", "b": "0"})    # worst pair d-s 3.3 V
+    dev2 = ("x2", "nfet", {"d": "b", "g": "c", "s": "b", "b": "b"})    # worst pair g-d 1.5 V at t=0
+    for order in ([dev1, dev2], [dev2, dev1]):
+        worst = measure.peak_stress(order, waves.__getitem__, t)
+        assert worst[0][1] == "x1" and worst[0][0] == pytest.approx(3.3)
+        assert worst[0][2] in ("d-s", "d-b")
+        best_x2 = max(w for w in worst if w[1] == "x2")
+        assert best_x2[0] == pytest.approx(1.5)
+
+
+def test_peak_stress_sign_and_window():
+    t = np.linspace(0, 2e-9, 21)
+    # the pair reverses: 2.2 V early, -2.6 V late (magnitude counts)
+    waves = {"p": np.where(t < 1e-9, 2.2, -2.6)}
+    dev = [("x1", "pfet", {"d": "p", "s": "0"})]
+    assert measure.peak_stress(dev, waves.__getitem__, t)[0][0] == pytest.approx(2.6)
+    waves = {"p": np.where(t < 1e-9, 2.6, 1.0)}
+    late = measure.peak_stress(dev, waves.__getitem__, t, t_from=1.05e-9)
+    assert late[0][0] == pytest.approx(1.0)
+
+
+def test_peak_stress_missing_node_fails():
+    t = np.linspace(0, 1e-9, 11)
+    dev = [("x1", "nfet", {"d": "gone", "s": "0"})]
+    with pytest.raises(KeyError):
+        measure.peak_stress(dev, {}.__getitem__, t)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_stress(dev, {"gone": np.full(11, np.nan)}.__getitem__, t)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_stress([], {}.__getitem__, t)
