@@ -5,7 +5,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/pislew_cosim.so
 TOP_DECKS := top33 top18
 SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)
-BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio i(vvdd) i(vvddio)
+BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
 .PHONY: all logic saves top test signoff clean
 

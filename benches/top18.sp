@@ -7,16 +7,21 @@
 .include $ROOT/cells/pislew.sp
 .include $ROOT/build/stress/top18_save.sp
 
-.tran 20p 2010n
+* KLU and the analog trtol keep a whole run near a minute; the 1 ns step only caps
+* the idle stretches, edges are still resolved by the truncation error control
+.options klu xtrtol=7
+.tran 1n 1860n
 
 * calibration time
 .meas tran t_release WHEN v(resetn)={vdd/2} RISE=1
 .meas tran t_ready WHEN v(ready)={vdd/2} RISE=1
 .meas tran ready_us PARAM='(t_ready - t_release)*1e6'
 
+* the post script reads the raw file; quit keeps batch mode from running .tran twice
 .control
 set filetype=binary
 run
 write top.raw
+quit
 .endc
 .end

@@ -7,19 +7,21 @@
 .include $ROOT/cells/pislew.sp
 .include $ROOT/build/stress/top33_save.sp
 
-.tran 20p 2010n
+* KLU and the analog trtol keep a whole run near a minute; the 1 ns step only caps
+* the idle stretches, edges are still resolved by the truncation error control
+.options klu xtrtol=7
+.tran 1n 1860n
 
-* calibration time and power over the eight whole periods of the alternating stretch
+* calibration time
 .meas tran t_release WHEN v(resetn)={vdd/2} RISE=1
 .meas tran t_ready WHEN v(ready)={vdd/2} RISE=1
 .meas tran ready_us PARAM='(t_ready - t_release)*1e6'
-.meas tran p_vdd AVG par('-v(vdd)*i(vvdd)') FROM=1925n TO=2005n
-.meas tran p_vddio AVG par('-v(vddio)*i(vvddio)') FROM=1925n TO=2005n
-.meas tran power_mw PARAM='(p_vdd + p_vddio)*1e3'
 
+* the post script reads the raw file; quit keeps batch mode from running .tran twice
 .control
 set filetype=binary
 run
 write top.raw
+quit
 .endc
 .end

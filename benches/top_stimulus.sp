@@ -11,17 +11,17 @@ VCLK clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
 RCLK clk_src clk 200
 VREFS vref_src 0 0.9
 RREF vref_src vref 1k
-VDATA data_src 0 PWL(0 0 1800.0n 0 1800.1n {vdd} 1810.0n {vdd} 1810.1n 0
-+ 1815.0n 0 1815.1n {vdd} 1820.0n {vdd} 1820.1n 0 1830.0n 0 1830.1n {vdd}
-+ 1845.0n {vdd} 1845.1n 0 1855.0n 0 1855.1n {vdd} 1860.0n {vdd} 1860.1n 0
-+ 1865.0n 0 1865.1n {vdd} 1875.0n {vdd} 1875.1n 0 1890.0n 0 1890.1n {vdd}
-+ 1900.0n {vdd} 1900.1n 0 1905.0n 0 1905.1n {vdd} 1910.0n {vdd} 1910.1n 0
-+ 1915.0n 0 1915.1n {vdd} 1925.0n {vdd} 1925.1n 0 1930.0n 0 1930.1n {vdd}
-+ 1935.0n {vdd} 1935.1n 0 1940.0n 0 1940.1n {vdd} 1945.0n {vdd} 1945.1n 0
-+ 1950.0n 0 1950.1n {vdd} 1955.0n {vdd} 1955.1n 0 1960.0n 0 1960.1n {vdd}
-+ 1965.0n {vdd} 1965.1n 0 1970.0n 0 1970.1n {vdd} 1975.0n {vdd} 1975.1n 0
-+ 1980.0n 0 1980.1n {vdd} 1985.0n {vdd} 1985.1n 0 1990.0n 0 1990.1n {vdd}
-+ 1995.0n {vdd} 1995.1n 0)
+VDATA data_src 0 PWL(0.0n 0 1650.0n 0 1650.1n {vdd} 1660.0n {vdd} 1660.1n 0 1665.0n 0
++ 1665.1n {vdd} 1670.0n {vdd} 1670.1n 0 1680.0n 0 1680.1n {vdd} 1695.0n {vdd}
++ 1695.1n 0 1705.0n 0 1705.1n {vdd} 1710.0n {vdd} 1710.1n 0 1715.0n 0
++ 1715.1n {vdd} 1725.0n {vdd} 1725.1n 0 1740.0n 0 1740.1n {vdd} 1750.0n {vdd}
++ 1750.1n 0 1755.0n 0 1755.1n {vdd} 1760.0n {vdd} 1760.1n 0 1765.0n 0
++ 1765.1n {vdd} 1775.0n {vdd} 1775.1n 0 1780.0n 0 1780.1n {vdd} 1785.0n {vdd}
++ 1785.1n 0 1790.0n 0 1790.1n {vdd} 1795.0n {vdd} 1795.1n 0 1800.0n 0
++ 1800.1n {vdd} 1805.0n {vdd} 1805.1n 0 1810.0n 0 1810.1n {vdd} 1815.0n {vdd}
++ 1815.1n 0 1820.0n 0 1820.1n {vdd} 1825.0n {vdd} 1825.1n 0 1830.0n 0
++ 1830.1n {vdd} 1835.0n {vdd} 1835.1n 0 1840.0n 0 1840.1n {vdd} 1845.0n {vdd}
++ 1845.1n 0)
 RDATA data_src data 200
 
 * board load

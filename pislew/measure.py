@@ -134,6 +134,27 @@ def bit_errors(t, data, pad, starts, period, data_level, pad_level):
     return int(np.count_nonzero(sent != got)), int(starts.size)
 
 
+def average_power(t, pairs, t_from, t_to):
+    """Mean power (W) delivered by supplies over [t_from, t_to].
+
+    pairs: (voltage, current) waveforms of each supply source, with ngspice's
+    sign, where a source that delivers power carries negative current.
+    """
+    if not t_to > t_from:
+        raise MeasureError("power window is empty")
+    t = _check(t)[0]
+    if t_from < t[0] or t_to > t[-1]:
+        raise MeasureError("power window runs outside the waveform")
+    if not pairs:
+        raise MeasureError("no supplies given")
+    grid = np.linspace(t_from, t_to, 20001)
+    total = np.zeros_like(grid)
+    for volts, amps in pairs:
+        _, volts, amps = _check(t, volts, amps)
+        total += -np.interp(grid, t, volts) * np.interp(grid, t, amps)
+    return float(np.trapezoid(total, grid) / (t_to - t_from))
+
+
 def peak_stress(devices, voltage, t, t_from=None):
     """Largest |V| across any terminal pair of each device.
 

@@ -4,7 +4,7 @@ Run by signoff after the deck, in the project's root, with SIGNOFF_DIR set to
 the run folder. Reads the deck's raw file and the run's own netlist, and prints
 'name = number' lines: rise_vns, fall_vns (slowest and fastest edge each),
 edge_max_vns, edge_min_vns, duty_pct (lowest and highest period), bit_errors,
-and with --stress vpeak_v over every terminal pair of every device of the DUT
+with --power-ns power_mw over whole periods, and with --stress vpeak_v over every terminal pair of every device of the DUT
 from RESETn release on.
 """
 
@@ -83,6 +83,12 @@ def run(args):
     print(f"duty_pct = {duties.min():.3f}")
     print(f"duty_pct = {duties.max():.3f}")
 
+    if args.power_ns:
+        supplies = [(_vector(data, args.vdd), _vector(data, "i(vvdd)")),
+                    (_vector(data, args.vddio), _vector(data, "i(vvddio)"))]
+        watts = measure.average_power(t, supplies, args.power_ns[0] * 1e-9, args.power_ns[1] * 1e-9)
+        print(f"power_mw = {watts * 1e3:.4f}")
+
     if args.stress:
         texts = []
         for name in ("run.sp", "cells.spice"):
@@ -111,6 +117,7 @@ def main(argv=None):
     parser.add_argument("--start-ns", type=float, required=True)
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--alt-ns", type=float, nargs=2, required=True)
+    parser.add_argument("--power-ns", type=float, nargs=2, help="whole periods to average power over")
     parser.add_argument("--stress", action="store_true")
     args = parser.parse_args(argv)
     try:

@@ -162,3 +162,29 @@ def test_peak_stress_missing_node_fails():
         measure.peak_stress(dev, {"gone": np.full(11, np.nan)}.__getitem__, t)
     with pytest.raises(measure.MeasureError):
         measure.peak_stress([], {}.__getitem__, t)
+
+
+# power
+def test_power_known_answer_and_sign():
+    t = np.linspace(0, 10e-9, 1001)
+    vdd = np.full_like(t, 1.8)
+    # 2 mA drawn for half of each 2 ns period: 1 mA average, 1.8 mW
+    amps = -np.where(((t * 1e9) % 2.0) < 1.0, 2e-3, 0.0)
+    vio = np.full_like(t, 3.3)
+    io = np.full_like(t, -1e-3)
+    watts = measure.average_power(t, [(vdd, amps), (vio, io)], 0.0, 8e-9)
+    assert watts == pytest.approx(1.8e-3 + 3.3e-3, rel=0.01)
+    # a supply that absorbs power counts against the total
+    back = measure.average_power(t, [(vio, -io)], 0.0, 8e-9)
+    assert back == pytest.approx(-3.3e-3, rel=0.01)
+
+
+def test_power_bad_window():
+    t = np.linspace(0, 10e-9, 101)
+    pair = (np.ones_like(t), np.ones_like(t))
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(t, [pair], 5e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(t, [pair], 0.0, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(t, [], 0.0, 5e-9)

@@ -1,0 +1,32 @@
+bias18: VDDIO detector start-up into the 1.8 V mode, VDD first
+* VDD ramps in 100 ns; VDDIO ramps 0 -> vddio18 from 0.2 to 1.2 us.
+* VMID carries the P side's average current as a kit resistor VDDIO -> VMID (about 0.5 mA);
+* MODE33 and BIAS_OK drive kit inverters (the logic's load).
+* settle_us: from the end of the VDDIO ramp to the last time that any of these fails:
+* MODE33 low (under VDD/2), VMID under 0.2 V, VMID within 2% of its final value or 10 mV,
+* whichever is larger.
+VDD vdd 0 pwl(0 0 100n {vdd})
+VIO vddio 0 pwl(0 0 200n 0 1200n {vddio18})
+VSS vss 0 0
+XDUT vddio vdd vss vmid mode33 biasok vddio_detector
+XRL vddio vmid vmid sky130_fd_pr__res_high_po_0p35 l=2.5
+XL1 mode33 vss vss vdd vdd mode33b sky130_fd_sc_hd__inv_1
+XL2 biasok vss vss vdd vdd biasokb sky130_fd_sc_hd__inv_1
+.tran 1n 4u
+.control
+run
+meas tran vmid_v find v(vmid) at=3.99u
+meas tran mode33_v find v(mode33) at=3.99u
+let tol = 0.5*(0.02*vmid_v + 0.01 + abs(0.02*vmid_v - 0.01))
+let bad = (v(mode33) gt 0.8) + (v(vmid) gt 0.2) + (abs(v(vmid) - vmid_v) gt tol)
+let tlast = vecmax(time*(bad gt 0))
+let ts = 1e6*(tlast - 1.2e-6)
+let settle_us = 0.5*(ts + abs(ts))
+meas tran tbok when v(biasok)={vdd/2} rise=last
+let bias_ok_us = 1e6*(tbok - 0.2e-6)
+let w1 = v(vmid) - 1.9
+let w2 = v(vddio) - 1.9 - v(vmid)
+let vmid_window_v = vecmax(0.5*(w1 + w2 + abs(w1 - w2)))
+print settle_us vmid_v mode33_v bias_ok_us vmid_window_v
+.endc
+.end

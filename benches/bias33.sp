@@ -1,0 +1,42 @@
+bias33: VDDIO detector start-up into the 3.3 V mode, VDD first
+* VDD ramps in 100 ns; VDDIO ramps 0 -> vddio33 from 0.2 to 1.2 us.
+* XDUT carries the P side's average current as a kit resistor VDDIO -> VMID (about 0.5 mA);
+* XIQ, an equal instance on its own VDDIO source, is unloaded: it gives the quiescent current
+* and, against XDUT, the load shift of VMID. MODE33 and BIAS_OK drive kit inverters (the logic's load).
+VDD vdd 0 pwl(0 0 100n {vdd})
+VIO vddio 0 pwl(0 0 200n 0 1200n {vddio33})
+VIQ vddioq 0 pwl(0 0 200n 0 1200n {vddio33})
+VSS vss 0 0
+XDUT vddio vdd vss vmid mode33 biasok vddio_detector
+XRL vddio vmid vmid sky130_fd_pr__res_high_po_0p35 l=1.9
+XL1 mode33 vss vss vdd vdd mode33b sky130_fd_sc_hd__inv_1
+XL2 biasok vss vss vdd vdd biasokb sky130_fd_sc_hd__inv_1
+XIQ vddioq vdd vss vmidq mode33q biasokq vddio_detector
+XL3 mode33q vss vss vdd vdd mode33qb sky130_fd_sc_hd__inv_1
+XL4 biasokq vss vss vdd vdd biasokqb sky130_fd_sc_hd__inv_1
+.tran 1n 4u
+.control
+run
+meas tran vmid_v find v(vmid) at=3.99u
+meas tran mode33_v find v(mode33) at=3.99u
+meas tran vio_end find v(vddio) at=3.99u
+meas tran vmidq find v(vmidq) at=3.99u
+meas tran iq avg i(viq) from=3.8u to=3.99u
+* settled: VMID within 2% of its final value from then on; time from the end of the VDDIO ramp
+let bad = abs(v(vmid) - vmid_v) gt 0.02*vmid_v
+let tlast = vecmax(time*bad)
+let ts = 1e6*(tlast - 1.2e-6)
+let settle_us = 0.5*(ts + abs(ts))
+* BIAS_OK rise, from the start of the VDDIO ramp
+meas tran tbok when v(biasok)={vdd/2} rise=last
+let bias_ok_us = 1e6*(tbok - 0.2e-6)
+let vmid_err_mv = 1000*(vmid_v - vio_end/2)
+let vmid_load_mv = 1000*(vmid_v - vmidq)
+let iq_ma = -1000*iq
+* window: max of VMID - 1.9 and VDDIO - 1.9 - VMID over the whole run
+let w1 = v(vmid) - 1.9
+let w2 = v(vddio) - 1.9 - v(vmid)
+let vmid_window_v = vecmax(0.5*(w1 + w2 + abs(w1 - w2)))
+print settle_us vmid_v mode33_v bias_ok_us vmid_err_mv vmid_load_mv iq_ma vmid_window_v
+.endc
+.end

@@ -1,0 +1,192 @@
+* predriver bench: DP to PG and DN to NG delay, gate edges at the load, P-side peak voltage
+* Supplies ramp in 1 ns (3.3 V mode). VMID from a kit poly divider with 100 pF of MOS decap
+* (charged at start). DP and DN come from their real sources: the level shifter (VMID..VDDIO)
+* and its replica (0..VDD), fed from one 0..VDD data source through 200 ohm, 100 ps edges,
+* 200 Mb/s. Enables static: legs 2, 4, 5 on, leg 3 off, on both sides.
+* Loads (output stage gate estimate, kit MIM at about 2 fF/um2, to the leg's source rail):
+* PG1..PG5 1.0, 0.045, 0.09, 0.18, 0.36 pF to VDDIO; NG1..NG5 0.5, 0.022, 0.045, 0.09,
+* 0.18 pF to VSS; PDAT and NDAT 30 fF.
+VDD VDD 0 PWL(0 0 1n {vdd})
+VIO VDDIO 0 PWL(0 0 1n {vddio33})
+XR1 VDDIO VMID VMID sky130_fd_pr__res_high_po_0p35 l=30
+XR2 VMID 0 0 sky130_fd_pr__res_high_po_0p35 l=30
+XCD1 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
+XCD2 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
+XCD3 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
+.ic v(vmid)={vddio33/2}
+VIN INS 0 PULSE(0 {vdd} 4n 100p 100p 4.9n 10n)
+RIN1 INS IN1 200
+RIN2 INS IN2 200
+XLS IN1 DP VMID VDDIO VDD 0 level_shifter
+XREP IN2 DN 0 VDD VDD 0 level_shifter
+XPP DP VDDIO VMID VDDIO VDDIO PG1 PG2 PG3 PG4 PG5 PDAT VMID VDDIO predriver_p
+XPN DN VDD 0 VDD VDD NG1 NG2 NG3 NG4 NG5 NDAT VDD 0 predriver_n
+XCP1 VDDIO PG1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCP2 VDDIO PG2 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+XCP3 VDDIO PG3 sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
+XCP4 VDDIO PG4 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XCP5 VDDIO PG5 sky130_fd_pr__cap_mim_m3_1 w=13.42 l=13.42
+XCN1 NG1 0 sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
+XCN2 NG2 0 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
+XCN3 NG3 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
+XCN4 NG4 0 sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
+XCN5 NG5 0 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
+XCPD VDDIO PDAT sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+XCND NDAT 0 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+.tran 2p 22n
+.control
+run
+let nend = length(v(vdd))-1
+let vio = v(vddio)[nend]
+let vm = v(vmid)[nend]
+let hp = (vio+vm)/2
+let p20 = vm+0.2*(vio-vm)
+let p80 = vm+0.8*(vio-vm)
+let hn = v(vdd)[nend]/2
+let n20 = 0.2*v(vdd)[nend]
+let n80 = 0.8*v(vdd)[nend]
+meas tran tdpr when v(dp)=$&hp td=12n rise=1
+meas tran tdpf when v(dp)=$&hp td=17n fall=1
+meas tran tpr when v(pg1)=$&hp td=12n rise=1
+meas tran tpf when v(pg1)=$&hp td=17n fall=1
+meas tran tdnr when v(dn)=$&hn td=12n rise=1
+meas tran tdnf when v(dn)=$&hn td=17n fall=1
+meas tran tnr when v(ng1)=$&hn td=12n rise=1
+meas tran tnf when v(ng1)=$&hn td=17n fall=1
+meas tran tp5r when v(pg5)=$&hp td=12n rise=1
+meas tran tp5f when v(pg5)=$&hp td=17n fall=1
+meas tran tn5r when v(ng5)=$&hn td=12n rise=1
+meas tran tn5f when v(ng5)=$&hn td=17n fall=1
+meas tran pr1 trig v(pg1) val=$&p20 td=12n rise=1 targ v(pg1) val=$&p80 td=12n rise=1
+meas tran pf1 trig v(pg1) val=$&p80 td=17n fall=1 targ v(pg1) val=$&p20 td=17n fall=1
+meas tran nr1 trig v(ng1) val=$&n20 td=12n rise=1 targ v(ng1) val=$&n80 td=12n rise=1
+meas tran nf1 trig v(ng1) val=$&n80 td=17n fall=1 targ v(ng1) val=$&n20 td=17n fall=1
+meas tran pr5 trig v(pg5) val=$&p20 td=12n rise=1 targ v(pg5) val=$&p80 td=12n rise=1
+meas tran pf5 trig v(pg5) val=$&p80 td=17n fall=1 targ v(pg5) val=$&p20 td=17n fall=1
+meas tran nr5 trig v(ng5) val=$&n20 td=12n rise=1 targ v(ng5) val=$&n80 td=12n rise=1
+meas tran nf5 trig v(ng5) val=$&n80 td=17n fall=1 targ v(ng5) val=$&n20 td=17n fall=1
+meas tran pg3_min_v min v(pg3) from=5n
+meas tran ng3_max_v max v(ng3) from=5n
+let delay_p_rise_ps = (tpr-tdpr)*1e12
+let delay_p_fall_ps = (tpf-tdpf)*1e12
+let delay_n_rise_ps = (tnr-tdnr)*1e12
+let delay_n_fall_ps = (tnf-tdnf)*1e12
+let delay_p_ps = (delay_p_rise_ps+delay_p_fall_ps)/2
+let delay_n_ps = (delay_n_rise_ps+delay_n_fall_ps)/2
+let dr = abs(delay_p_rise_ps-delay_n_rise_ps)
+let df = abs(delay_p_fall_ps-delay_n_fall_ps)
+let pn_mismatch_ps = (dr+df+abs(dr-df))/2
+let delay_p5_ps = ((tp5r-tdpr)+(tp5f-tdpf))/2*1e12
+let delay_n5_ps = ((tn5r-tdnr)+(tn5f-tdnf))/2*1e12
+let pg_edge_ps = (pr1+pf1+abs(pr1-pf1))/2*1e12
+let pg_edge_min_ps = (pr1+pf1-abs(pr1-pf1))/2*1e12
+let ng_edge_ps = (nr1+nf1+abs(nr1-nf1))/2*1e12
+let ng_edge_min_ps = (nr1+nf1-abs(nr1-nf1))/2*1e12
+let pg5_edge_ps = (pr5+pf5+abs(pr5-pf5))/2*1e12
+let ng5_edge_ps = (nr5+nf5+abs(nr5-nf5))/2*1e12
+let pg3_off_v = vio-pg3_min_v
+let vp = abs(v(dp)-v(vddio))
+let dd = abs(v(dp)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(dp)-v(xpp.s1))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pdat)-v(vddio))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pdat)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pdat)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg1)-v(vddio))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg1)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg1)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg2)-v(vddio))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg2)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg2)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg2)-v(xpp.x2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg3)-v(vddio))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg3)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg3)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg3)-v(xpp.x3))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg4)-v(vddio))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg4)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg4)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg4)-v(xpp.x4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg5)-v(vddio))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg5)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg5)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(pg5)-v(xpp.x5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(vmid))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.s1))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.s2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.s3))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.s4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.x2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.x4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vddio)-v(xpp.x5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.s1))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.s2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.s3))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.s4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.x2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.x3))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.x4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(vmid)-v(xpp.x5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s1)-v(xpp.s2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s2)-v(xpp.s3))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s3)-v(xpp.s4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s4)-v(xpp.s5))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s5)-v(xpp.x2))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s5)-v(xpp.x3))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s5)-v(xpp.x4))
+let vp = (vp+dd+abs(vp-dd))/2
+let dd = abs(v(xpp.s5)-v(xpp.x5))
+let vp = (vp+dd+abs(vp-dd))/2
+meas tran vpeak_v max vp from=2n
+print delay_p_ps delay_n_ps delay_p_rise_ps delay_p_fall_ps delay_n_rise_ps delay_n_fall_ps pn_mismatch_ps delay_p5_ps delay_n5_ps pg_edge_ps pg_edge_min_ps ng_edge_ps ng_edge_min_ps pg5_edge_ps ng5_edge_ps pg3_off_v ng3_max_v vpeak_v
+.endc
+.end

@@ -1,0 +1,71 @@
+* level_shifter: 0..VDD to VMID..VDDIO, non-inverting, stress-safe cross-coupled latch
+* A latch between VDDIO and VMID (MP1, MN5) holds HA = NOT IN, HB = IN. Each side is
+* pulled down from the core through a four-device stack
+*   H - MPC (gate VMID) - M - MNC (gate H) - Z - MNK (gate VDD) - Y - MNI (gate IN) - VSS
+* MPC blocks the stack while H rests at VMID. MNC's gate follows H, so Z rides about a
+* threshold under H while H is high; MND (gate GM = max(VDD, VMID)) carries the current
+* when H is low (1.8 V mode, replica). MNI is the weakest device: it sets the current and
+* keeps Y up while H is still high. MPP precharges Y to VDD when the side is released,
+* lifting Z and M before H rises. The stack pulls H only to VMID + |Vtp|; the latch, helped
+* by the edge assist below, finishes the swing.
+* NMOS above Y sit in isolated p-wells (deep n-well at VDDIO) with bulk at source or VMID;
+* MPC's n-well is its source H. The same cell with VMID=VSS, VDDIO=VDD is the N path's
+* delay replica.
+* Junction areas: nf=1, as=ad=0.29*w, ps=pd=2*(w+0.29).
+.subckt level_shifter IN OUT VMID VDDIO VDD VSS
+* core-side input: side B from one inverter, side A from two (balances rise and fall)
+XMNI0 INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88 $ small input load
+XMPI0 INB IN VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ 2x N
+XMNI1 IND INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.189 ad=0.189 ps=1.88 pd=1.88 $ unit
+XMPI1 IND INB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ 2x N
+* GM = max(VDD, VMID): the higher supply passes, the other PMOS is off
+XMPGD GM VMID VDD GM sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VDD is the higher
+XMPGM GM VDD VMID GM sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VMID is the higher
+* side A stack: pulls HA down while IN is high
+XMNIA YA IND VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ current-setting input device
+XMPPA YA IND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ precharge, small
+XMNKA ZA VDD YA YA sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ core cascode, wide: small Vgs keeps Y up
+XMNCA MA HA ZA ZA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ self-biased cascode, gate follows H
+XMNDA MA GM ZA ZA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low-mode path: gate at max(VDD,VMID)
+XMPCA MA VMID HA HA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ blocks the stack at H=VMID, wide
+* side B stack: pulls HB down while IN is low
+XMNIB YB INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ as side A
+XMPPB YB INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as side A
+XMNKB ZB VDD YB YB sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as side A
+XMNCB MB HB ZB ZB sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as side A
+XMNDB MB GM ZB ZB sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as side A
+XMPCB MB VMID HB HB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as side A
+* latch between VDDIO and VMID
+XMP1A HA HB VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak enough for the stack to win
+XMP1B HB HA VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as A
+XMN5A HA HB VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ finishes H down to VMID
+XMN5B HB HA VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as A
+* high-domain edge assist. After HB falls (IN low), HA is pulled up for about three
+* inverter delays by MPSA+MPWA; after HA falls, HB likewise. The window closes before the
+* next edge, so the assist never fights a stack. First inverters trip high (strong P) to
+* see the partial fall that the stack makes. OUT = NOT HA is side B's first inverter.
+XMPOA OUT HA VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ output, trips high; drives the pre-driver
+XMNOA OUT HA VMID VMID sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ output, trips high; drives the pre-driver
+XMPOB HBN HB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ as OUT, on HB
+XMNOB HBN HB VMID VMID sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ as OUT, on HB
+XMPAD1 HAD1 OUT VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNAD1 HAD1 OUT VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPAD2 HAD2 HAD1 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNAD2 HAD2 HAD1 VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPAD3 HAD3 HAD2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNAD3 HAD3 HAD2 VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPAD4 HAND HAD3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNAD4 HAND HAD3 VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPBD1 HBD1 HBN VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNBD1 HBD1 HBN VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPBD2 HBD2 HBD1 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNBD2 HBD2 HBD1 VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPBD3 HBD3 HBD2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNBD3 HBD3 HBD2 VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPBD4 HBND HBD3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMNBD4 HBND HBD3 VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ window delay
+XMPWB HBW HAND VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ window: on while HA was recently high
+XMPSB HB HA HBW VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ strike: follows HA's fall, low threshold
+XMPWA HAW HBND VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ window: on while HB was recently high
+XMPSA HA HB HAW VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ strike: follows HB's fall, low threshold
+.ends level_shifter
