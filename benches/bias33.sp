@@ -38,5 +38,6 @@ let w1 = v(vmid) - 1.9
 let w2 = v(vddio) - 1.9 - v(vmid)
 let vmid_window_v = vecmax(0.5*(w1 + w2 + abs(w1 - w2)))
 print settle_us vmid_v mode33_v bias_ok_us vmid_err_mv vmid_load_mv iq_ma vmid_window_v
+quit
 .endc
 .end

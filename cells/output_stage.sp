@@ -1,17 +1,18 @@
 * Pislew stacked output stage: base + 4 binary switch legs a side into one cascode, dynamic cascode bias, middle-node clamps
 .subckt output_stage PAD PG1 PG2 PG3 PG4 PG5 NG1 NG2 NG3 NG4 NG5 PDAT NDAT VMID VDDIO VDD VSS
 * junctions: nf=1 as=ad=0.29*w ps=pd=2*(w+0.29); nf>=2 as=ad=0.29*w*(nf+2)/(2*nf) ps=pd=(nf+2)*(w/nf+0.29)
-* units: P switch 5 um, N switch 1.2 um; base 23 units, legs 1 2 4 8 (38 in all)
+* units: P base 23 x 5 um, P legs 1 2 4 8 x 6.5 um (the slow corner needs the wider range);
+* N base 21 x 1.2 um (1.8 V mode at ff_cold sets it), N legs 1 2 4 8 x 1.2 um
 *
 * --- P side: five switches MP1k (gate PGk, VMID..VDDIO) into one shared cascode MP2 (gate PB, n-well on X)
 XMP11 X PG1 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=115 l=0.15 nf=24 as=18.1 ad=18.1 ps=132 pd=132                       ; base, 23 units: meets the window alone at the fast corner
-XMP12 X PG2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 as=1.45 ad=1.45 ps=10.6 pd=10.6                        ; 1 unit, binary weight
-XMP13 X PG3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=2.9 ps=21.2 pd=21.2                         ; 2 units, binary weight
-XMP14 X PG4 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 as=4.35 ad=4.35 ps=31.7 pd=31.7                       ; 4 units, binary weight
-XMP15 X PG5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=7.25 ad=7.25 ps=52.9 pd=52.9                       ; 8 units, binary weight
+XMP12 X PG2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 nf=1 as=1.89 ad=1.89 ps=13.6 pd=13.6                       ; 1 unit, binary weight
+XMP13 X PG3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 as=3.77 ad=3.77 ps=27.2 pd=27.2                        ; 2 units, binary weight
+XMP14 X PG4 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=4 as=5.66 ad=5.66 ps=39.7 pd=39.7                       ; 4 units, binary weight
+XMP15 X PG5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=52 l=0.15 nf=8 as=9.43 ad=9.43 ps=68.3 pd=68.3                       ; 8 units, binary weight
 XMP2 PAD PB X X sky130_fd_pr__pfet_01v8 w=1140 l=0.15 nf=228 as=167 ad=167 ps=1220 pd=1220                ; 6x all switches: X moves < 0.5 V from idle to full current
 * --- N side: five switches MN1k (gate NGk, 0..VDD) under one shared cascode MN2 (gate NB, isolated p-well on Y)
-XMN11 Y NG1 VSS VSS sky130_fd_pr__nfet_01v8 w=27.6 l=0.15 nf=6 as=5.34 ad=5.34 ps=39.1 pd=39.1                         ; base, 23 units
+XMN11 Y NG1 VSS VSS sky130_fd_pr__nfet_01v8 w=25.2 l=0.15 nf=6 as=4.87 ad=4.87 ps=36.4 pd=36.4                         ; base, 21 units: 1.8 V mode fall at ff_cold alone
 XMN12 Y NG2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 nf=1 as=0.348 ad=0.348 ps=2.98 pd=2.98                        ; 1 unit, binary weight
 XMN13 Y NG3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=1 as=0.696 ad=0.696 ps=5.38 pd=5.38                        ; 2 units, binary weight
 XMN14 Y NG4 VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 nf=1 as=1.39 ad=1.39 ps=10.2 pd=10.2                          ; 4 units, binary weight

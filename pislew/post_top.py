@@ -54,6 +54,7 @@ def run(args):
 
     data_v = _vector(data, args.data)
     pad = _vector(data, args.pad)
+    pad_node = _vector(data, args.pad_pin)
     errors, compared = measure.bit_errors(t, data_v, pad, judged, period, vdd / 2, vddio / 2)
 
     sent = np.interp(judged + period / 2, t, data_v) > vdd / 2
@@ -71,7 +72,15 @@ def run(args):
     if duties.size < 2:
         raise SystemExit("post_top: fewer than two whole periods in the alternating stretch")
 
+    codes = {}
+    for side in ("n", "p"):
+        bits = [_vector(data, f"{args.instance}.en_{side}{k}")[-1] > vdd / 2 for k in range(4)]
+        codes[side] = sum(1 << k for k, bit in enumerate(bits) if bit)
+    vmid = _vector(data, f"{args.instance}.vmid")
     print(f"bits compared: {compared} after READY at {t_ready * 1e6:.3f} us")
+    print(f"code_n = {codes['n']}")
+    print(f"code_p = {codes['p']}")
+    print(f"vmid_v = {float(np.median(vmid[t >= t_ready])):.4f}")
     print(f"settled swing: {low:.3f} to {high:.3f} V")
     print(f"bit_errors = {errors}")
     print(f"rise_vns = {rises.min():.4f}")
@@ -97,9 +106,21 @@ def run(args):
                 texts.append(handle.read())
         devices = netlist.devices_of(texts, args.instance)
         worst = measure.peak_stress(devices, lambda n: _vector(data, n), t, t_from=t_release)
-        for volts, device, pair in worst[:5]:
-            print(f"stress {device} {pair}: {volts:.3f} V")
+        blocks = {}
+        for volts, device, pair in worst:
+            block = ".".join(device.split(".")[:2])
+            if block not in blocks:
+                blocks[block] = (volts, device, pair)
+        for volts, device, pair in sorted(blocks.values(), reverse=True):
+            print(f"worst stress in {device.split('.')[1]}: {device} {pair} {volts:.3f} V")
         print(f"devices judged for stress: {len(devices)}")
+        # the cascodes' wells sit on X and Y: PAD above X, or Y above PAD,
+        # forward-biases a drain junction and fires the parasitic bipolar
+        after = t >= t_release
+        x_node = _vector(data, f"{args.instance}.{args.well_nodes[0]}")
+        y_node = _vector(data, f"{args.instance}.{args.well_nodes[1]}")
+        forward = max(float(np.max((pad_node - x_node)[after])), float(np.max((y_node - pad_node)[after])))
+        print(f"well_fwd_v = {forward:.4f}")
         print(f"vpeak_v = {worst[0][0]:.4f}")
 
 
@@ -107,7 +128,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--raw", default="top.raw")
     parser.add_argument("--instance", default="xdut")
-    parser.add_argument("--pad", default="pad_c")
+    parser.add_argument("--pad", default="pad_c", help="the load capacitor's node")
+    parser.add_argument("--pad-pin", default="pad", help="the IP's PAD pin")
+    parser.add_argument("--well-nodes", nargs=2, default=["xout.x", "xout.y"],
+                        help="the P and N cascodes' well nodes, inside the DUT")
     parser.add_argument("--data", default="data_src")
     parser.add_argument("--resetn", default="resetn")
     parser.add_argument("--ready", default="ready")

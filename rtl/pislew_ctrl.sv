@@ -83,7 +83,7 @@ module pislew_ctrl #(
     if (wide <= offset) return 4'd0;
     scaled = ((wide - offset) * gain + 8) / 16;
     if (scaled > 15) return 4'd15;
-    return scaled[3:0];
+    return 4'(scaled);
   endfunction
 
   logic [COUNT_BITS-1:0] count, count_n, count_p;

@@ -1,0 +1,134 @@
+// Self-checking bench of the calibration logic around a behavioural model of
+// the two PVT detectors. Each case releases reset, lets the detector models
+// trip after a set number of CLK cycles (or never, or at once) and checks the
+// codes, GO and READY. It ends with "failures = N" and "unknown_outputs = M";
+// the second counts outputs left at X or Z after reset.
+`timescale 1ns / 1ps
+
+module pislew_ctrl_tb;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       mode33 = 1'b1;
+  logic       bias_ok = 1'b0;
+  logic       ntrip, ptrip;
+  logic       go, ready;
+  logic [3:0] en_n, en_p;
+
+  int failures = 0;
+  int unknown = 0;
+
+  // detector models: trip a set number of cycles after GO rises, low when GO falls
+  int n_cycles = 50, p_cycles = 50;
+  int go_cycles = 0;
+  always @(posedge clk) go_cycles <= go ? go_cycles + 1 : 0;
+  assign ntrip = go && (go_cycles >= n_cycles);
+  assign ptrip = go && (go_cycles >= p_cycles);
+
+  pislew_ctrl dut (
+      .clk(clk), .rst_n(rst_n), .ntrip(ntrip), .ptrip(ptrip), .mode33(mode33),
+      .bias_ok(bias_ok), .go(go), .en_n(en_n), .en_p(en_p), .ready(ready)
+  );
+
+  always #5 clk = ~clk;
+
+  task automatic check(input string what, input logic ok);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: go=%b ready=%b en_n=%0d en_p=%0d", what, go, ready, en_n, en_p);
+    end
+  endtask
+
+  task automatic check_known(input string what);
+    if ((^{go, ready, en_n, en_p}) === 1'bx) begin
+      unknown++;
+      $display("UNKNOWN %s: go=%b ready=%b en_n=%b en_p=%b", what, go, ready, en_n, en_p);
+    end
+  endtask
+
+  task automatic restart(input int n, input int p, input logic mode);
+    rst_n   = 1'b0;
+    bias_ok = 1'b0;
+    mode33  = mode;
+    n_cycles = n;
+    p_cycles = p;
+    repeat (3) @(posedge clk);
+    #1 check_known("in reset");
+    check("reset: legs off, GO and READY low", !go && !ready && en_n == 0 && en_p == 0);
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    bias_ok = 1'b1;
+  endtask
+
+  task automatic wait_done(input int limit);
+    int k = 0;
+    while (!ready && k < limit) begin
+      @(posedge clk);
+      k++;
+    end
+  endtask
+
+  // the count each side latches: trip cycle plus the synchroniser's two flops
+  function automatic int code_of(input int count, input int offset, input int gain);
+    int scaled;
+    if (count <= offset) return 0;
+    scaled = ((count - offset) * gain + 8) / 16;
+    return scaled > 15 ? 15 : scaled;
+  endfunction
+
+  initial begin
+    // GO waits for BIAS_OK
+    restart(50, 60, 1'b1);
+    bias_ok = 1'b0;
+    repeat (20) @(posedge clk);
+    check("GO waits for BIAS_OK", !go);
+    bias_ok = 1'b1;
+    repeat (4) @(posedge clk);
+    check("GO after BIAS_OK", go);
+
+    // normal calibration: longer ramp, more legs
+    wait_done(300);
+    #1 check("READY after calibration", ready && !go);
+    check("N code", en_n == code_of(52, 44, 8));
+    check("P code", en_p == code_of(62, 44, 8));
+    check("slow P side gets more legs than the N side", en_p > en_n);
+
+    // fast silicon: no compensation legs
+    restart(30, 30, 1'b1);
+    wait_done(300);
+    #1 check("fast corner: codes 0, READY", ready && en_n == 0 && en_p == 0);
+
+    // comparator stuck high: fault, middle code, READY low
+    restart(0, 50, 1'b1);
+    repeat (200) @(posedge clk);
+    #1 check("stuck N comparator: middle N code, READY low", !ready && en_n == 8 && !go);
+
+    // VREF missing: both trip at once
+    restart(1, 1, 1'b1);
+    repeat (200) @(posedge clk);
+    #1 check("both stuck: middle codes, READY low", !ready && en_n == 8 && en_p == 8);
+
+    // weak drive: a side that never trips takes all legs
+    restart(1000, 50, 1'b1);
+    repeat (200) @(posedge clk);
+    #1 check("timeout: all N legs, P calibrated", en_n == 15 && en_p == code_of(52, 44, 8) && !go);
+
+    // MODE33 changes after calibration: calibrate again, READY low until reset
+    restart(50, 50, 1'b0);
+    wait_done(300);
+    #1 check("1.8 V mode calibrated", ready);
+    mode33 = 1'b1;
+    repeat (4) @(posedge clk);
+    #1 check("MODE33 change drops READY", !ready);
+    repeat (200) @(posedge clk);
+    #1 check("after recalibration READY stays low", !ready && !go);
+    restart(50, 50, 1'b1);
+    wait_done(300);
+    #1 check("a new reset clears the mode flag", ready);
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

@@ -12,7 +12,23 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Dip chain too slow.** A three-gate chain (then one OAI21) from NDAT to the PB driver took about 130 ps, so PB had not moved when PG1 fell. Fix: NDAT gates the switch directly (still not enough, see the next entry).
 
-**Start-of-edge overstress (open).** At tt in 3.3 V mode X overshoots to 2.9 V while PAD is still low, and MN2 sees 2.13 V at the start of each fall. Cause: the cascode gate cannot move within the dead time, and X lifts PB through MP2's gate-source capacitance (about 1 pF) as MP1 turns on. Dipping PB earlier lets MP2 drag X down below the window at 3.63 V. Being worked: a dip timed with PG1 (capacitive coupling or a triggered replica current).
+**Start-of-edge overstress.** With PB switched by the data, X overshot to 2.9 V while PAD was still low (tt, 3.3 V mode), and MN2 saw 2.13 V at the start of each fall. Cause: the cascode gate could not move within the dead time, and X lifted PB through MP2's gate-source capacitance (about 1.5 pF) as MP1 turned on. Dipping PB earlier let MP2 drag X below the window. Fix: PB and NB now follow PAD's level only, each held by a source follower biased from a replica chain, and PG1's own falling edge dips PB through two kit MIM capacitors in series (NDAT lifts NB the same way). The stage's worst pair at tt fell to 1.95 V. Still over 2.0 V at ff_cold (2.25 V) and ss_hot (2.06 V).
+
+**PB switch without overdrive.** A PMOS switch onto the low rail had only about 0.3 V of overdrive, so PB was in effect floating. Fix: a PMOS source follower with a replica chain.
+
+**Slow follower tail and a costly PB reservoir.** Discharging PB from VMID through the follower left an exponential tail, so PB still sat 0.2 V high at the next edge, and a 3.4 pF reservoir on PB cost about 350 uA of VMID current a cycle. Fix: more follower current, the reservoir replaced by the coupling pair.
+
+**Replica blind to DIBL.** A replica biased at Vds about Vsg ignores DIBL, and MP2 leaked 760 uA at rest at ff_cold. Fix: the follower runs at three times the replica's density.
+
+**Slow bias chain.** Bias-chain capacitors of 0.9 pF charged by 3-8 uA never settled in the bench (NBH sat 0.15 V high). Fix: 0.2 pF capacitors and a 60 ns pre-roll in the bench.
+
+**One capacitor across the data swing.** Coupling through a single capacitor would put 2.6 V across it. Fix: two MIM capacitors in series with a resistor-biased middle node.
+
+**Dip timed from the wrong signal.** Coupling from PDAT led PG1 by about 60 ps and dragged X down to 2.12 V below VDDIO; coupling from NG1 over-lifted NB (MN2 2.08 V). Fix: PB's dip from PG1 itself, NB's lift from NDAT through about 200 ohm.
+
+**Shared coupling node.** One coupling node for all legs put 2.17 V across the capacitors of disabled legs. Fix: the base leg alone is coupled.
+
+**Clamp against the switch.** A 6 um X clamp held X at code 0 but fought MP1 on every rising edge, pushing 300-500 uA into VMID and slowing the rise to 1.2 V/ns. Fix: 3/0.15 um.
 
 ## Level shifter
 
@@ -35,3 +51,37 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 ## Benches
 
 **Negative delays.** A `meas ... rise=2` counted a crossing during the supply ramp. Fix: every measure is windowed with `td=`.
+
+## Comparator and PVT detectors
+
+**Kickback into VREF.** The first decision was 20 mV wrong because the input pair's gate coupling disturbed VREF's 1 kohm source, which had no capacitance on it. Fix: a MOS filter capacitor on VREF inside each detector, matched to the ramp node.
+
+**Hysteresis of 4.2 mV.** The SR NAND latch loaded the StrongARM outputs with state-dependent capacitance. Fix: equal inverters, then a NOR SR latch.
+
+**Starved N replica.** The replica's drain sat at 0.48 V because pfet_01v8 at L of 0.5 um and more has a |Vth| of 1.1-1.5 V (reverse short-channel effect), so the mirror diode needed 1.3 V. Fix: pfet_01v8_lvt mirrors at L = 1 um.
+
+**Ramp spread of 3.15x.** With an NMOS ramp capacitor the N ramp ran from 0.34 to 1.06 us over the corners. Fix: a PMOS capacitor to VDD, which thins at low VDD and high |Vtp|, for a spread of 2.4x.
+
+**Cascode-limited P replica.** With MP2's gate at VMID the P replica's spread was 4.5x and depended on VDD. Fix: MP2's gate one Vgs below VMID, as the stage biases it mid-edge, and an NMOS ramp capacitor, for 2.5x.
+
+**P detector slow in 1.8 V mode.** Stack headroom made it 1.5x slower. Fix: a mode switch taken from VMID adds 40% mirror current.
+
+## VDDIO detector
+
+**Clamp leakage.** lvt diodes in the clamp conducted at 1.65 V in 3.3 V mode (M 28 mV high, quiescent 1.9 mA). Fix: regular-threshold diodes. Still high at ff.
+
+**Class-AB current.** DIBL at the followers' 1.7 V drain-source voltage gave 4-5x the intended current ratio (2.7 mA). Fix: bias diodes four times wider. Still 2.4 mA at ff against the 1 mA budget.
+
+**Overshoot after MODE33.** VMID reached 1.94 V after MODE33 rose, because the PMOS follower's gate coupling lifted VP, which had only a 2 uA pull-down. Fix: 8 pF on VP.
+
+**BIAS_OK in 1.8 V mode.** It never rose (inverted polarity), and once fixed it rose with VDDIO absent. Fix: the right polarity and a VDDIO-present term.
+
+**Sink against clamp (open).** A weak sink on the divider left VMID at 0.42 V in 1.8 V mode; a strong one lets VDDIO - VMID reach 2.2 V in the gap before MODE33 rises. A passive diode clamp cannot both stay off at VDDIO/2 (ff) and lift VMID by 1.9 V (ss_cold). Next: an active clamp that the 1.8 V mode switches off.
+
+**Benches.** The GO inverter crossed VDD/2 during the VDD ramp, so the GO time read as zero. Fix: GO is timed from after the supplies are up.
+
+## Whole circuit
+
+**Each deck simulated twice.** In batch mode ngspice ran the `.tran` line again after the control block's `run`, doubling every whole-circuit run. Fix: the control block ends with `quit`.
+
+**Too slow for the corner runs.** The first whole-circuit run took over 10 minutes at tt: a 20 ps step cap over 2 us, the sparse solver, and the trtol of 1 that ngspice sets when XSPICE devices are present. Fix: KLU, `xtrtol=7` (the analog default) and a 1 ns step cap, which the truncation-error control still refines on every edge; 90 s at ss_hot.
