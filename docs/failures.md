@@ -85,3 +85,11 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Each deck simulated twice.** In batch mode ngspice ran the `.tran` line again after the control block's `run`, doubling every whole-circuit run. Fix: the control block ends with `quit`.
 
 **Too slow for the corner runs.** The first whole-circuit run took over 10 minutes at tt: a 20 ps step cap over 2 us, the sparse solver, and the trtol of 1 that ngspice sets when XSPICE devices are present. Fix: KLU, `xtrtol=7` (the analog default) and a 1 ns step cap, which the truncation-error control still refines on every edge; 90 s at ss_hot.
+
+**Duty at the low-VDDIO crossing (open).** With VDD 1.98 V and VDDIO 2.97 V at tt the duty cycle is 42.7%, and 40.6% at ss_cold: the N path, on VDD, runs faster than the P path, on VDDIO - VMID, as the second review of the plan predicted. The fix it suggests, a rail equal to VDDIO - VMID for the N shifter and pre-driver, is the next step.
+
+**No calibration at ss_cold with VDD 1.62 V and VDDIO 3.63 V (open).** In an exploratory run at that crossing READY never rose. Not yet traced; it is outside the locked corners but inside the specification's ranges.
+
+**BIAS_OK pulses during the VDDIO ramp (open).** In the whole-circuit run at tt BIAS_OK is high from 0.21 to 0.29 us, while VDDIO is still ramping and VMID is not settled, then low until 0.55 us. It does no harm while RESETn is held low through the ramp, which the port table requires, but the detector should hold it low until VMID has settled.
+
+**1.8 V mode too fast at ff_cold, 3.3 V duty low at ss_cold.** The first sign-off run gave a 1.8 V fall slew of 1.59 V/ns at ff_cold (base leg alone) and a 3.3 V duty cycle of 43.5% at ss_cold, where every P leg was on and the rise was still slow. Fix: the N base leg from 23 to 21 units and the P compensation unit from 5 to 6.5 um; the fall is now 1.40 V/ns and the duty 46.5%.
