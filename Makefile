@@ -28,8 +28,8 @@ $(BUILD)/stress/%_save.sp: benches/%.sp cells/*.sp pislew/netlist.py pislew/save
 
 # the whole circuit at typical, both modes, every figure printed
 top: all
-	signoff sim signoff/pislew.toml top33 --corner tt
-	signoff sim signoff/pislew.toml top18 --corner tt
+	signoff sim signoff/pislew.toml top33 --corner tt --samples 0
+	signoff sim signoff/pislew.toml top18 --corner tt --samples 0
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -93,7 +93,7 @@ The logic (`rtl/pislew_ctrl.sv`) synchronises RESETn, waits for BIAS_OK, raises 
 
 ![top33 at tt](docs/top33_tt.png)
 
-The figure shows the 3.3 V run at tt from the sign-off run above (schematic); `docs/top18_tt.png` is the 1.8 V run. VDD ramps first, VDDIO follows from 0.1 to 0.3 us, and VMID settles at 1.62 V (0.15 V in the 1.8 V mode). RESETn is released at 0.40 us, BIAS_OK is seen and GO rises at 0.58 us. PTRIP rises at 1.03 us and NTRIP at 1.07 us, the logic latches an N code of 4 and a P code of 2 at 1.11 us, and READY rises at 1.17 us, 0.77 us after the release (0.63 us in the 1.8 V mode, with the same codes). The codes set the enables of legs 4 (N) and 3 (P) and PAD follows DATA on every one of the 40 bits in both modes, with edges of 1.22-1.31 V/ns (3.3 V) and 1.06-1.09 V/ns (1.8 V).
+The figure shows the 3.3 V run at tt from the sign-off run above (schematic); `docs/top18_tt.png` is the 1.8 V run. VDD ramps first, VDDIO follows from 0.1 to 0.3 us, and VMID settles at 1.62 V (0.15 V in the 1.8 V mode). RESETn is released at 0.40 us, BIAS_OK is seen and GO rises at 0.58 us. PTRIP rises at 1.03 us and NTRIP at 1.07 us, the logic latches an N code of 4 and a P code of 2 at 1.11 us, and READY rises at 1.17 us, 0.77 us after the release (0.63 us in the 1.8 V mode, with the same codes). The codes set the enables of legs 4 (N) and 3 (P): after READY, NG1 and NG4 toggle with the data while NG2, NG3 and NG5 stay still, and PG1 and PG3 toggle while PG2, PG4 and PG5 stay still (30 crossings each in the 40-bit pattern). PAD follows DATA on every one of the 40 bits in both modes, with edges of 1.22-1.31 V/ns (3.3 V) and 1.06-1.09 V/ns (1.8 V).
 
 The peak device voltage at tt is 2.147 V, which misses the 2.0 V limit. The worst device is a cascode of the data level shifter (gate to source); the output stage itself peaks at 2.02 V (a clamp driver, drain to gate), and core devices such as the comparators' and the kit inverters' reach 2.0-2.1 V because VDD at 1.8-1.98 V leaves almost no room for a glitch. At ff_hot the peak is 2.59 V. Closing the stress is the next step, together with the corners of the VDDIO detector and the count-to-code map, which is still a straight line through guessed points (offset 44 counts, 0.5 code per count).
 
