@@ -25,25 +25,25 @@ XMCY Y CLYN VMID VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=2.32 ps=
 * ===== low domain (0..VDD): mode, PAD sense, PB driver, Y clamp gate =====
 * mode: M18L high when VMID < 0.2 V (1.8 V mode)
 XMML1P M18L VMID VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                     ; long weak PMOS: low output for any VMID above 1.4 V
-XMML1N M18L VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMML2P M33L M18L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMML2N M33L M18L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMML1N M18L VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum NMOS: pulls M18L low once VMID passes about 0.5 V
+XMML2P M33L M18L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; minimum inverter, 2x PMOS for equal edges
+XMML2N M33L M18L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum inverter
 * PAD sense: lvt NMOS pass with gate VMID gives min(PAD, VMID-Vt); keeper lifts PSL to VMID once PAD is high
 XMSL PAD VMID PSL PSL sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58                      ; pass; isolated p-well on PSL; lvt so PSL passes 0.8 V at ss
 XMKL PSL PADLOL VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                    ; keeper: PAD-PSL stays under 2 V; weak so PAD pulls PSL down
 XMZL PSL M18L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                     ; 1.8 V mode: pass is off, hold PSL low
 XMSLP PADLOL PSL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                   ; skewed low (~0.6 V): must trip below VMID-Vt
-XMSLN PADLOL PSL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMSL2P PADHIL PADLOL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMSL2N PADHIL PADLOL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMSLN PADLOL PSL VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58  ; wide NMOS skews the sense inverter low, so PADLOL trips below VMID - Vt
+XMSL2P PADHIL PADLOL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; minimum buffer, 2x PMOS for equal edges
+XMSL2N PADHIL PADLOL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum buffer
 * PB: held near PBL (= VMID - Vsg of an MP2 replica) by a PMOS follower while PAD is low, on VMID once PAD is high; 0 V in 1.8 V mode
 * set by PAD's level alone (no data timing), so PB already sits low when MP1 turns on
-XMPE1PA ENLN PADLOL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPE1PB ENLN M33L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPE1NA ENLN PADLOL PE1S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPE1NB PE1S M33L VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPE2P ENL ENLN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPE2N ENL ENLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPE1PA ENLN PADLOL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND of PAD low and 3.3 V mode; 2 um for a fast PB enable
+XMPE1PB ENLN M33L VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND pull-up, as its pair
+XMPE1NA ENLN PADLOL PE1S VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND series pair, as the pull-ups
+XMPE1NB PE1S M33L VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND series pair
+XMPE2P ENL ENLN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; drives the 60 um PB pull-up gate and the follower switch
+XMPE2N ENL ENLN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; half the PMOS: ENL falls with the NAND rise
 XMPBS3 PB M18L VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 as=2.9 ad=2.9 ps=21.2 pd=21.2                          ; 1.8 V mode: PB held at 0
 XMPBU PB ENL VMID VMID sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.1 ad=10.1 ps=74.1 pd=74.1                      ; PB to VMID once PAD is high; holds PB as PG1 rises
 XMPBR PBL PBL VMID VMID sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=24 as=18.8 ad=18.8 ps=138 pd=138                      ; MP2 replica at ~0.07 uA/um: MP2 leaks < 100 uA with X at VMID
@@ -59,9 +59,9 @@ XRPM PM VMID VMID sky130_fd_pr__res_high_po_1p41 l=2.5                          
 XMPFS FDP ENL VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 as=7.25 ad=7.25 ps=52.9 pd=52.9                        ; follower on only while PAD low, 3.3 V mode
 XMPBC VMID PBG VMID VMID sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 as=1.45 ad=1.45 ps=10.6 pd=10.6                         ; ~0.2 pF on PBG: settles in ~25 ns at power-up
 XMCLPA CLYN PADHIL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26                ; Yk clamps on while PAD high, 3.3 V mode
-XMCLPB CLYN M33L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMCLNA CLYN PADHIL CLS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMCLNB CLS M33L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
+XMCLPB CLYN M33L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; NAND pull-up, as its pair
+XMCLNA CLYN PADHIL CLS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; NAND series pair, as the pull-ups
+XMCLNB CLS M33L VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; NAND series pair
 *
 * ===== high domain (VMID..VDDIO): mode, PAD sense, NB driver, X clamp gate =====
 * mode: H follows VDDIO in 3.3 V mode; MMB (gate VDD, source VMID) pulls it low only when VMID is near 0
@@ -69,25 +69,25 @@ XMMK VDDIO H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 as=1.16 ad=1.16 ps
 XMMA H VMID VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                      ; weak pull-up, ~1 uA in 1.8 V mode
 XMMC H VDDIO K K sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                          ; cascode: keeps MMB gate-drain under 2 V
 XMMB K VDD VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                         ; long: off with VDD-VMID up to 0.5 V
-XMMH1P M18H H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMMH1N M18H H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMMH2P M33H M18H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMMH2N M33H M18H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMMH1P M18H H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; minimum inverter, 2x PMOS for equal edges
+XMMH1N M18H H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum inverter
+XMMH2P M33H M18H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; minimum inverter, 2x PMOS for equal edges
+XMMH2N M33H M18H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum inverter
 * PAD sense: lvt PMOS pass with gate VMID gives max(PAD, VMID+Vt); keeper pulls PSH to VMID once PAD is low
 XMSH PSH VMID PAD PSH sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58                      ; pass; n-well on PSH; lvt (L min 0.35) widens the sense window
 XMKH PSH PADLOH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                    ; keeper: PSH-PAD stays under 2 V; weak
 XMSHP PADLOH PSH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58               ; skewed high: must trip above VMID+Vt
-XMSHN PADLOH PSH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMSH2P PADHIH PADLOH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26
-XMSH2N PADHIH PADLOH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMSHN PADLOH PSH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; long weak NMOS skews the sense inverter high, against the 1.5 um PMOS
+XMSH2P PADHIH PADLOH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26  ; minimum buffer, 2x PMOS for equal edges
+XMSH2N PADHIH PADLOH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum buffer
 * NB: held near NBH (= VMID + Vgs of an MN2 replica) by an NMOS follower while PAD is high, on VMID once PAD is low; VDDIO in 1.8 V mode
 * set by PAD's level alone, mirror of PB
-XMNE1PA ENHN PADHIH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNE1PB ENHN M33H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNE1NA ENHN PADHIH NE1S VMID sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNE1NB NE1S M33H VMID VMID sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNE2P ENH ENHN VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNE2N ENH ENHN VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMNE1PA ENHN PADHIH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND of PAD high and 3.3 V mode; 2 um for a fast NB enable
+XMNE1PB ENHN M33H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND pull-up, as its pair
+XMNE1NA ENHN PADHIH NE1S VMID sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND series pair, as the pull-ups
+XMNE1NB NE1S M33H VMID VMID sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; NAND series pair
+XMNE2P ENH ENHN VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58  ; drives the 24 um NB pull-down gate and the follower switch
+XMNE2N ENH ENHN VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58  ; half the PMOS: ENH falls with the NAND rise
 XMNBUM NB M33H VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=1.74 ps=13.2 pd=13.2                     ; 1.8 V mode: NB held at VDDIO
 XMNBD NB ENHN NBR VMID sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 as=5.22 ad=5.22 ps=37.7 pd=37.7                       ; NB to VMID once PAD is low; holds NB against NDAT's falling edge
 XMNBDM NBR M33H VMID VMID sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 as=5.22 ad=5.22 ps=37.7 pd=37.7                    ; no reset in 1.8 V mode
@@ -104,9 +104,9 @@ XMNFS FDN ENHN VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.1 ad=
 XMNBR NBH NBH VMID VMID sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 as=18.8 ad=18.8 ps=138 pd=138                      ; MN2 replica at ~0.3 uA/um: MN2 leaks ~100 uA with Y just over VMID
 XMNBC VMID NBG VMID VMID sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 as=2.9 ad=2.9 ps=20.6 pd=20.6                         ; ~0.9 pF on NBG (isolated p-well at VMID)
 XMCHPA CHS PADHIH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94             ; Xk clamps on while PAD low, 3.3 V mode
-XMCHPB CLX M18H CHS VDDIO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94
-XMCHNA CLX PADHIH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
-XMCHNB CLX M18H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42
+XMCHPB CLX M18H CHS VDDIO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94  ; X clamp enable, series with MCHPA, 2x for the stack
+XMCHNA CLX PADHIH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum NOR pull-down
+XMCHNB CLX M18H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42  ; minimum NOR pull-down
 *
 CwPB PB VSS 15f   ; wire estimate: PB across 70 um of cascode
 CwNB NB VSS 15f   ; wire estimate: NB across 70 um of cascode
