@@ -1,11 +1,10 @@
 Design review of the Pislew plan
 ================================
 
-The plan was reviewed twice by reading, before and after the first circuits
-were drawn up. Each case below was worked through with the plan's own numbers
-and held: it is a real fault of the plan as it stood. The fix is what the
-design carries now, or the reason there is none yet. The status of each test
-is kept in the review table of ``docs/review.md``.
+Two readings of the plan, with no simulation, found the cases below. Each was
+worked through with the plan's own numbers and held against the plan as it
+stood. The fix is what the design carries now, or the reason there is none
+yet. The status of each test is kept in the review table of ``docs/review.md``.
 
 First review
 ------------
