@@ -4,7 +4,7 @@ Design review of the Pislew plan
 Two readings of the plan, with no simulation, found the cases below. Each was
 worked through with the plan's own numbers and held against the plan as it
 stood. The fix is what the design carries now, or the reason there is none
-yet. The status of each test is kept in the review table of ``docs/review.md``.
+yet. The status of each test is kept in the Review table.
 
 First review
 ------------

@@ -1,6 +1,6 @@
 # Review table
 
-Each finding of the plan's first review, the test or run that shows it closed, and where it stands. Figures come from the sign-off run named `signoff run signoff/pislew.toml` of 2026-12-22 on the schematic (no layout is drawn yet). The failing cases themselves are described in the design review of the plan (`doc/design_review.rst`).
+Each finding of the plan's first review, the test or run that shows it closed, and where it stands. Figures come from the sign-off run named `signoff run signoff/pislew.toml` of 2026-12-22 on the schematic (no layout is drawn yet). The failing cases themselves are described in the Design review of the Pislew plan.
 
 | finding | fix as built | test or run | status |
 |---|---|---|---|
