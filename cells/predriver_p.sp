@@ -46,7 +46,7 @@ XMN65A PG5 S5 X5 VMID sky130_fd_pr__nfet_01v8 w=8.64 l=0.15 nf=4 as=1.879 ad=1.2
 XMN65B X5 EP5 VMID VMID sky130_fd_pr__nfet_01v8 w=8.64 l=0.15 nf=4 as=1.879 ad=1.253 ps=14.7 pd=9.8 $ enable, static
 XMP65A PG5 S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 as=2.506 ad=1.67 ps=19.02 pd=12.68 $ data pull-up
 XMP65B PG5 EP5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg high; static
-* PDAT: ungated copy of the data for the output stage's bias logic (about 30 fF)
+* PDAT: ungated copy of the data; the output stage now takes its bias timing from PAD and PG1, so PDAT only drives its wire
 XMND PDAT S5 VMID VMID sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ PDAT drive
 XMPD PDAT S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ PDAT drive
 .ends predriver_p

@@ -79,13 +79,13 @@ Both commands install nothing themselves beyond the build: `.ci/run` installs th
 
 ## How it works
 
-DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 160-380 ps of dead time over the corners. The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID; the N request passes an identical shifter tied to VSS and VDD, so both paths carry the same delay. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
+DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 160-380 ps of dead time over the corners (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID; the N request passes an identical shifter tied to VSS and VDD, so both paths carry the same delay. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
 
 The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all switching devices feeding one cascode a side (MP2 on the P side, MN2 on the N side). Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and drops toward a replica level near 0.8 V whenever PAD is low, held by a source follower; PG1's own falling edge pulls it further through two kit MIM capacitors in series, timed with the switch turning on. NB mirrors this from the VMID..VDDIO domain while PAD is high, and NDAT lifts it through a capacitor pair. Weak clamps engaged by PAD's level hold the middle nodes X and Y near VMID between edges. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
 
 The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a push-pull source-follower pair (open loop) and 100 pF of MOS decoupling. MODE33 compares VDDIO with VDD (it rises above about 1.39 x VDD), never with VREF. In 1.8 V mode VMID is pulled below 0.2 V.
 
-Each PVT detector holds a MOS ramp capacitor at 0 V while GO is low. When GO rises the current of a scaled replica leg (an N stack with its gates at VDD; a P stack between VDDIO and VMID, so the P code sees VDDIO - VMID as the legs do) is mirrored into it, and a clocked StrongARM comparator flags the first CLK edge after the ramp passes VREF. Ramp times run from 0.34 to 0.90 us over the corners (block runs, schematic).
+Each PVT detector holds a MOS ramp capacitor at 0 V while GO is low. When GO rises the current of a scaled replica leg (an N stack with its gates at VDD; a P stack between VDDIO and VMID, so the P code sees VDDIO - VMID as the legs do) is mirrored into it, and a clocked StrongARM comparator flags the first CLK edge after the ramp passes VREF. Ramp times run from 0.34 to 0.90 us over the five corners (`benches/pvt_detector.sp`, schematic, run while designing the detectors).
 
 The logic (`rtl/pislew_ctrl.sv`) synchronises RESETn, waits for BIAS_OK, raises GO and counts CLK cycles until each trip. A count maps linearly to a code: a long ramp means weak silicon and turns more legs on. A count under 16 (comparator stuck high, VREF missing) is a calibration fault, which takes the middle code and keeps READY low. A side that does not trip within 128 counts takes all legs. A change of MODE33 starts calibration again and keeps READY low until the next reset, because a code taken while VDDIO still ramps cannot be trusted. The logic runs inside ngspice through d_cosim, built from source by Verilator (`make logic`). Every bridge input is also loaded by a kit inverter and every bridge output drives a kit `sky130_fd_sc_hd__buf_2`, so no ideal element sits between analog nets; the bridges' delays are set explicitly.
 
@@ -99,7 +99,7 @@ The peak device voltage at tt is 2.147 V, which misses the 2.0 V limit. The wors
 
 ## Datasheet notes
 
-**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter, the two pre-drivers are matched within 50 ps at tt, the non-overlap dead time is equal on both edges within 40 ps, and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The schematic runs give 46.5-55.0% (3.3 V) and 48.0-51.3% (1.8 V) over the corners; the supply crossings are the open cases.
+**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter, the two pre-drivers are matched within 30 ps at tt (61 ps at ss_hot), the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks, with the output stage's gate loads then estimated), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The schematic runs give 46.5-55.0% (3.3 V) and 48.0-51.3% (1.8 V) over the corners; the supply crossings are the open cases.
 
 **Slew spread.** The compensated 3.3 V edges span 1.00-1.85 V/ns over the corners, a spread of 1.86. The uncompensated spread (base legs only at every corner) is not measured yet; it stands on the pending list.
 
@@ -113,7 +113,7 @@ The whole-circuit benches `benches/top33.sp` and `benches/top18.sp` ramp VDD and
 - power over seven whole periods of the alternating stretch, from both supplies;
 - peak voltage across every terminal pair of every device of the IP from RESETn release on, from the run's own flattened netlist (`pislew/netlist.py`). The kit's MOS models carry three body nodes each, so `make saves` writes the `.save` list of all device terminals (`pislew/savelist.py`, a generator; its output is not committed).
 
-The block benches (`benches/output_stage.sp`, `level_shifter.sp`, `predriver.sp`, `nonoverlap.sp`, `comparator.sp`, `pvt_detector.sp`, `bias33.sp`, `bias18.sp`) load each block with its next stage or a stated estimate. The device list inside the output-stage benches is generated by `benches/output_stage_devices.py`.
+The block benches (`benches/output_stage.sp`, `level_shifter.sp`, `predriver.sp`, `nonoverlap.sp`, `comparator.sp`, `pvt_detector.sp`, `bias33.sp`, `bias18.sp`) load each block with its next stage or a stated estimate. The device list inside the output-stage benches is generated by `benches/output_stage_devices.py`. The block benches are not part of the sign-off configuration and CI does not run them; they were run while designing, at tt and at the corners that `docs/failures.md` names, so no block row is claimed here.
 
 ### Run time
 

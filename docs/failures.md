@@ -93,3 +93,5 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **BIAS_OK pulses during the VDDIO ramp (open).** In the whole-circuit run at tt BIAS_OK is high from 0.21 to 0.29 us, while VDDIO is still ramping and VMID is not settled, then low until 0.55 us. It does no harm while RESETn is held low through the ramp, which the port table requires, but the detector should hold it low until VMID has settled.
 
 **1.8 V mode too fast at ff_cold, 3.3 V duty low at ss_cold.** The first sign-off run gave a 1.8 V fall slew of 1.59 V/ns at ff_cold (base leg alone) and a 3.3 V duty cycle of 43.5% at ss_cold, where every P leg was on and the rise was still slow. Fix: the N base leg from 23 to 21 units and the P compensation unit from 5 to 6.5 um; the fall is now 1.40 V/ns and the duty 46.5%.
+
+**Codes misread by the measurement.** The first whole-circuit figures gave both codes as 15 at tt: the post script summed every enable bit's weight whether the bit was high or not. Fix: only high bits count, and a test on a synthetic run with codes 5 and 10 now covers it. The enables themselves were right (N 4, P 2).
