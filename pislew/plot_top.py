@@ -2,8 +2,8 @@
 
     python3 -m pislew.plot_top RAW OUT.png --title "..."
 
-Generates the datasheet's whole-circuit figures (docs/top33_tt.png and
-docs/top18_tt.png) from the raw files of a sign-off run.
+Generates the datasheet's whole-circuit figures (doc/top33_tt.png and
+doc/top18_tt.png) from the raw files of a sign-off run.
 """
 
 import argparse
