@@ -7,7 +7,7 @@ TOP_DECKS := top33 top18
 SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)
 BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
-.PHONY: all logic saves top test signoff clean
+.PHONY: all logic saves top crossings test signoff clean
 
 all: logic saves
 
@@ -26,10 +26,19 @@ saves: $(SAVES)
 $(BUILD)/stress/%_save.sp: benches/%.sp cells/*.sp pislew/netlist.py pislew/savelist.py
 	$(PYTHON) -m pislew.savelist $< --instance xdut --out $@ --extra $(BENCH_NODES)
 
-# the whole circuit at typical, both modes, every figure printed
+# the whole circuit at typical, both modes, every figure printed; a missed row
+# is reported by signoff and does not stop the other mode, a run without figures does
 top: all
-	signoff sim signoff/pislew.toml top33 --corner tt --samples 0
-	signoff sim signoff/pislew.toml top18 --corner tt --samples 0
+	signoff sim signoff/pislew.toml top33 --corner tt --samples 0 --out $(BUILD)/top/top33 || echo "top33: rows missed, listed above"
+	signoff sim signoff/pislew.toml top18 --corner tt --samples 0 --out $(BUILD)/top/top18 || echo "top18: rows missed, listed above"
+	@for bench in $(TOP_DECKS); do \
+	  grep -q "^bit_errors = " $(BUILD)/top/$$bench/spec/$$bench/tt/post.log || \
+	    { echo "top: the $$bench run gave no figures"; exit 1; }; \
+	done
+
+# both supply crossings of both modes at every corner, outside CI
+crossings: all
+	$(PYTHON) -m pislew.crossings --jobs 4 --table doc/crossings.md
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,16 +1,18 @@
 * Pislew whole circuit, 1.8 V mode: calibration after reset, then 200 Mb/s into 5 ohm and 10 pF
 
 .param vio={vddio18}
+.param vref_v=0.9
 
 .include $ROOT/benches/top_stimulus.sp
 .model pislew_ctrl_model d_cosim (simulation="$ROOT/build/logic/pislew_cosim.so" delay=100p)
 .include $ROOT/cells/pislew.sp
 .include $ROOT/build/stress/top18_save.sp
 
-* KLU and the analog trtol keep a whole run near a minute; the 1 ns step only caps
+* KLU and the analog trtol keep a whole run near a minute; gear, because trapezoidal
+* integration at this trtol rings into false stress peaks. The 1 ns step only caps
 * the idle stretches, edges are still resolved by the truncation error control
-.options klu xtrtol=7
-.tran 1n 1860n
+.options klu method=gear xtrtol=7
+.tran 1n 1910n
 
 * calibration time
 .meas tran t_release WHEN v(resetn)={vdd/2} RISE=1

@@ -35,6 +35,7 @@ XLSE3 en_p3 ep5 VMID VDDIO VDD VSS level_shifter
 XBIAS VDDIO VDD VSS VMID mode33 bias_ok vddio_detector
 XDETN go clk_i VREF ntrip VDD VSS pvt_detector_n
 XDETP go clk_i VREF ptrip VDDIO VMID VDD VSS pvt_detector_p
+XVMON VREF vref_ok VDD VSS vref_monitor
 
 * wire estimates: long routes from the pre-drivers to the stage, and PAD
 Cwpg1 pg1 VSS 60f $ wire estimate, 300 um of met2
@@ -53,9 +54,10 @@ XLNT ntrip VSS VSS VDD VDD ntrip_ld sky130_fd_sc_hd__inv_1
 XLPT ptrip VSS VSS VDD VDD ptrip_ld sky130_fd_sc_hd__inv_1
 XLMD mode33 VSS VSS VDD VDD mode_ld sky130_fd_sc_hd__inv_1
 XLBO bias_ok VSS VSS VDD VDD bias_ld sky130_fd_sc_hd__inv_1
+XLVO vref_ok VSS VSS VDD VDD vref_ld sky130_fd_sc_hd__inv_1
 
-AIN [clk_i RESETn ntrip ptrip mode33 bias_ok] [d_clk d_rst d_ntrip d_ptrip d_mode d_bias] pislew_adc
-ACTRL [d_clk d_rst d_ntrip d_ptrip d_mode d_bias]
+AIN [clk_i RESETn ntrip ptrip mode33 bias_ok vref_ok] [d_clk d_rst d_ntrip d_ptrip d_mode d_bias d_vref] pislew_adc
+ACTRL [d_clk d_rst d_ntrip d_ptrip d_mode d_bias d_vref]
 + [d_go d_ready d_enn3 d_enn2 d_enn1 d_enn0 d_enp3 d_enp2 d_enp1 d_enp0] pislew_ctrl_model
 AOUT [d_go d_ready d_enn3 d_enn2 d_enn1 d_enn0 d_enp3 d_enp2 d_enp1 d_enp0]
 + [go_a ready_a enn3_a enn2_a enn1_a enn0_a enp3_a enp2_a enp1_a enp0_a] pislew_dac

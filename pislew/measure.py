@@ -88,17 +88,50 @@ def slews(t, v, low, high, lo_pct=20.0, hi_pct=80.0):
     return np.array(rises), np.array(falls)
 
 
-def settled_levels(t, v, slot_ends, bits):
-    """Settled low and high levels: medians of v at the ends of 0 and 1 slots."""
+def held_runs(t, data, level, min_s, after=None):
+    """Stretches where data holds one side of level for at least min_s.
+
+    Returns a list of (start, end, bit), bit True for a high run. Only runs
+    that end after `after` are kept. The ends of the waveform close runs too.
+    """
+    t, data = _check(t, data)
+    if min_s <= 0:
+        raise MeasureError("a held run needs a positive length")
+    times, senses = crossings(t, data, level)
+    starts = np.concatenate(([t[0]], times))
+    ends = np.concatenate((times, [t[-1]]))
+    bits = np.concatenate(([data[0] >= level], senses > 0))
+    runs = []
+    for start, end, bit in zip(starts, ends, bits):
+        if end - start >= min_s and (after is None or end > after):
+            runs.append((float(start), float(end), bool(bit)))
+    return runs
+
+
+def settled_levels(t, v, runs, window_s=2e-9, flat_v=0.02):
+    """Settled low and high levels of v, taken at the ends of long held runs.
+
+    runs: (start, end, bit) of the stimulus, as from held_runs. v is averaged
+    over the last window_s of each run, where it must move by less than
+    flat_v. Returns the medians over the low and over the high runs.
+    """
     t, v = _check(t, v)
-    slot_ends = np.asarray(slot_ends, dtype=float)
-    bits = np.asarray(bits, dtype=bool)
-    if slot_ends.size != bits.size or slot_ends.size == 0:
-        raise MeasureError("need one bit for every slot end")
-    if not bits.any() or bits.all():
-        raise MeasureError("settled levels need both 0 and 1 slots")
-    samples = np.interp(slot_ends, t, v)
-    return float(np.median(samples[~bits])), float(np.median(samples[bits]))
+    lows, highs = [], []
+    for start, end, bit in runs:
+        if end - start < window_s:
+            raise MeasureError(f"run at {start * 1e9:.1f} ns is shorter than the settling window")
+        if end - window_s < t[0] or end > t[-1]:
+            raise MeasureError(f"run ending at {end * 1e9:.1f} ns lies outside the waveform")
+        grid = np.linspace(end - window_s, end, 201)
+        part = np.interp(grid, t, v)
+        if np.ptp(part) > flat_v:
+            raise MeasureError(
+                f"not settled at the end of the run at {end * 1e9:.1f} ns "
+                f"(moves {np.ptp(part) * 1e3:.0f} mV)")
+        (highs if bit else lows).append(float(np.mean(part)))
+    if not lows or not highs:
+        raise MeasureError("settled levels need a long low run and a long high run")
+    return float(np.median(lows)), float(np.median(highs))
 
 
 def duty_cycles(t, v, level):
@@ -155,17 +188,19 @@ def average_power(t, pairs, t_from, t_to):
     return float(np.trapezoid(total, grid) / (t_to - t_from))
 
 
-def peak_stress(devices, voltage, t, t_from=None):
+def peak_stress(devices, voltage, t, t_from=None, with_time=False):
     """Largest |V| across any terminal pair of each device.
 
     devices: (name, model, {terminal: node}) as from pislew.netlist.
     voltage: callable node -> waveform array (node '0' is ground).
-    Returns a list of (volts, device, 'a-b') sorted worst first.
+    Returns a list of (volts, device, 'a-b') sorted worst first, with the
+    time of each peak as a fourth item when with_time is set.
     """
     t = np.asarray(t, dtype=float)
     keep = np.ones(t.shape, dtype=bool) if t_from is None else t >= t_from
     if not keep.any():
         raise MeasureError("no samples in the stress window")
+    kept_t = t[keep]
     cache = {}
 
     def wave(node):
@@ -186,8 +221,10 @@ def peak_stress(devices, voltage, t, t_from=None):
                 (ta, na), (tb, nb) = items[i], items[j]
                 if na == nb:
                     continue
-                peak = float(np.max(np.abs(wave(na) - wave(nb))))
-                results.append((peak, name, f"{ta}-{tb}"))
+                across = np.abs(wave(na) - wave(nb))
+                where = int(np.argmax(across))
+                item = (float(across[where]), name, f"{ta}-{tb}")
+                results.append(item + (float(kept_t[where]),) if with_time else item)
     if not results:
         raise MeasureError("no device terminal pairs to judge")
     results.sort(key=lambda r: -r[0])

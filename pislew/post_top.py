@@ -57,8 +57,10 @@ def run(args):
     pad_node = _vector(data, args.pad_pin)
     errors, compared = measure.bit_errors(t, data_v, pad, judged, period, vdd / 2, vddio / 2)
 
-    sent = np.interp(judged + period / 2, t, data_v) > vdd / 2
-    low, high = measure.settled_levels(t, pad, judged + period, sent)
+    # settled levels at the ends of the long runs, where PAD has stopped moving
+    runs = [run for run in measure.held_runs(t, data_v, vdd / 2, args.settle_ns * 1e-9, after=t_ready)
+            if run[1] - max(run[0], t_ready) >= args.settle_ns * 1e-9]
+    low, high = measure.settled_levels(t, pad, runs)
     window = (t >= judged[0]) & (t <= judged[-1] + period)
     rises, falls = measure.slews(t[window], pad[window], low, high)
     if rises.size == 0 or falls.size == 0:
@@ -105,9 +107,12 @@ def run(args):
             with open(path) as handle:
                 texts.append(handle.read())
         devices = netlist.devices_of(texts, args.instance)
-        worst = measure.peak_stress(devices, lambda n: _vector(data, n), t, t_from=t_release)
+        worst = measure.peak_stress(devices, lambda n: _vector(data, n), t, t_from=t_release,
+                                    with_time=True)
+        for volts, device, pair, when in worst[:10]:
+            print(f"stress: {device} {pair} {volts:.3f} V at {when * 1e9:.2f} ns")
         blocks = {}
-        for volts, device, pair in worst:
+        for volts, device, pair, when in worst:
             block = ".".join(device.split(".")[:2])
             if block not in blocks:
                 blocks[block] = (volts, device, pair)
@@ -138,6 +143,8 @@ def main(argv=None):
     parser.add_argument("--vdd", default="vdd")
     parser.add_argument("--vddio", default="vddio")
     parser.add_argument("--bit-ns", type=float, default=5.0)
+    parser.add_argument("--settle-ns", type=float, default=20.0,
+                        help="least time DATA holds a level after READY for the settled swing")
     parser.add_argument("--start-ns", type=float, required=True)
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--alt-ns", type=float, nargs=2, required=True)

@@ -4,7 +4,9 @@
 // ramps and we count CLK cycles until each trip output rises. Each count is
 // mapped with MODE33 to a 4-bit leg code (a long ramp means weak silicon, so
 // more legs), and READY rises once the enables have settled. Until then the
-// compensation legs are off and PAD follows DATA on the base legs.
+// compensation legs are off and PAD follows DATA on the base legs. A ramp with
+// VREF missing (VREF_OK low) or a count too short to be real is a calibration
+// fault: the middle code is used and READY stays low.
 
 module pislew_ctrl #(
     parameter int unsigned COUNT_BITS = 8,
@@ -28,6 +30,7 @@ module pislew_ctrl #(
     input  logic       ptrip,
     input  logic       mode33,
     input  logic       bias_ok,
+    input  logic       vref_ok,
     output logic       go,
     output logic [3:0] en_n,
     output logic [3:0] en_p,
@@ -53,24 +56,27 @@ module pislew_ctrl #(
   wire rst_core_n = rst_sync[1];
 
   // input synchronisers
-  logic [1:0] ntrip_s, ptrip_s, mode_s, bias_s;
+  logic [1:0] ntrip_s, ptrip_s, mode_s, bias_s, vref_s;
   always_ff @(posedge clk or negedge rst_core_n) begin
     if (!rst_core_n) begin
       ntrip_s <= '0;
       ptrip_s <= '0;
       mode_s  <= '0;
       bias_s  <= '0;
+      vref_s  <= '0;
     end else begin
       ntrip_s <= {ntrip_s[0], ntrip};
       ptrip_s <= {ptrip_s[0], ptrip};
       mode_s  <= {mode_s[0], mode33};
       bias_s  <= {bias_s[0], bias_ok};
+      vref_s  <= {vref_s[0], vref_ok};
     end
   end
   wire ntrip_q  = ntrip_s[1];
   wire ptrip_q  = ptrip_s[1];
   wire mode_q   = mode_s[1];
   wire bias_q   = bias_s[1];
+  wire vref_q   = vref_s[1];
 
   // count to code
   // A count under MIN_COUNT (comparator stuck high, VREF missing) is a fault:
@@ -91,6 +97,7 @@ module pislew_ctrl #(
   logic                  mode_cal;     // MODE33 as seen when the ramps started
   logic                  mode_moved;   // MODE33 changed after a calibration
   logic                  fault;
+  logic                  vref_lost;    // VREF_OK seen low during the ramps
   logic [$clog2(SETTLE+1)-1:0] settle_count;
 
   wire timed_out = (count >= COUNT_BITS'(TIMEOUT));
@@ -99,16 +106,16 @@ module pislew_ctrl #(
   logic       fault_n, fault_p;
 
   always_comb begin
-    fault_n = done_n && (count_n < COUNT_BITS'(MIN_COUNT));
-    fault_p = done_p && (count_p < COUNT_BITS'(MIN_COUNT));
+    fault_n = vref_lost || (done_n && (count_n < COUNT_BITS'(MIN_COUNT)));
+    fault_p = vref_lost || (done_p && (count_p < COUNT_BITS'(MIN_COUNT)));
 
-    if (!done_n)      code_n = 4'hf;
-    else if (fault_n) code_n = MID_CODE;
+    if (fault_n)      code_n = MID_CODE;
+    else if (!done_n) code_n = 4'hf;
     else if (mode_cal) code_n = map_code(count_n, N33_OFFSET, N33_GAIN);
     else               code_n = map_code(count_n, N18_OFFSET, N18_GAIN);
 
-    if (!done_p)      code_p = 4'hf;
-    else if (fault_p) code_p = MID_CODE;
+    if (fault_p)      code_p = MID_CODE;
+    else if (!done_p) code_p = 4'hf;
     else if (mode_cal) code_p = map_code(count_p, P33_OFFSET, P33_GAIN);
     else               code_p = map_code(count_p, P18_OFFSET, P18_GAIN);
   end
@@ -128,6 +135,7 @@ module pislew_ctrl #(
       mode_cal     <= 1'b0;
       mode_moved   <= 1'b0;
       fault        <= 1'b0;
+      vref_lost    <= 1'b0;
       settle_count <= '0;
     end else begin
       case (state)
@@ -136,9 +144,10 @@ module pislew_ctrl #(
         end
 
         S_WAIT_BIAS: begin
-          count  <= '0;
-          done_n <= 1'b0;
-          done_p <= 1'b0;
+          count     <= '0;
+          done_n    <= 1'b0;
+          done_p    <= 1'b0;
+          vref_lost <= 1'b0;
           if (bias_q) begin
             go       <= 1'b1;
             mode_cal <= mode_q;
@@ -148,6 +157,7 @@ module pislew_ctrl #(
 
         S_RAMP: begin
           count <= count + 1'b1;
+          if (!vref_q) vref_lost <= 1'b1;
           if (ntrip_q && !done_n) begin
             done_n  <= 1'b1;
             count_n <= count;

@@ -118,14 +118,62 @@ def test_bit_errors_stuck_pad_and_bad_slots():
         measure.bit_errors(t, data, data[:-1], starts, 5e-9, 0.9, 0.9)
 
 
-def test_settled_levels():
-    sent = [1, 0, 1, 1, 0]
-    t, pad = _bits_wave(sent, delay=1e-9, high=3.3)
-    ends = 5e-9 * (np.arange(len(sent)) + 1)
-    low, high = measure.settled_levels(t, pad, ends, sent)
-    assert (low, high) == (0.0, 3.3)
+def test_held_runs_finds_long_runs_only():
+    t = np.linspace(0, 100e-9, 10001)
+    data = np.interp(t, [0, 30e-9, 30.1e-9, 35e-9, 35.1e-9, 60e-9, 60.1e-9, 100e-9],
+                     [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    runs = measure.held_runs(t, data, 0.9, 20e-9)
+    assert [(round(s * 1e9), round(e * 1e9), b) for s, e, b in runs] == [
+        (0, 30, False), (35, 60, False), (60, 100, True)]
+    # only runs that end after READY
+    assert [b for _, _, b in measure.held_runs(t, data, 0.9, 20e-9, after=70e-9)] == [True]
     with pytest.raises(measure.MeasureError):
-        measure.settled_levels(t, pad, ends, [1] * 5)
+        measure.held_runs(t, data, 0.9, 0.0)
+
+
+def _slow_pad(high=3.3, edge_ns=6.0):
+    """Short bits with edges longer than a slot, then 25 ns runs at each level."""
+    slots = [1, 0, 1, 0, 1, 0] + [1] * 5 + [0] * 5
+    t = np.linspace(0, 5e-9 * len(slots) + 5e-9, 20001)
+    data_pts, pad_pts, level = [(0.0, 0.0)], [(0.0, 0.0)], 0.0
+    for k, bit in enumerate(slots):
+        if bit != level:
+            start = k * 5e-9
+            data_pts += [(start, level), (start + 0.1e-9, bit)]
+            level = bit
+    data = np.interp(t, *zip(*data_pts)) * 1.8
+    # first-order PAD with a 2 ns time constant, 1 ns behind DATA
+    pad = np.zeros_like(t)
+    step = t[1] - t[0]
+    target = np.interp(t - 1e-9, t, data / 1.8) * high
+    for i in range(1, t.size):
+        pad[i] = pad[i - 1] + (target[i] - pad[i - 1]) * step / (edge_ns / 3 * 1e-9)
+    return t, data, pad
+
+
+def test_settled_levels_where_slot_ends_are_mid_edge():
+    t, data, pad = _slow_pad()
+    # the short slots never settle: a slot-end sample is mid-edge
+    assert 0.3 < np.interp(5e-9, t, pad) < 3.0
+    runs = measure.held_runs(t, data, 0.9, 20e-9)
+    low, high = measure.settled_levels(t, pad, runs)
+    assert low == pytest.approx(0.0, abs=0.005)
+    assert high == pytest.approx(3.3, abs=0.005)
+    # the same with the levels the other way round
+    low, high = measure.settled_levels(t, 3.3 - pad, [(s, e, not b) for s, e, b in runs])
+    assert (low, high) == (pytest.approx(0.0, abs=0.005), pytest.approx(3.3, abs=0.005))
+
+
+def test_settled_levels_refuse_unsettled_or_one_sided():
+    t, data, pad = _slow_pad()
+    runs = measure.held_runs(t, data, 0.9, 20e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(t, pad, [r for r in runs if r[2]])
+    # a run too short to settle on the slow edge
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(t, pad, [(0.0, 5e-9, True)] + runs)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_levels(t, pad, runs + [(t[-1], t[-1] + 30e-9, True)])
 
 
 # peak stress
@@ -148,6 +196,9 @@ def test_peak_stress_sign_and_window():
     waves = {"p": np.where(t < 1e-9, 2.2, -2.6)}
     dev = [("x1", "pfet", {"d": "p", "s": "0"})]
     assert measure.peak_stress(dev, waves.__getitem__, t)[0][0] == pytest.approx(2.6)
+    # the time of the peak, on request
+    volts, _, _, when = measure.peak_stress(dev, waves.__getitem__, t, with_time=True)[0]
+    assert volts == pytest.approx(2.6) and when >= 1e-9
     waves = {"p": np.where(t < 1e-9, 2.6, 1.0)}
     late = measure.peak_stress(dev, waves.__getitem__, t, t_from=1.05e-9)
     assert late[0][0] == pytest.approx(1.0)

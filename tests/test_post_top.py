@@ -3,7 +3,7 @@ import pytest
 
 from pislew import post_top
 
-BITS = [int(c) for c in "110100111001101010101010"]
+BITS = [int(c) for c in "1111100000" "110100111001101010101010"]
 START, PERIOD = 100e-9, 5e-9
 
 
@@ -46,7 +46,7 @@ def _write(path, pad_bits, code_n=5, code_p=10, ready_at=50e-9):
         handle.write(table.astype("<f8").tobytes())
 
 
-ARGS = ["--start-ns", "100", "--bits", "24", "--alt-ns", "168", "222", "--power-ns", "170", "210"]
+ARGS = ["--start-ns", "100", "--bits", "34", "--alt-ns", "218", "272", "--power-ns", "220", "260"]
 
 
 def _figures(text):
@@ -75,7 +75,7 @@ def test_known_waveform(tmp_path, monkeypatch, capsys):
 
 def test_missed_bit_counts(tmp_path, monkeypatch, capsys):
     wrong = list(BITS)
-    wrong[5] = 1 - wrong[5]
+    wrong[15] = 1 - wrong[15]
     _write(tmp_path / "top.raw", wrong)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post_top.main(ARGS) == 0
@@ -88,3 +88,10 @@ def test_no_ready_or_no_raw_fails(tmp_path, monkeypatch):
     _write(tmp_path / "top.raw", BITS, ready_at=None)
     with pytest.raises(SystemExit):
         post_top.main(ARGS)
+
+
+def test_pad_still_moving_in_the_long_runs_fails(tmp_path, monkeypatch):
+    # PAD toggles where DATA holds its 25 ns runs: no settled swing to take
+    _write(tmp_path / "top.raw", [1, 0] * 5 + BITS[10:])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_top.main(ARGS) == 1

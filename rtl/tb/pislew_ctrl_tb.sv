@@ -11,6 +11,8 @@ module pislew_ctrl_tb;
   logic       rst_n = 1'b0;
   logic       mode33 = 1'b1;
   logic       bias_ok = 1'b0;
+  logic       vref_present = 1'b1;
+  logic       vref_ok;
   logic       ntrip, ptrip;
   logic       go, ready;
   logic [3:0] en_n, en_p;
@@ -18,16 +20,19 @@ module pislew_ctrl_tb;
   int failures = 0;
   int unknown = 0;
 
-  // detector models: trip a set number of cycles after GO rises, low when GO falls
+  // detector models: trip a set number of cycles after GO rises, low when GO falls.
+  // Without VREF the latch trips only once the ramp passes its input pair's
+  // threshold, about 0.6 V against 0.9 V, so at two thirds of the count.
   int n_cycles = 50, p_cycles = 50;
   int go_cycles = 0;
   always @(posedge clk) go_cycles <= go ? go_cycles + 1 : 0;
-  assign ntrip = go && (go_cycles >= n_cycles);
-  assign ptrip = go && (go_cycles >= p_cycles);
+  assign ntrip = go && (go_cycles >= (vref_present ? n_cycles : n_cycles * 2 / 3));
+  assign ptrip = go && (go_cycles >= (vref_present ? p_cycles : p_cycles * 2 / 3));
+  assign vref_ok = vref_present;
 
   pislew_ctrl dut (
       .clk(clk), .rst_n(rst_n), .ntrip(ntrip), .ptrip(ptrip), .mode33(mode33),
-      .bias_ok(bias_ok), .go(go), .en_n(en_n), .en_p(en_p), .ready(ready)
+      .bias_ok(bias_ok), .vref_ok(vref_ok), .go(go), .en_n(en_n), .en_p(en_p), .ready(ready)
   );
 
   always #5 clk = ~clk;
@@ -49,6 +54,7 @@ module pislew_ctrl_tb;
   task automatic restart(input int n, input int p, input logic mode);
     rst_n   = 1'b0;
     bias_ok = 1'b0;
+    vref_present = 1'b1;
     mode33  = mode;
     n_cycles = n;
     p_cycles = p;
@@ -89,8 +95,8 @@ module pislew_ctrl_tb;
     // normal calibration: longer ramp, more legs
     wait_done(300);
     #1 check("READY after calibration", ready && !go);
-    check("N code", en_n == code_of(52, 44, 8));
-    check("P code", en_p == code_of(62, 44, 8));
+    check("N code", en_n == code_of(52, dut.N33_OFFSET, dut.N33_GAIN));
+    check("P code", en_p == code_of(62, dut.P33_OFFSET, dut.P33_GAIN));
     check("slow P side gets more legs than the N side", en_p > en_n);
 
     // fast silicon: no compensation legs
@@ -103,15 +109,22 @@ module pislew_ctrl_tb;
     repeat (200) @(posedge clk);
     #1 check("stuck N comparator: middle N code, READY low", !ready && en_n == 8 && !go);
 
-    // VREF missing: both trip at once
+    // both comparators stuck high: both trip at once
     restart(1, 1, 1'b1);
     repeat (200) @(posedge clk);
     #1 check("both stuck: middle codes, READY low", !ready && en_n == 8 && en_p == 8);
 
+    // VREF missing: plausible counts, but VREF_OK is low
+    restart(60, 70, 1'b1);
+    vref_present = 1'b0;
+    repeat (200) @(posedge clk);
+    #1 check("VREF missing: middle codes, READY low", !ready && en_n == 8 && en_p == 8 && !go);
+
     // weak drive: a side that never trips takes all legs
     restart(1000, 50, 1'b1);
     repeat (200) @(posedge clk);
-    #1 check("timeout: all N legs, P calibrated", en_n == 15 && en_p == code_of(52, 44, 8) && !go);
+    #1 check("timeout: all N legs, P calibrated",
+             en_n == 15 && en_p == code_of(52, dut.P33_OFFSET, dut.P33_GAIN) && !go);
 
     // MODE33 changes after calibration: calibrate again, READY low until reset
     restart(50, 50, 1'b0);

@@ -1,0 +1,39 @@
+from pislew import crossings
+
+LOG = """\
+Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+ready_us            =  7.70335e-01
+rise_vns = 1.2845
+rise_vns = 1.3115
+fall_vns = 0.7900
+duty_pct = 49.6
+duty_pct = 57.2
+vpeak_v = 1.95
+bit_errors = 0
+worst stress in xout: xdut.xout.xmp2 d-g 1.950 V
+iq = -1.1e-03 from= 3.8e-06 to= 3.99e-06
+"""
+
+
+def test_figures_reads_every_value_in_order():
+    got = crossings.figures(LOG)
+    assert got["rise_vns"] == [1.2845, 1.3115]
+    assert got["ready_us"] == [0.770335]
+    assert got["iq"] == [-1.1e-3]
+    assert "worst stress in xout: xdut.xout.xmp2 d-g 1.950 V" not in got
+    assert crossings.figures("garbled = x\n= 3\n") == {}
+
+
+def test_verdict_low_and_high_in_both_orders():
+    got = crossings.figures(LOG)
+    assert crossings.verdict("top33", got) == ["fall_vns", "duty_pct"]
+    got["duty_pct"].reverse()
+    got["fall_vns"] = [0.9, 2.5]
+    assert crossings.verdict("top33", got) == ["fall_vns", "duty_pct"]
+
+
+def test_verdict_missing_figure_is_missed():
+    got = crossings.figures(LOG)
+    del got["vpeak_v"]
+    assert "vpeak_v" in crossings.verdict("top33", got)
+    assert crossings.verdict("top18", {}) == list(crossings.LIMITS["top18"])
