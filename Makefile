@@ -3,11 +3,15 @@
 PYTHON ?= python3
 BUILD := build
 LOGIC_SO := $(BUILD)/logic/pislew_cosim.so
+HOLD_SO := $(BUILD)/logic_hold/pislew_cosim_hold.so
+# typical corner's codes, held at every corner for the uncompensated spread
+HOLD_N ?= 4
+HOLD_P ?= 2
 TOP_DECKS := top33 top18
 SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)
 BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
-.PHONY: all logic saves top crossings test signoff clean
+.PHONY: all logic saves top crossings spread test signoff clean
 
 all: logic saves
 
@@ -20,10 +24,18 @@ $(LOGIC_SO): rtl/pislew_cosim.v rtl/pislew_ctrl.sv
 	cd $(BUILD)/logic && ngspice -- vlnggen pislew_cosim.v pislew_ctrl.sv > vlnggen.log 2>&1
 	test -s $(LOGIC_SO) || { tail -20 $(BUILD)/logic/vlnggen.log; exit 1; }
 
+# the same logic with the enables held, for characterisation only
+$(HOLD_SO): rtl/pislew_cosim_hold.v rtl/pislew_ctrl.sv Makefile
+	rm -rf $(BUILD)/logic_hold && mkdir -p $(BUILD)/logic_hold
+	cp rtl/pislew_cosim_hold.v rtl/pislew_ctrl.sv $(BUILD)/logic_hold/
+	cd $(BUILD)/logic_hold && ngspice -- vlnggen pislew_cosim_hold.v pislew_ctrl.sv \
+	  -GN_CODE=$(HOLD_N) -GP_CODE=$(HOLD_P) > vlnggen.log 2>&1
+	test -s $(HOLD_SO) || { tail -20 $(BUILD)/logic_hold/vlnggen.log; exit 1; }
+
 # .save lists of the whole-circuit benches: every device terminal of the IP
 saves: $(SAVES)
 
-$(BUILD)/stress/%_save.sp: benches/%.sp cells/*.sp pislew/netlist.py pislew/savelist.py
+$(BUILD)/stress/%_save.sp: benches/%.sp benches/top_body.sp cells/*.sp pislew/netlist.py pislew/savelist.py
 	$(PYTHON) -m pislew.savelist $< --instance xdut --out $@ --extra $(BENCH_NODES)
 
 # the whole circuit at typical, both modes, every figure printed; a missed row
@@ -35,6 +47,10 @@ top: all
 	  grep -q "^bit_errors = " $(BUILD)/top/$$bench/spec/$$bench/tt/post.log || \
 	    { echo "top: the $$bench run gave no figures"; exit 1; }; \
 	done
+
+# calibrated and held-code 3.3 V slew spread over the corners, outside CI
+spread: all $(HOLD_SO)
+	$(PYTHON) -m pislew.spread --jobs 4 --hold $(HOLD_N) $(HOLD_P) --table doc/spread.md
 
 # both supply crossings of both modes at every corner, outside CI
 crossings: all

@@ -4,16 +4,16 @@ The locked corners move VDD and VDDIO together; the crossings pull them apart
 (VDD at its bottom with VDDIO at its top, and the reverse). Each run is one
 `signoff sim` of top33 or top18 in its own folder, and the figures are read
 back from the run's logs into a Markdown table (`make crossings`).
+
 """
 
 import argparse
 import concurrent.futures
 import datetime
-import glob
 import os
-import subprocess
 import sys
-import tomllib
+
+from . import sweep
 
 CROSSINGS = {
     "high_io": {"vdd": 1.62, "vddio33": 3.63, "vddio18": 1.98},
@@ -32,22 +32,6 @@ class CrossingError(RuntimeError):
     pass
 
 
-def figures(text):
-    """Every 'name = number' line of a log, in order, by name."""
-    out = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition("=")
-        name = name.strip()
-        if not sep or " " in name or not name:
-            continue
-        try:
-            number = float(value.split()[0])
-        except (ValueError, IndexError):
-            continue
-        out.setdefault(name, []).append(number)
-    return out
-
-
 def verdict(bench, values):
     """Names of the figures outside their limits; a missing figure counts as missed."""
     missed = []
@@ -64,22 +48,10 @@ def verdict(bench, values):
 def run_one(bench, corner, crossing, out_root):
     supplies = CROSSINGS[crossing]
     param = "vddio33" if bench == "top33" else "vddio18"
+    at = {"vdd": supplies["vdd"], param: supplies[param]}
     out = os.path.join(out_root, f"{bench}_{corner}_{crossing}")
-    command = ["signoff", "sim", "signoff/pislew.toml", bench, "--corner", corner,
-               "--samples", "0", "-j", "1", "--out", out,
-               "--at", f"vdd={supplies['vdd']}", "--at", f"{param}={supplies[param]}"]
-    done = subprocess.run(command, capture_output=True, text=True)
-    folder = f"{corner}_vdd_{supplies['vdd']}_{param}_{supplies[param]}"
-    logs = sorted(glob.glob(os.path.join(out, "spec", bench, folder, "*.log")))
-    values = {}
-    for path in logs:
-        with open(path) as handle:
-            for name, numbers in figures(handle.read()).items():
-                values.setdefault(name, []).extend(numbers)
-    if not logs or "bit_errors" not in values:
-        return {"bench": bench, "corner": corner, "crossing": crossing, "values": values,
-                "failed": f"no figures (signoff exit {done.returncode}); see {out}"}
-    return {"bench": bench, "corner": corner, "crossing": crossing, "values": values, "failed": None}
+    values, failed = sweep.run("signoff/pislew.toml", bench, corner, out, at)
+    return {"bench": bench, "corner": corner, "crossing": crossing, "values": values, "failed": failed}
 
 
 def _cell(values, name):
@@ -126,10 +98,7 @@ def main(argv=None):
     parser.add_argument("--table", default="doc/crossings.md")
     args = parser.parse_args(argv)
 
-    corners = args.corners
-    if not corners:
-        with open("signoff/pislew.limits.toml", "rb") as handle:
-            corners = [c["name"] for c in tomllib.load(handle)["corner"]]
+    corners = args.corners or sweep.corners("signoff/pislew.limits.toml")
     jobs = [(b, c, x) for b in args.benches for c in corners for x in CROSSINGS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run_one(*job, args.out), jobs))

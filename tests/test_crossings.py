@@ -1,4 +1,4 @@
-from pislew import crossings
+from pislew import crossings, sweep
 
 LOG = """\
 Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
@@ -16,16 +16,16 @@ iq = -1.1e-03 from= 3.8e-06 to= 3.99e-06
 
 
 def test_figures_reads_every_value_in_order():
-    got = crossings.figures(LOG)
+    got = sweep.figures(LOG)
     assert got["rise_vns"] == [1.2845, 1.3115]
     assert got["ready_us"] == [0.770335]
     assert got["iq"] == [-1.1e-3]
     assert "worst stress in xout: xdut.xout.xmp2 d-g 1.950 V" not in got
-    assert crossings.figures("garbled = x\n= 3\n") == {}
+    assert sweep.figures("garbled = x\n= 3\n") == {}
 
 
 def test_verdict_low_and_high_in_both_orders():
-    got = crossings.figures(LOG)
+    got = sweep.figures(LOG)
     assert crossings.verdict("top33", got) == ["fall_vns", "duty_pct"]
     got["duty_pct"].reverse()
     got["fall_vns"] = [0.9, 2.5]
@@ -33,7 +33,23 @@ def test_verdict_low_and_high_in_both_orders():
 
 
 def test_verdict_missing_figure_is_missed():
-    got = crossings.figures(LOG)
+    got = sweep.figures(LOG)
     del got["vpeak_v"]
     assert "vpeak_v" in crossings.verdict("top33", got)
     assert crossings.verdict("top18", {}) == list(crossings.LIMITS["top18"])
+
+
+def test_spread_takes_fastest_over_slowest_in_any_order():
+    from pislew import spread
+    runs = {"tt": {"edge_max_vns": [1.5], "edge_min_vns": [1.2]},
+            "ss": {"edge_max_vns": [1.0], "edge_min_vns": [0.75]},
+            "ff": {"edge_max_vns": [2.25], "edge_min_vns": [1.9]}}
+    assert spread.spread(runs) == (3.0, 2.25, 0.75)
+    assert spread.spread(dict(reversed(list(runs.items())))) == (3.0, 2.25, 0.75)
+    runs["ss"]["edge_min_vns"] = [0.0]
+    try:
+        spread.spread(runs)
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("a zero slew must fail")

@@ -1,4 +1,4 @@
-* Pislew whole-circuit stimulus and load, shared by top33 and top18 (VDDIO set by vio)
+* Pislew whole-circuit stimulus, load and run, shared by the whole-circuit decks (VDDIO set by vio)
 
 * supplies: VDD first, then VDDIO
 VVDD vdd 0 PWL(0 0 100n {vdd})
@@ -33,4 +33,24 @@ XLRDY ready 0 0 vdd vdd ready_ld sky130_fd_sc_hd__inv_1
 
 XDUT data resetn clk vref pad ready vdd vddio 0 pislew
 
+* run
+.include $ROOT/cells/pislew.sp
 
+* KLU and the analog trtol keep a whole run near a minute; gear, because trapezoidal
+* integration at this trtol rings into false stress peaks. The 1 ns step only caps
+* the idle stretches, edges are still resolved by the truncation error control
+.options klu method=gear xtrtol=7
+.tran 1n 1910n
+
+* calibration time
+.meas tran t_release WHEN v(resetn)={vdd/2} RISE=1
+.meas tran t_ready WHEN v(ready)={vdd/2} RISE=1
+.meas tran ready_us PARAM='(t_ready - t_release)*1e6'
+
+* the post script reads the raw file; quit keeps batch mode from running .tran twice
+.control
+set filetype=binary
+run
+write top.raw
+quit
+.endc
