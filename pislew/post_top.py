@@ -78,10 +78,22 @@ def run(args):
     for side in ("n", "p"):
         bits = [_vector(data, f"{args.instance}.en_{side}{k}")[-1] > vdd / 2 for k in range(4)]
         codes[side] = sum(1 << k for k, bit in enumerate(bits) if bit)
+    # ramp times, GO to each trip, from which the latched counts follow
+    t_go = _first_rise(t, _vector(data, f"{args.instance}.go"), vdd / 2, after=t_release)
+    if t_go is None:
+        raise SystemExit("post_top: GO never rises")
+    ramps = {}
+    for side in ("n", "p"):
+        t_trip = _first_rise(t, _vector(data, f"{args.instance}.{side}trip"), vdd / 2, after=t_go)
+        if t_trip is None:
+            raise SystemExit(f"post_top: {side.upper()}TRIP never rises after GO")
+        ramps[side] = t_trip - t_go
     vmid = _vector(data, f"{args.instance}.vmid")
     print(f"bits compared: {compared} after READY at {t_ready * 1e6:.3f} us")
     print(f"code_n = {codes['n']}")
     print(f"code_p = {codes['p']}")
+    print(f"ramp_n_ns = {ramps['n'] * 1e9:.2f}")
+    print(f"ramp_p_ns = {ramps['p'] * 1e9:.2f}")
     print(f"vmid_v = {float(np.median(vmid[t >= t_ready])):.4f}")
     print(f"settled swing: {low:.3f} to {high:.3f} V")
     print(f"bit_errors = {errors}")

@@ -34,6 +34,9 @@ def _write(path, pad_bits, code_n=5, code_p=10, ready_at=50e-9):
         for k in range(4):
             vec[f"v(xdut.en_{side}{k})"] = np.full_like(t, 1.8 * ((code >> k) & 1))
     vec["v(xdut.vmid)"] = np.full_like(t, 1.65)
+    vec["v(xdut.go)"] = np.where((t > 20e-9) & (t < 45e-9), 1.8, 0.0)
+    vec["v(xdut.ntrip)"] = np.where((t > 33e-9) & (t < 45e-9), 1.8, 0.0)
+    vec["v(xdut.ptrip)"] = np.where((t > 27e-9) & (t < 45e-9), 1.8, 0.0)
     vec["i(vvdd)"] = np.full_like(t, -1e-3)
     vec["i(vvddio)"] = np.full_like(t, -2e-3)
     names = list(vec)
@@ -65,6 +68,9 @@ def test_known_waveform(tmp_path, monkeypatch, capsys):
     fig = _figures(capsys.readouterr().out)
     assert fig["bit_errors"] == [0]
     assert fig["code_n"] == [5] and fig["code_p"] == [10]
+    # GO at 20 ns, NTRIP at 33 ns, PTRIP at 27 ns
+    assert fig["ramp_n_ns"] == pytest.approx([13.0], abs=0.05)
+    assert fig["ramp_p_ns"] == pytest.approx([7.0], abs=0.05)
     # 60% of 3.3 V over 60% of a 1.5 ns edge
     assert fig["rise_vns"] == pytest.approx([2.2, 2.2], rel=0.02)
     assert fig["fall_vns"] == pytest.approx([2.2, 2.2], rel=0.02)
