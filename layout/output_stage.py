@@ -5,6 +5,7 @@ import math
 import os
 
 import gdstk
+import numpy as np
 
 # GDS layer, datatype
 DIFF, TAP, NWELL, DNWELL = (65, 20), (65, 44), (64, 20), (64, 18)
@@ -68,48 +69,62 @@ class Layout:
         self.lib.write_gds(path)
 
 
-def mos(lay, x, y, kind, w, l, nf):
-    """A transistor of nf fingers along x, its lower left diffusion corner at (x, y).
+def mos(lay, x, y, kind, w, l, nf, flip=False):
+    """A transistor of nf fingers along x, drawn up from its source bar at y.
 
-    Every source and drain strip carries licons, li, mcons and a met1 strip
-    (even strips are sources); the gates join on a poly bar above the
-    diffusion, strapped in met1. Returns the strips' x spans, the met1 band they
-    share in y, and the gate strap's box.
+    The sources (even strips) join on a met1 bar along y, the drains on a met2
+    bar over the diffusion, and the gates on a poly bar beyond the diffusion,
+    strapped in met1. With flip the device is drawn downward from y. Returns
+    the boxes of the source bar, the drain bar and the gate strap, and the
+    device's extent.
     """
+    sign = -1 if flip else 1
+
+    def box(layer, x0, v0, x1, v1):
+        lay.rect(layer, x0, y + sign * v0, x1, y + sign * v1)
+        return (x0, min(y + sign * v0, y + sign * v1), x1, max(y + sign * v0, y + sign * v1))
+
     finger = w / nf
     pitch = l + SD
     length = nf * pitch + SD
-    top = y + finger
+    bottom = 0.8
+    top = bottom + finger
     implant = NSDM if kind == "n" else PSDM
+    box(DIFF, x, bottom, x + length, top)
+    box(implant, x - 0.125, bottom - 0.125, x + length + 0.125, top + 0.125)
 
-    lay.rect(DIFF, x, y, x + length, top)
-    lay.rect(implant, x - 0.125, y - 0.125, x + length + 0.125, top + 0.125)
-
-    strips = []
+    source = box(MET1, x, 0.0, x + length, 0.45)
+    drain = box(MET2, x, bottom - 0.03, x + length, top + 0.03)
     for k in range(nf + 1):
-        sx = x + k * pitch
-        cx = sx + SD / 2
-        lay.contacts(LICON, cx - CONTACT / 2, y + 0.04, cx + CONTACT / 2, top - 0.04, CONTACT, 0.17)
-        lay.rect(LI, cx - CONTACT / 2, y - 0.04, cx + CONTACT / 2, top + 0.04)
-        lay.contacts(MCON, cx - CONTACT / 2, y + 0.06, cx + CONTACT / 2, top - 0.06, CONTACT, 0.19)
-        lay.rect(MET1, cx - M1_STRIP / 2, y - 0.03, cx + M1_STRIP / 2, top + 0.03)
-        strips.append((cx - M1_STRIP / 2, cx + M1_STRIP / 2))
+        cx = x + k * pitch + SD / 2
+        x0, x1 = cx - CONTACT / 2, cx + CONTACT / 2
+        for v in np.arange(bottom + 0.04, top - 0.04 - CONTACT + 1e-9, 0.34):
+            box(LICON, x0, v, x1, v + CONTACT)
+        box(LI, x0, bottom - 0.04, x1, top + 0.04)
+        for v in np.arange(bottom + 0.06, top - 0.06 - CONTACT + 1e-9, 0.36):
+            box(MCON, x0, v, x1, v + CONTACT)
+        if k % 2 == 0:
+            box(MET1, cx - M1_STRIP / 2, 0.0, cx + M1_STRIP / 2, top + 0.03)
+        else:
+            box(MET1, cx - M1_STRIP / 2, bottom - 0.03, cx + M1_STRIP / 2, top + 0.03)
+            for v in np.arange(bottom + 0.115, top - 0.115 - VIA_SIZE + 1e-9, 0.32):
+                box(VIA, cx - VIA_SIZE / 2, v, cx + VIA_SIZE / 2, v + VIA_SIZE)
 
-    # gates and their bar
     bar_lo = top + 0.26
     bar_hi = bar_lo + 0.33
     for k in range(nf):
         gx = x + SD + k * pitch
-        lay.rect(POLY, gx, y - 0.13, gx + l, bar_lo)
-    lay.rect(POLY, x + SD, bar_lo, x + length - SD, bar_hi)
-    lay.rect(NPC, x + SD - 0.1, bar_lo - 0.02, x + length - SD + 0.1, bar_hi + 0.02)
-    lay.contacts(LICON, x + SD + 0.08, bar_lo + 0.08, x + length - SD - 0.08, bar_hi - 0.08, CONTACT, 0.17)
-    lay.rect(LI, x + SD, bar_lo + 0.08, x + length - SD, bar_hi - 0.08)
-    lay.contacts(MCON, x + SD + 0.06, bar_lo + 0.08, x + length - SD - 0.06, bar_hi - 0.08, CONTACT, 0.19)
-    gate = (x + SD, bar_lo + 0.05, x + length - SD, bar_hi - 0.05)
-    lay.rect(MET1, *gate)
-    return {"strips": strips, "band": (y - 0.03, top + 0.03), "gate": gate,
-            "box": (x - 0.125, y - 0.13, x + length + 0.125, bar_hi)}
+        box(POLY, gx, bottom - 0.13, gx + l, bar_lo)
+    box(POLY, x, bar_lo, x + length, bar_hi)
+    box(NPC, x - 0.1, bar_lo - 0.02, x + length + 0.1, bar_hi + 0.02)
+    for u in np.arange(x + 0.08, x + length - 0.08 - CONTACT + 1e-9, 0.34):
+        box(LICON, u, bar_lo + 0.08, u + CONTACT, bar_hi - 0.08)
+    box(LI, x, bar_lo + 0.08, x + length, bar_hi - 0.08)
+    for u in np.arange(x + 0.06, x + length - 0.06 - CONTACT + 1e-9, 0.36):
+        box(MCON, u, bar_lo + 0.08, u + CONTACT, bar_hi - 0.08)
+    gate = box(MET1, x, bar_lo + 0.05, x + length, bar_hi - 0.05)
+    extent = (x - 0.125, min(y, y + sign * bar_hi), x + length + 0.125, max(y, y + sign * bar_hi))
+    return {"source": source, "drain": drain, "gate": gate, "box": extent, "length": length}
 
 
 def tap(lay, x0, y0, x1, y1, kind):
@@ -186,48 +201,201 @@ def isolated_well(lay, x0, y0, x1, y1):
     return sides
 
 
+def via_stack(lay, x, y, top=MET3):
+    """met1 up to met2 (and met3) over a 0.4 um square centred at (x, y)."""
+    x0, y0, x1, y1 = x - 0.2, y - 0.2, x + 0.2, y + 0.2
+    lay.rect(MET1, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    lay.via(x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    lay.rect(MET2, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    if top == MET3:
+        lay.via2(x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+        lay.rect(MET3, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
+
+
+def row(lay, x, y, kind, blocks, flip=False, gap=0.8, tap_kind=None):
+    """Blocks (name, width, fingers) side by side, their source bars along y.
+
+    The source bars join in met1 and the drain bars in met2 across the gaps.
+    Returns each block's device boxes by name, and the row's extent."""
+    placed = []
+    for name, w, nf in blocks:
+        device = mos(lay, x, y, kind, w, 0.15, nf, flip=flip)
+        placed.append((name, device))
+        x += device["length"] + gap
+    first, last = placed[0][1], placed[-1][1]
+    lay.rect(MET1, first["source"][0], first["source"][1], last["source"][2], last["source"][3])
+    for (_, left), (_, right) in zip(placed, placed[1:]):
+        lo = max(left["drain"][1], right["drain"][1])
+        hi = min(left["drain"][3], right["drain"][3])
+        lay.rect(MET2, left["drain"][2], lo, right["drain"][0], hi)
+    x0 = min(d["box"][0] for _, d in placed)
+    x1 = max(d["box"][2] for _, d in placed)
+    y0 = min(d["box"][1] for _, d in placed)
+    y1 = max(d["box"][3] for _, d in placed)
+    # one implant over the row, so the gaps carry no notches
+    sign = -1 if flip else 1
+    tall = max(d["drain"][3] - d["drain"][1] for _, d in placed) - 0.06
+    edge = y + sign * (0.8 - 0.125)
+    far = y + sign * (0.8 + tall + 0.125)
+    lay.rect(NSDM if kind == "n" else PSDM, x0, min(edge, far), x1, max(edge, far))
+
+    # blocks of one gate net share their strap
+    for (left_name, left), (right_name, right) in zip(placed, placed[1:]):
+        if left_name == right_name:
+            lay.rect(MET1, left["gate"][2], left["gate"][1], right["gate"][0], left["gate"][3])
+
+    # a tap strip along the source bar, outside it, for latch-up
+    if tap_kind:
+        t0, t1 = y - sign * 0.15, y - sign * 0.65
+        tap(lay, x0, min(t0, t1), x1, max(t0, t1), tap_kind)
+        lay.rect(MET1, x0, min(y, t0), x1, max(y, t0))
+    return placed, (x0, y0, x1, y1)
+
+
+def well_taps(lay, box, y, kind, flip=False):
+    """Taps at both ends of a row, tied to its source bar at y."""
+    sign = -1 if flip else 1
+    taps = []
+    for x0 in (box[0] - 1.4, box[2] + 0.6):
+        t0, t1 = y + sign * 0.8, y + sign * 3.0
+        tap(lay, x0, min(t0, t1), x0 + 0.8, max(t0, t1), kind)
+        lay.rect(MET1, x0, min(y, y + sign * 0.8), x0 + 0.8, max(y, y + sign * 0.8))
+        lay.rect(MET1, min(x0, box[0]), min(y, y + sign * 0.45), max(x0 + 0.8, box[2]), max(y, y + sign * 0.45))
+        taps.append((x0, min(t0, t1), x0 + 0.8, max(t0, t1)))
+    return taps
+
+
+def gate_tracks(lay, placed, nets, y_track, step, flip=False):
+    """Each block's gate strap up (or down) to a met3 track for its net."""
+    sign = -1 if flip else 1
+    tracks = {}
+    for k, net in enumerate(nets):
+        tracks[net] = y_track + sign * k * step
+    spans = {net: [] for net in nets}
+    for name, device in placed:
+        gx0, gy0, gx1, gy1 = device["gate"]
+        cx = (gx0 + gx1) / 2
+        ty = tracks[name]
+        pad = (cx - 0.2, gy0, cx + 0.2, gy1 + 0.2) if not flip else (cx - 0.2, gy0 - 0.2, cx + 0.2, gy1)
+        lay.rect(MET1, *pad)
+        lay.via(*pad)
+        lay.rect(MET2, cx - 0.2, min(pad[1], ty - 0.25), cx + 0.2, max(pad[3], ty + 0.25))
+        lay.via2(cx - 0.25, ty - 0.25, cx + 0.25, ty + 0.25)
+        spans[name].append(cx)
+    boxes = {}
+    for net, xs in spans.items():
+        ty = tracks[net]
+        boxes[net] = (min(xs) - 0.4, ty - 0.25, max(xs) + 0.4, ty + 0.25)
+        lay.rect(MET3, *boxes[net])
+    return boxes
+
+
+def stack(lay):
+    """Both sides' switch legs and cascodes, the PAD bus and the wells."""
+    # P switches, interleaved in units of 8.4 um (two 4.2 um fingers), base at the ends
+    p_blocks = [("PG1", 40, 8), ("PG5", 33.6, 8), ("PG4", 16.8, 4), ("PG3", 8.4, 2), ("PG2", 8.4, 2),
+                ("PG3", 8.4, 2), ("PG4", 16.8, 4), ("PG5", 33.6, 8), ("PG1", 40, 8)]
+    y_a = 20.0
+    p_row, p_box = row(lay, 6.0, y_a, "p", p_blocks, tap_kind="n")
+    p_gates = gate_tracks(lay, p_row, ["PG1", "PG2", "PG3", "PG4", "PG5"], p_box[3] + 1.0, 0.9)
+
+    well_taps(lay, p_box, y_a, "n")
+    lay.rect(NWELL, p_box[0] - 1.8, y_a - 0.85, p_box[2] + 1.8, p_box[3] - 0.2)
+
+    # cascode MP2 below, drawn downward from its source bar (X), in its own n-well on X
+    y_b = y_a - 3.0
+    c_row, c_box = row(lay, 2.0, y_b, "p", [("PB", 500, 50), ("PB", 500, 50)], flip=True, tap_kind="n")
+    well_taps(lay, c_box, y_b, "n", flip=True)
+    lay.rect(NWELL, c_box[0] - 1.8, c_box[1] + 0.2, c_box[2] + 1.8, y_b + 0.85)
+
+    # X: the switches' drain bar down to the cascode's source bar
+    for name, device in p_row:
+        cx = (device["drain"][0] + device["drain"][2]) / 2
+        lay.rect(MET2, cx - 0.3, y_b - 0.45, cx + 0.3, device["drain"][1] + 0.5)
+        lay.via(cx - 0.3, y_b - 0.45, cx + 0.3, y_b)
+
+    # cascode MN2 in an isolated p-well on Y, 4.5 um of deep n-well clearance below the X well
+    y_c = c_box[1] + 0.2 - 4.5 - 1.03 - 1.2 - 6.8
+    n_row, n_box = row(lay, 2.0, y_c, "n", [("NB", 200, 40), ("NB", 200, 40)], tap_kind="p")
+    inner = (n_box[0] - 1.0, y_c - 1.2, n_box[2] + 1.0, n_box[3] + 0.4)
+    ring = isolated_well(lay, *inner)
+    ring_tap = (ring[1][0] + 0.6, ring[1][1] + 0.5, ring[1][2] - 0.6, ring[1][1] + 1.0)
+    tap(lay, *ring_tap, "n")
+
+    # PAD: both cascodes' drain bars under one met3 plate
+    pad_box = (min(n_box[0], c_box[0]), n_row[0][1]["drain"][1] + 0.2,
+               max(n_box[2], c_box[2]), c_row[0][1]["drain"][3] - 0.2)
+    lay.rect(MET3, *pad_box)
+    for _, device in c_row + n_row:
+        x0, y0, x1, y1 = device["drain"]
+        lay.via2(x0 + 0.3, y0 + 0.2, x1 - 0.3, y1 - 0.2)
+
+    # N switches below the ring, drawn downward from their source bar (VSS)
+    n_blocks = [("NG1", 10, 6), ("NG5", 6.4, 4), ("NG4", 3.2, 2), ("NG3", 1.6, 1), ("NG2", 1.6, 1),
+                ("NG3", 1.6, 1), ("NG4", 3.2, 2), ("NG5", 6.4, 4), ("NG1", 10, 6)]
+    y_d = ring[0][1] - 0.34 - 0.2 - 0.65
+    s_row, s_box = row(lay, 8.0, y_d, "n", n_blocks, flip=True, tap_kind="p")
+    s_gates = gate_tracks(lay, s_row, ["NG1", "NG2", "NG3", "NG4", "NG5"], s_box[1] - 1.0, 0.9, flip=True)
+
+    # Y: the switches' drain bars up to the cascode's source bar
+    for name, device in s_row:
+        cx = (device["drain"][0] + device["drain"][2]) / 2
+        lay.rect(MET2, cx - 0.3, device["drain"][3] - 0.5, cx + 0.3, y_c + 0.45)
+        lay.via(cx - 0.3, y_c, cx + 0.3, y_c + 0.45)
+
+    # the ring's n tap to VDDIO, up the left side in met3
+    trunk_x = min(p_box[0], c_box[0], n_box[0]) - 4.0
+    lay.rect(MET1, trunk_x - 0.3, y_a, p_box[0], y_a + 0.45)
+    via_stack(lay, trunk_x, y_a + 0.225)
+    via_stack(lay, trunk_x, (ring_tap[1] + ring_tap[3]) / 2)
+    lay.rect(MET1, trunk_x - 0.3, ring_tap[1], ring_tap[2], ring_tap[3])
+    lay.rect(MET3, trunk_x - 0.25, (ring_tap[1] + ring_tap[3]) / 2 - 0.25, trunk_x + 0.25, y_a + 0.475)
+    return {"p_row": p_row, "p_gates": p_gates, "c_row": c_row, "n_row": n_row, "s_row": s_row,
+            "s_gates": s_gates, "pad": pad_box}
+
+
+def stack_probe(path):
+    lay = Layout("stack")
+    drawn = stack(lay)
+    for net, b in list(drawn["p_gates"].items()) + list(drawn["s_gates"].items()):
+        lay.pin(MET3, net, *b)
+    lay.pin(MET1, "VDDIO", *drawn["p_row"][0][1]["source"])
+    lay.pin(MET1, "VSS", *drawn["s_row"][0][1]["source"])
+    lay.pin(MET1, "PB", *drawn["c_row"][0][1]["gate"])
+    lay.pin(MET1, "NB", *drawn["n_row"][0][1]["gate"])
+    lay.pin(MET3, "PAD", *drawn["pad"])
+    lay.save(path)
+
+
 def probe(path):
     lay = Layout("probe")
     n = mos(lay, 0, 0, "n", 2.0, 0.15, 2)
-    # drains (odd strips) to a met2 bus, sources to a met1 bar below
-    lay.rect(MET1, n["strips"][0][0], -1.0, n["strips"][-1][1], -0.6)
-    for k, (a, b) in enumerate(n["strips"]):
-        if k % 2 == 0:
-            lay.rect(MET1, a, -0.8, b, n["band"][0])
-    tap(lay, -0.2, -2.2, 1.6, -1.6, "p")
-    lay.rect(MET1, 0.0, -1.6, 0.4, -1.0)
-    lay.pin(MET1, "VSS", 0.0, -1.0, 0.4, -0.6)
-    drain = n["strips"][1]
-    lay.pin(MET1, "D", drain[0], 0.5, drain[1], 1.0)
-    lay.pin(MET1, "G", n["gate"][0], n["gate"][1], n["gate"][2], n["gate"][3])
+    tap(lay, 0, -1.2, 1.0, -0.6, "p")
+    lay.rect(MET1, 0, -0.6, 0.4, 0.0)
+    lay.pin(MET1, "VSS", *n["source"])
+    lay.pin(MET2, "D", *n["drain"])
+    lay.pin(MET1, "G", *n["gate"])
 
-    # pmos in its own n-well, tied by an n tap
-    x0 = 4.0
-    p = mos(lay, x0, 0, "p", 2.0, 0.15, 2)
-    lay.rect(NWELL, x0 - 0.2, -1.9, x0 + 1.55, 1.6)
-    tap(lay, x0, -1.5, x0 + 1.0, -1.0, "n")
-    lay.pin(MET1, "NW", x0, -1.5, x0 + 1.0, -1.0)
-    lay.pin(MET1, "D2", p["strips"][1][0], 0.5, p["strips"][1][1], 1.0)
-    lay.pin(MET1, "S2", p["strips"][0][0], 0.2, p["strips"][0][1], 0.6)
-    lay.rect(MET1, p["strips"][0][0], -0.6, p["strips"][2][1], -0.3)
-    for k in (0, 2):
-        lay.rect(MET1, p["strips"][k][0], -0.4, p["strips"][k][1], 0.0)
+    # pmos in its own n-well, drawn downward
+    p = mos(lay, 4.0, 4.0, "p", 2.0, 0.15, 2, flip=True)
+    lay.rect(NWELL, 3.6, p["box"][1] - 0.4, 6.0, 5.4)
+    tap(lay, 4.0, 4.6, 5.0, 5.1, "n")
+    lay.pin(MET1, "NW", 4.0, 4.6, 5.0, 5.1)
+    lay.pin(MET2, "D2", *p["drain"])
+    lay.pin(MET1, "S2", *p["source"])
     lay.pin(MET1, "G2", *p["gate"])
 
     # nmos in an isolated p-well
     x0 = 13.0
-    ring = isolated_well(lay, x0 - 0.6, -2.2, x0 + 2.2, 1.6)
+    ring = isolated_well(lay, x0 - 0.6, -2.2, x0 + 2.2, 3.6)
     q = mos(lay, x0, 0, "n", 2.0, 0.15, 2)
     tap(lay, x0, -1.5, x0 + 1.0, -1.0, "p")
     lay.pin(MET1, "PW", x0, -1.5, x0 + 1.0, -1.0)
     bottom = ring[0]
     tap(lay, bottom[0] + 0.5, bottom[1] + 0.5, bottom[2] - 0.5, bottom[1] + 1.0, "n")
     lay.pin(MET1, "DW", bottom[0] + 0.5, bottom[1] + 0.5, bottom[0] + 1.5, bottom[1] + 1.0)
-    lay.pin(MET1, "D3", q["strips"][1][0], 0.5, q["strips"][1][1], 1.0)
-    lay.pin(MET1, "S3", q["strips"][0][0], 0.2, q["strips"][0][1], 0.6)
-    lay.rect(MET1, q["strips"][0][0], -0.6, q["strips"][2][1], -0.3)
-    for k in (0, 2):
-        lay.rect(MET1, q["strips"][k][0], -0.4, q["strips"][k][1], 0.0)
+    lay.pin(MET2, "D3", *q["drain"])
+    lay.pin(MET1, "S3", *q["source"])
     lay.pin(MET1, "G3", *q["gate"])
 
     # resistor and MIM capacitor
@@ -243,10 +411,12 @@ def probe(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/gds/output_stage.gds")
-    parser.add_argument("--probe", action="store_true")
+    parser.add_argument("--probe", choices=["devices", "stack"])
     args = parser.parse_args(argv)
-    if args.probe:
+    if args.probe == "devices":
         probe(args.out)
+    elif args.probe == "stack":
+        stack_probe(args.out)
 
 
 if __name__ == "__main__":
