@@ -52,6 +52,10 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Negative delays.** A `meas ... rise=2` counted a crossing during the supply ramp. Fix: every measure is windowed with `td=`.
 
+**Settled swing taken mid-edge.** The whole-circuit post script took PAD's settled levels at the ends of 5 ns slots, where PAD was still moving at the slow corners, so the 20 % and 80 % levels moved with the edge they were to judge. Fix: the pattern now opens with 25 ns at each level, and the levels are taken over the last 2 ns of those runs, where PAD must move less than 20 mV or the run fails.
+
+**Stress peaks from the integrator.** Trapezoidal integration at `xtrtol=7` gave 2.59 V on the X clamp's enable at ff_hot. Fix: stress-judging decks run under `method=gear`. Checked once at ff_hot on the landed tree: gear with `xtrtol=7` gives 2.321 V, trapezoidal with the default trtol 2.375 V, with the same worst devices (the P detector's comparator, drain to bulk), and the gear run is 30 % faster.
+
 ## Comparator and PVT detectors
 
 **Kickback into VREF.** The first decision was 20 mV wrong because the input pair's gate coupling disturbed VREF's 1 kohm source, which had no capacitance on it. Fix: a MOS filter capacitor on VREF inside each detector, matched to the ramp node.
@@ -79,6 +83,20 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Sink against clamp (open).** A weak sink on the divider left VMID at 0.42 V in 1.8 V mode; a strong one lets VDDIO - VMID reach 2.2 V in the gap before MODE33 rises. A passive diode clamp cannot both stay off at VDDIO/2 (ff) and lift VMID by 1.9 V (ss_cold). Next: an active clamp that the 1.8 V mode switches off.
 
 **Benches.** The GO inverter crossed VDD/2 during the VDD ramp, so the GO time read as zero. Fix: GO is timed from after the supplies are up.
+
+## VREF monitor
+
+**Threshold too close to VREF.** The first monitor, a long 1/1 um NMOS on VREF against a 1 uA PMOS load, flagged VREF as missing below 0.64-0.73 V over the corners, only 0.17 V under the 0.9 V reference at ss_cold. Fix: a 2/0.5 um lvt NMOS, which trips at 0.46-0.58 V (`benches/vref_monitor.sp`, five corners, schematic), under the ramp comparators' own trip level.
+
+## Layout
+
+**li enclosure of licon.** The first drawn transistor failed li.5 in both decks: the li strips ended flush with the licon arrays. Fix: li runs 0.08 um past the first and last licon of each strip and bar.
+
+**Implant notches between blocks.** Legs drawn as separate blocks 0.6 um apart left p+ implant gaps of 0.35 um (psdm.1, 0.38 um). Fix: one implant over each row of blocks.
+
+**Latch-up spacing.** A 45 um row of P switches with n taps only at its ends failed LU.3 (p-diffusion within 15 um of an n tap). Fix: a tap strip along each row's source bar, merged with it in met1.
+
+**Single-finger gates.** A one-finger device's poly bar was only 0.15 um long, too short for its li (li.1), so its gate was left open and LVS lost it. Fix: the gate bar spans the whole device.
 
 ## Whole circuit
 
