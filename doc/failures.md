@@ -54,7 +54,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Settled swing taken mid-edge.** The whole-circuit post script took PAD's settled levels at the ends of 5 ns slots, where PAD was still moving at the slow corners, so the 20 % and 80 % levels moved with the edge they were to judge. Fix: the pattern now opens with 25 ns at each level, and the levels are taken over the last 2 ns of those runs, where PAD must move less than 20 mV or the run fails.
 
-**Stress peaks from the integrator.** Trapezoidal integration at `xtrtol=7` gave 2.59 V on the X clamp's enable at ff_hot. Fix: stress-judging decks run under `method=gear`. Checked once at ff_hot on the landed tree: gear with `xtrtol=7` gives 2.321 V, trapezoidal with the default trtol 2.375 V, with the same worst devices (the P detector's comparator, drain to bulk), and the gear run is 30 % faster.
+**Stress peaks from the integrator.** Trapezoidal integration at `xtrtol=7` gave 2.59 V on the X clamp's enable at ff_hot. Fix: stress-judging decks run under `method=gear`. Checked once at ff_hot on the landed tree: gear with `xtrtol=7` gives 2.321 V, trapezoidal with the default trtol 2.375 V, with the same worst devices (the P detector's comparator, drain to bulk); the gear run took 5.0 minutes for its three runs, the default-trtol one 7.2.
 
 ## Comparator and PVT detectors
 
