@@ -9,9 +9,12 @@ HOLD_N ?= 4
 HOLD_P ?= 2
 TOP_DECKS := top33 top18
 SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)
+# power-up benches, both supply orders
+POWER_UP_DECKS := power_up_vdd_first power_up_vddio_first
+SAVES += $(POWER_UP_DECKS:%=$(BUILD)/stress/%_save.sp)
 BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
-.PHONY: all logic saves top crossings spread test signoff clean
+.PHONY: all logic saves top crossings spread test signoff clean tables layout
 
 all: logic saves
 
@@ -55,6 +58,14 @@ spread: all $(HOLD_SO)
 # both supply crossings of both modes at every corner, outside CI
 crossings: all
 	$(PYTHON) -m pislew.crossings --jobs 4 --table doc/crossings.md
+
+# large-signal delay tables of the stage and pre-drivers at the five corners, and the slew-table plot
+tables:
+	$(PYTHON) -m pislew.tables --out $(BUILD)/tables --plot doc/slew_table.png
+
+# output stage layout, drawn by one gdstk script
+layout:
+	$(PYTHON) layout/output_stage.py --out $(BUILD)/gds/output_stage.gds
 
 test: all
 	$(PYTHON) -m pytest -q tests

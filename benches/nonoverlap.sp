@@ -3,6 +3,7 @@
 * edges, 200 Mb/s alternating. DP0 drives the level shifter (VMID from a kit poly divider
 * with 100 pF MOS decap, charged at start), DN0 drives its replica (VMID=VSS, VDDIO=VDD);
 * each shifter output drives a pre-driver first stage. Dead time at VDD/2 crossings.
+* The peak device voltage of the non-overlap comes from pislew.post_block on block.raw.
 VDD VDD 0 PWL(0 0 1n {vdd})
 VIO VDDIO 0 PWL(0 0 1n {vddio33})
 XR1 VDDIO VMID VMID sky130_fd_pr__res_high_po_0p35 l=30
@@ -20,9 +21,12 @@ XLP1 L1 DP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 p
 XLN1 L1 DP VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 XLP2 L2 DN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 XLN2 L2 DN 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+.options method=gear
 .tran 2p 22n
 .control
+set filetype=binary
 run
+write block.raw
 let half = v(vdd)[length(v(vdd))-1]/2
 meas tran tdnf when v(dn0)=$&half td=12n fall=1
 meas tran tdpf when v(dp0)=$&half td=12n fall=1

@@ -1,13 +1,13 @@
-* predriver bench: DP to PG and DN to NG delay, gate edges at the load, P-side peak voltage
+* predriver bench: DP to PG and DN to NG delay, gate edges at the stage, P-side peak voltage
 * Supplies ramp in 1 ns (3.3 V mode). VMID from a kit poly divider with 100 pF of MOS decap
 * (charged at start). DP and DN come from their real sources: the level shifter (VMID..VDDIO)
 * and its replica (0..VDD), fed from one 0..VDD data source through 200 ohm, 100 ps edges,
-* 200 Mb/s. Enables static: legs 2, 4, 5 on, leg 3 off, on both sides.
-* Loads (output stage gate estimate, kit MIM at about 2 fF/um2, to the leg's source rail):
-* PG1..PG5 1.0, 0.045, 0.09, 0.18, 0.36 pF to VDDIO; NG1..NG5 0.5, 0.022, 0.045, 0.09,
-* 0.18 pF to VSS; PDAT and NDAT 30 fF.
+* 200 Mb/s. Enables static: legs 2, 4, 5 on, leg 3 off, on both sides. HOLD is low (VMID).
+* Load: the output stage itself with the wire estimates of the top level, into 5 ohm and 10 pF.
 VDD VDD 0 PWL(0 0 1n {vdd})
 VIO VDDIO 0 PWL(0 0 1n {vddio33})
+VMODE MODE_SRC 0 PWL(0 0 1n {vdd})
+RMODE MODE_SRC MODE33 200
 XR1 VDDIO VMID VMID sky130_fd_pr__res_high_po_0p35 l=30
 XR2 VMID 0 0 sky130_fd_pr__res_high_po_0p35 l=30
 XCD1 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
@@ -19,20 +19,18 @@ RIN1 INS IN1 200
 RIN2 INS IN2 200
 XLS IN1 DP VMID VDDIO VDD 0 level_shifter
 XREP IN2 DN 0 VDD VDD 0 level_shifter
-XPP DP VDDIO VMID VDDIO VDDIO PG1 PG2 PG3 PG4 PG5 PDAT VMID VDDIO predriver_p
+XPP DP VDDIO VMID VDDIO VDDIO VMID PG1 PG2 PG3 PG4 PG5 PDAT VMID VDDIO predriver_p
 XPN DN VDD 0 VDD VDD NG1 NG2 NG3 NG4 NG5 NDAT VDD 0 predriver_n
-XCP1 VDDIO PG1 sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
-XCP2 VDDIO PG2 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-XCP3 VDDIO PG3 sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
-XCP4 VDDIO PG4 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
-XCP5 VDDIO PG5 sky130_fd_pr__cap_mim_m3_1 w=13.42 l=13.42
-XCN1 NG1 0 sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-XCN2 NG2 0 sky130_fd_pr__cap_mim_m3_1 w=3.32 l=3.32
-XCN3 NG3 0 sky130_fd_pr__cap_mim_m3_1 w=4.74 l=4.74
-XCN4 NG4 0 sky130_fd_pr__cap_mim_m3_1 w=6.71 l=6.71
-XCN5 NG5 0 sky130_fd_pr__cap_mim_m3_1 w=9.49 l=9.49
-XCPD VDDIO PDAT sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-XCND NDAT 0 sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+XOUT PAD PG1 PG2 PG3 PG4 PG5 NG1 NG2 NG3 NG4 NG5 PDAT NDAT MODE33 VMID VMID VDDIO VDD 0 output_stage
+Cwpg1 PG1 0 60f
+Cwng1 NG1 0 60f
+Cwpad PAD 0 100f
+RPAD PAD CAP 5
+CPAD CAP 0 10p
+.include $ROOT/cells/output_stage.sp
+.include $ROOT/cells/level_shifter.sp
+.include $ROOT/cells/predriver_p.sp
+.include $ROOT/cells/predriver_n.sp
 .tran 2p 22n
 .control
 run

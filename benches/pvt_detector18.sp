@@ -7,7 +7,7 @@ pvt_detector18: N and P ramp times in the 1.8 V mode
 VDD vdd 0 pwl(0 0 100n {vdd})
 VIO vddio 0 pwl(0 0 200n 0 1200n {vddio18})
 VSS vss 0 0
-XBIAS vddio vdd vss vmid mode33 biasok vddio_detector
+XBIAS vddio vdd vss vmid mode33 biasok hold vddio_detector
 XRL vddio vmid vmid sky130_fd_pr__res_high_po_0p35 l=2.5
 XLB1 mode33 vss vss vdd vdd mode33b sky130_fd_sc_hd__inv_1
 XLB2 biasok vss vss vdd vdd biasokb sky130_fd_sc_hd__inv_1
@@ -22,9 +22,12 @@ XN go ck vref ntrip vdd vss pvt_detector_n
 XP go ck vref ptrip vddio vmid vdd vss pvt_detector_p
 XLN ntrip vss vss vdd vdd ntripb sky130_fd_sc_hd__inv_1
 XLP ptrip vss vss vdd vdd ptripb sky130_fd_sc_hd__inv_1
+.options method=gear
 .tran 50p 4u
 .control
+set filetype=binary
 run
+write block.raw
 meas tran tgo when v(go)={vdd/2} rise=1 from=2400n
 meas tran tn when v(ntrip)={vdd/2} rise=1 from=2501n
 meas tran tp when v(ptrip)={vdd/2} rise=1 from=2501n

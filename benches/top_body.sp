@@ -5,24 +5,24 @@ VVDD vdd 0 PWL(0 0 100n {vdd})
 VVDDIO vddio 0 PWL(0 0 100n 0 300n {vio})
 
 * bench sources through 200 ohm with 100 ps edges
-* DATA from 1650 ns at 5 ns a bit: 11111 00000 (settled levels), then
-* 1101001110010110001101011010101010101010 (24 mixed bits, 16 alternating)
+* DATA from 1650 ns at 5 ns a bit: 24 mixed bits, 16 alternating, then 25 ns at
+* each level for the settled swing: 1101001110010110001101011010101010101010 11111 00000
 VRST resetn_src 0 PWL(0 0 400n 0 400.1n {vdd})
 RRST resetn_src resetn 200
 VCLK clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
 RCLK clk_src clk 200
 VREFS vref_src 0 {vref_v}
 RREF vref_src vref 1k
-VDATA data_src 0 PWL(0.0n 0 1650.0n 0 1650.1n {vdd} 1675.0n {vdd} 1675.1n 0 1700.0n 0
-+ 1700.1n {vdd} 1710.0n {vdd} 1710.1n 0 1715.0n 0 1715.1n {vdd} 1720.0n {vdd} 1720.1n 0
-+ 1730.0n 0 1730.1n {vdd} 1745.0n {vdd} 1745.1n 0 1755.0n 0 1755.1n {vdd} 1760.0n {vdd}
-+ 1760.1n 0 1765.0n 0 1765.1n {vdd} 1775.0n {vdd} 1775.1n 0 1790.0n 0 1790.1n {vdd}
-+ 1800.0n {vdd} 1800.1n 0 1805.0n 0 1805.1n {vdd} 1810.0n {vdd} 1810.1n 0 1815.0n 0
-+ 1815.1n {vdd} 1825.0n {vdd} 1825.1n 0 1830.0n 0 1830.1n {vdd} 1835.0n {vdd} 1835.1n 0
-+ 1840.0n 0 1840.1n {vdd} 1845.0n {vdd} 1845.1n 0 1850.0n 0 1850.1n {vdd} 1855.0n {vdd}
-+ 1855.1n 0 1860.0n 0 1860.1n {vdd} 1865.0n {vdd} 1865.1n 0 1870.0n 0 1870.1n {vdd}
-+ 1875.0n {vdd} 1875.1n 0 1880.0n 0 1880.1n {vdd} 1885.0n {vdd} 1885.1n 0 1890.0n 0
-+ 1890.1n {vdd} 1895.0n {vdd} 1895.1n 0)
+VDATA data_src 0 PWL(0.0n 0 1650.0n 0 1650.1n {vdd} 1660.0n {vdd} 1660.1n 0 1665.0n 0
++ 1665.1n {vdd} 1670.0n {vdd} 1670.1n 0 1680.0n 0 1680.1n {vdd} 1695.0n {vdd} 1695.1n 0
++ 1705.0n 0 1705.1n {vdd} 1710.0n {vdd} 1710.1n 0 1715.0n 0 1715.1n {vdd} 1725.0n {vdd}
++ 1725.1n 0 1740.0n 0 1740.1n {vdd} 1750.0n {vdd} 1750.1n 0 1755.0n 0 1755.1n {vdd}
++ 1760.0n {vdd} 1760.1n 0 1765.0n 0 1765.1n {vdd} 1775.0n {vdd} 1775.1n 0 1780.0n 0
++ 1780.1n {vdd} 1785.0n {vdd} 1785.1n 0 1790.0n 0 1790.1n {vdd} 1795.0n {vdd} 1795.1n 0
++ 1800.0n 0 1800.1n {vdd} 1805.0n {vdd} 1805.1n 0 1810.0n 0 1810.1n {vdd} 1815.0n {vdd}
++ 1815.1n 0 1820.0n 0 1820.1n {vdd} 1825.0n {vdd} 1825.1n 0 1830.0n 0 1830.1n {vdd}
++ 1835.0n {vdd} 1835.1n 0 1840.0n 0 1840.1n {vdd} 1845.0n {vdd} 1845.1n 0 1850.0n 0
++ 1850.1n {vdd} 1875.0n {vdd} 1875.1n 0)
 RDATA data_src data 200
 
 * board load

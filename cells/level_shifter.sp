@@ -38,8 +38,8 @@ XMPCB MB VMID HB HB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12
 * latch between VDDIO and VMID
 XMP1A HA HB VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak enough for the stack to win
 XMP1B HB HA VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as A
-XMN5A HA HB VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ finishes H down to VMID
-XMN5B HB HA VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as A
+XMN5A HA HB VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ finishes H down to VMID
+XMN5B HB HA VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as A
 * high-domain edge assist. After HB falls (IN low), HA is pulled up for about three
 * inverter delays by MPSA+MPWA; after HA falls, HB likewise. The window closes before the
 * next edge, so the assist never fights a stack. First inverters trip high (strong P) to

@@ -30,17 +30,17 @@ XMP5 DN0 NONB VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 as=0.754 ad=0.754 ps=
 * P delay chain: DP0 -> 3 inverters -> PD (= P_ON delayed); long channels set the delay
 XMN6 P1 DP0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
 XMP6 P1 DP0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
-XMN7 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
-XMP7 P2 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
-XMN8 PD P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
-XMP8 PD P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
+XMN7 P2 P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.2 as=0.189 ad=0.189 ps=1.88 pd=1.88 $ delay stage, tapers into the last
+XMP7 P2 P1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ delay stage, tapers into the last
+XMN8 PD P2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.2 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ holds PD against the NOR's Miller kick
+XMP8 PD P2 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ 2x N
 * N delay chain: DN0 -> 4 inverters -> ND (= N_ON delayed)
 XMN9 N1 DN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
 XMP9 N1 DN0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
 XMN10 N2 N1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
 XMP10 N2 N1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
-XMN11 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
-XMP11 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
-XMN12 ND N3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ delay stage
-XMP12 ND N3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ delay stage
+XMN11 N3 N2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.2 as=0.189 ad=0.189 ps=1.88 pd=1.88 $ delay stage, tapers into the last
+XMP11 N3 N2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.2 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ delay stage, tapers into the last
+XMN12 ND N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.2 as=0.377 ad=0.377 ps=3.18 pd=3.18 $ holds ND against the NOR's Miller kick
+XMP12 ND N3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.6 l=0.2 as=0.754 ad=0.754 ps=5.78 pd=5.78 $ 2x N
 .ends nonoverlap

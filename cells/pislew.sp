@@ -14,16 +14,16 @@ XMDN2 data_i data_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 p
 * clock buffer for the detectors and the logic
 XMCP1 clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ light load on the 200 ohm source
 XMCN1 clk_b CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ mid-rail threshold
-XMCP2 clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ drives two comparators and the logic input
-XMCN2 clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3x
+XMCP2 clk_i clk_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 $ 150-250 ps edges: a sharper clock kicks the gates it drives over VDD
+XMCN2 clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.218 ad=0.218 ps=2.08 pd=2.08 $ half the PMOS
 
 * data path
 XNOV data_i dp0 dn0 VDD VSS nonoverlap
 XLSP dp0 dp VMID VDDIO VDD VSS level_shifter
 XLSN dn0 dn VSS VDD VDD VSS level_shifter
-XPDP dp ep2 ep3 ep4 ep5 pg1 pg2 pg3 pg4 pg5 pdat VMID VDDIO predriver_p
+XPDP dp ep2 ep3 ep4 ep5 hold pg1 pg2 pg3 pg4 pg5 pdat VMID VDDIO predriver_p
 XPDN dn en_n0 en_n1 en_n2 en_n3 ng1 ng2 ng3 ng4 ng5 ndat VDD VSS predriver_n
-XOUT PAD pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat VMID VDDIO VDD VSS output_stage
+XOUT PAD pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 hold VMID VDDIO VDD VSS output_stage
 
 * P enables into the VMID..VDDIO domain
 XLSE0 en_p0 ep2 VMID VDDIO VDD VSS level_shifter
@@ -32,7 +32,7 @@ XLSE2 en_p2 ep4 VMID VDDIO VDD VSS level_shifter
 XLSE3 en_p3 ep5 VMID VDDIO VDD VSS level_shifter
 
 * bias and detectors
-XBIAS VDDIO VDD VSS VMID mode33 bias_ok vddio_detector
+XBIAS VDDIO VDD VSS VMID mode33 bias_ok hold vddio_detector
 XDETN go clk_i VREF ntrip VDD VSS pvt_detector_n
 XDETP go clk_i VREF ptrip VDDIO VMID VDD VSS pvt_detector_p
 XVMON VREF vref_ok VDD VSS vref_monitor
@@ -55,6 +55,27 @@ XLPT ptrip VSS VSS VDD VDD ptrip_ld sky130_fd_sc_hd__inv_1
 XLMD mode33 VSS VSS VDD VDD mode_ld sky130_fd_sc_hd__inv_1
 XLBO bias_ok VSS VSS VDD VDD bias_ld sky130_fd_sc_hd__inv_1
 XLVO vref_ok VSS VSS VDD VDD vref_ld sky130_fd_sc_hd__inv_1
+
+* the logic's first gates behind the load inverters, with their wires; an
+* unloaded kit inverter output overshoots VDD on every input edge
+XLCLK2 clk_ld VSS VSS VDD VDD clk_ld2 sky130_fd_sc_hd__inv_1
+XLRST2 rst_ld VSS VSS VDD VDD rst_ld2 sky130_fd_sc_hd__inv_1
+XLNT2 ntrip_ld VSS VSS VDD VDD ntrip_ld2 sky130_fd_sc_hd__inv_1
+XLPT2 ptrip_ld VSS VSS VDD VDD ptrip_ld2 sky130_fd_sc_hd__inv_1
+XLMD2 mode_ld VSS VSS VDD VDD mode_ld2 sky130_fd_sc_hd__inv_1
+XLBO2 bias_ld VSS VSS VDD VDD bias_ld2 sky130_fd_sc_hd__inv_1
+Cwclk1 clk_ld VSS 5f $ wire estimate
+Cwclk2 clk_ld2 VSS 5f $ wire estimate
+Cwrst1 rst_ld VSS 5f $ wire estimate
+Cwrst2 rst_ld2 VSS 5f $ wire estimate
+Cwnt1 ntrip_ld VSS 5f $ wire estimate
+Cwnt2 ntrip_ld2 VSS 5f $ wire estimate
+Cwpt1 ptrip_ld VSS 5f $ wire estimate
+Cwpt2 ptrip_ld2 VSS 5f $ wire estimate
+Cwmd1 mode_ld VSS 5f $ wire estimate
+Cwmd2 mode_ld2 VSS 5f $ wire estimate
+Cwbo1 bias_ld VSS 5f $ wire estimate
+Cwbo2 bias_ld2 VSS 5f $ wire estimate
 
 AIN [clk_i RESETn ntrip ptrip mode33 bias_ok vref_ok] [d_clk d_rst d_ntrip d_ptrip d_mode d_bias d_vref] pislew_adc
 ACTRL [d_clk d_rst d_ntrip d_ptrip d_mode d_bias d_vref]

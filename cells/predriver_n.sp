@@ -22,8 +22,8 @@ XMP4 S4 S3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=2 as=1.566 ad=0.783 p
 XMN5 S5 S4 VSS VSS sky130_fd_pr__nfet_01v8 w=5.5 l=0.15 nf=2 as=1.595 ad=0.797 ps=12.16 pd=6.08 $ taper
 XMP5 S5 S4 VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 as=2.827 ad=1.885 ps=21.24 pd=14.16 $ taper
 * stage 6, leg 1 (base leg, always on): inverter
-XMN61 NG1 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ base leg gate load
-XMP61 NG1 S5 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 as=3.262 ad=2.175 ps=24.24 pd=16.16 $ base leg gate load
+XMN61 NG1 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=1 as=1.015 ad=1.015 ps=7.58 pd=7.58 $ base leg gate and its lift pair (~0.2 pF): 150-250 ps edges
+XMP61 NG1 S5 VDD VDD sky130_fd_pr__pfet_01v8 w=8.5 l=0.15 nf=2 as=2.465 ad=1.233 ps=18.16 pd=9.08 $ as the NMOS
 * stage 6, leg 2: NOR(S5, NOT EN2), sized to 0.045 of leg 1
 XMNE2 EB2 EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ enable inverter, static
 XMPE2 EB2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ enable inverter, static
@@ -52,7 +52,7 @@ XMP65A X5 EB5 VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=4 as=2.349 ad=1.5
 XMP65B NG5 S5 X5 VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=4 as=2.349 ad=1.566 ps=17.94 pd=11.96 $ data, next to the output
 XMN65A NG5 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 nf=1 as=0.626 ad=0.626 ps=4.9 pd=4.9 $ data pull-down
 XMN65B NG5 EB5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg low; static
-* NDAT: ungated copy of the data; it lifts the N cascode gate through 0.23 pF, so it is sized as NG1
-XMND NDAT S5 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 as=1.74 ad=0.87 ps=13.16 pd=6.58 $ NDAT drive, as NG1's so NB lifts with NG1
-XMPD NDAT S5 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=4 as=3.262 ad=2.175 ps=24.24 pd=16.16 $ NDAT drive, as NG1's
+* NDAT: ungated copy of the data; the output stage takes its bias timing from PAD and the leg gates, so NDAT only drives its wire
+XMND NDAT S5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ NDAT drive
+XMPD NDAT S5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ NDAT drive
 .ends predriver_n

@@ -1,83 +1,154 @@
-* vddio_detector: mid-rail bias VMID, mode and bias-ready flags from VDDIO and VDD
-.subckt vddio_detector VDDIO VDD VSS VMID MODE33 BIAS_OK
-* junction areas: as=ad=0.29*w, ps=pd=2*(w+0.29*nf) for w total width and nf fingers
-* Stress: in 3.3 V mode every device sits between VDDIO and VMID, between VMID and VSS, or in
-* 0..VDD; n-wells and isolated p-wells of the VMID devices are tied to VMID or M. Without VDD
-* the 1.8 V sinks are off and VMID follows VDDIO/2 from VDDIO alone.
-*
-* VDDIO/2 reference: kit resistor divider, Thevenin 9 kohm so the bias branch moves M little
-XRT VDDIO M M sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm, body at M: 1.8 V at most to either end
-XRB M VSS VSS sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm
-* class-AB bias: VN one NMOS Vgs over M, VP one PMOS Vsg under M; equal currents leave M in place
-XRA VDDIO VN VN sky130_fd_pr__res_high_po_0p35 l=500         ; 560 kohm, about 2 uA
-XMNB VN VN M M sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=2 as=3.712 ad=3.712 ps=26.18 pd=26.18          ; bias diode, 1:62 of XMNO; DIBL at the follower's 1.7 V Vds lifts the ratio
-XMPB VP VP M M sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 as=9.28 ad=9.28 ps=66.32 pd=66.32               ; bias diode, 1:62 of XMPO
-XMCP VSS VP VSS VSS sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 as=29 ad=29 ps=205.8 pd=205.8               ; 8 pF: holds VP against XMPO's gate coupling while VMID rises
-XRBB VP VSS VSS sky130_fd_pr__res_high_po_0p35 l=500         ; 560 kohm, about 2 uA
-* open-loop push-pull followers: about 0.5 mA class-AB current, no feedback
-XMNO VDDIO VN VMID VMID sky130_fd_pr__nfet_01v8 w=800 l=0.15 nf=80 as=232 ad=232 ps=1646 pd=1646         ; NMOS follower sources VMID; wide: weak inversion at 0.5 mA
-XMPO VSS VP VMID VMID sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=200 as=580 ad=580 ps=4116 pd=4116         ; PMOS follower sinks the P side current; weak inversion for the least shift
-* clamp: lifts M once VDDIO - M passes about 2 V, before MODE33 is decided; still too soft against XMSM
-XMK1 VDDIO VDDIO K1 K1 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58            ; clamp diode; isolated p-well at its source
-XMK2 K1 K1 K2 K2 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58                  ; clamp diode
-XMK3 K2 K2 M M sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58                    ; clamp diode
-* 1.8 V mode (LOW high): M and VMID pulled down; the sink on M is weak, so the clamp wins over it
-XMSM M LOW VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                  ; sink on M: holds M under 0.2 V against the divider's 0.1 mA
-XMSV VMID LOW VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 as=4.64 ad=4.64 ps=33.16 pd=33.16          ; VMID sink: 1 mA of the P side under 0.2 V, limited to a few mA
-* decoupling, 120 pF in 3.3 V mode, mostly to VSS; the VDDIO part is inverted in both modes
-XMC1 VDDIO VMID VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=500 l=5 nf=50 as=145 ad=145 ps=1029 pd=1029        ; 20 pF VDDIO to VMID, plates 1.8 V apart at most; small, so a VDDIO ramp couples little
-XMC2 VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=2500 l=5 nf=250 as=725 ad=725 ps=5145 pd=5145            ; 100 pF VMID to VSS
-* mode: VDDIO*9/25 against VDD/2, so MODE33 is VDDIO > 1.39*VDD (VDD + 0.62 V at 1.62 V, + 0.76 V at 1.98 V)
-XRS1 VDDIO T2 T2 sky130_fd_pr__res_high_po_0p35 l=92.5       ; 104 kohm, 13 units, 1.9 V at most
-XRS2 T2 T T sky130_fd_pr__res_high_po_0p35 l=20.5            ; 24 kohm, 3 units: T2 = 0.48 VDDIO
-XRS3 T VSS VSS sky130_fd_pr__res_high_po_0p35 l=63.7         ; 72 kohm, 9 units: T = 0.36 VDDIO
+* vddio_detector: mid-rail bias VMID, mode and bias-ready flags, and the P-side hold-off
+.subckt vddio_detector VDDIO VDD VSS VMID MODE33 BIAS_OK HOLD
+* Junction areas: as=ad=0.29*w, ps=pd=2*(w+0.29*nf), w the total width.
+* In the 3.3 V mode every device sits between VDDIO and VMID (or M), between VMID and VSS, or
+* in 0..VDD; n-wells and isolated p-wells of the upper devices follow their source.
+
+* VDDIO/2 reference
+XRT VDDIO M M sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm, body at M so neither end sees more than VDDIO/2
+XRB M VSS VSS sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm; Thevenin 9 kohm
+XCMT M VDDIO M M sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32                ; 1.7 pF each way: M halves a fast VDDIO step as VMID does
+XCMB VSS M VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
+
+* class-AB bias: VN one NMOS Vgs above M, VP one PMOS Vsg below it. The currents into and out
+* of M come from one reference, so they cancel there whatever the two Vgs do over temperature.
+XMBR1 BRP BRP VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58    ; lvt pair: the reference runs from a VDDIO of about 1 V
+XRR1 BRP BRM BRM sky130_fd_pr__res_high_po_0p35 l=29.5       ; 33 kohm
+XRR2 BRM BRN BRN sky130_fd_pr__res_high_po_0p35 l=29.5       ; 33 kohm: about 36 uA, split so each end stays under 2 V
+XMBR2 BRN BRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMBN VN BRP VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; 36 uA into VN: slews VN and VP as fast as the ramp
+XMNB VN VN M M sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8 as=23.2 ad=23.2 ps=164.64 pd=164.64             ; 1:10.5 of XMNO; L=0.35 keeps DIBL at the follower's 1.8 V Vds near 12 mV
+XMPB VP VP M M sky130_fd_pr__pfet_01v8_lvt w=380 l=0.5 nf=38 as=110.2 ad=110.2 ps=782.04 pd=782.04        ; 1:10.5 of XMPO; lvt and L=0.5 as XMPO
+XMBS VP BRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58            ; 36 uA out of VP, against XMPO's gate coupling to VMID
+XRAN VDDIO VN VN sky130_fd_pr__res_high_po_0p35 l=500        ; 560 kohm pair: some bias before the mirror has headroom
+XRAP VP VSS VSS sky130_fd_pr__res_high_po_0p35 l=500
+* VN and VP ride on M rather than on VMID through the followers' gate capacitance
+XCN VN M sky130_fd_pr__cap_mim_m3_1 w=32 l=32                ; 2 pF
+XCP VP M VP VP sky130_fd_pr__nfet_01v8 w=95 l=5 nf=10 as=27.55 ad=27.55 ps=195.8 pd=195.8               ; 4 pF, isolated p-well at VP: small, so the bias sets up its Vsg within the ramp
+
+* push-pull source followers, open loop
+XMNO VDDIO VN VMID VMID sky130_fd_pr__nfet_01v8 w=840 l=0.35 nf=84 as=243.6 ad=243.6 ps=1728.72 pd=1728.72   ; sources VMID; wide for weak inversion, the most gm per uA
+XMPO VSS VP VMID VMID sky130_fd_pr__pfet_01v8_lvt w=4000 l=0.5 nf=400 as=1160 ad=1160 ps=8232 pd=8232   ; sinks the P side's current; 0.3-0.8 mA class-AB current over the corners
+
+* decoupling split between the rails: equal NMOS capacitors, so on a VDDIO ramp both halves
+* see the same bias and VMID moves by exactly half
+XMCT VMID VDDIO VMID VMID sky130_fd_pr__nfet_01v8 w=1500 l=5 nf=150 as=435 ad=435 ps=3087 pd=3087   ; 63 pF VDDIO to VMID, isolated p-well at VMID
+XMCB VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1500 l=5 nf=150 as=435 ad=435 ps=3087 pd=3087       ; 63 pF VMID to VSS
+
+* 1.8 V mode sinks, on while LOW is high
+XMSV VMID LOW VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32        ; about 100 ohm: the P side's load at well under 0.2 V
+XMSN1 VN M SN SN sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58             ; cascode: SN stays near M - Vth while off, so neither device sees 2 V
+XMSN2 SN LOW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; turns XMNO off against XMBN
+
+* VDDIO taps (units of 8 kohm): T2 0.48, T 0.36, T5 0.24, T4 0.20, T3 0.19 of VDDIO
+XRS1 VDDIO T2 T2 sky130_fd_pr__res_high_po_0p35 l=92.5       ; 13 units, 1.9 V at most
+XRS2 T2 T T sky130_fd_pr__res_high_po_0p35 l=21.35           ; 3 units
+XRS3 T T5 T5 sky130_fd_pr__res_high_po_0p35 l=21.35          ; 3 units
+XRS4 T5 T4 T4 sky130_fd_pr__res_high_po_0p35 l=7.115         ; 1 unit
+XRS5 T4 T3 T3 sky130_fd_pr__res_high_po_0p35 l=1.2           ; 0.25 unit: the ramp detector's offset, 1 % of VDDIO
+XRS6 T3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=33.8        ; 4.75 units
 XRU1 VDD U U sky130_fd_pr__res_high_po_0p35 l=88.9           ; 100 kohm
 XRU2 U VSS VSS sky130_fd_pr__res_high_po_0p35 l=88.9         ; 100 kohm: U = VDD/2
-XRBI VDD NB VSS sky130_fd_pr__res_high_po_0p35 l=140         ; 157 kohm, about 6 uA bias
-XMBI NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58                  ; bias diode
-XMT1 TL1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                 ; tail, about 12 uA
-XMA1 CA T TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                   ; pair, L=1 for a small offset
-XMA2 CO U TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                   ; pair
-XMA3 CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; mirror load, lvt for headroom at 1.62 V
-XMA4 CO CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; mirror load
-XMI1 LOW CO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26       ; LOW = not CO
-XMI2 LOW CO VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94       ; 2x for equal edges
-XMI3 MODE33 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58          ; MODE33
-XMI4 MODE33 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; 2x for equal edges
-* settled flags: OK33 when VMID > 0.48 VDDIO; OK18 when VMID is under about 0.45 V
-XMT2 TL2 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                 ; tail
-XMB1 CB VMID TL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                ; pair, VMID up to 1.9 V on its gate
-XMB2 CO2 T2 TL2 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                 ; pair
-XMB3 CB CB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; mirror load
-XMB4 CO2 CB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; mirror load
-XMI5 O33 CO2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; inverter
-XMI6 O33 CO2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94      ; 2x for equal edges
-XMI7 OK33 O33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26     ; OK33
-XMI8 OK33 O33 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94     ; 2x for equal edges
-XMO1 OK18 VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58           ; OK18 falls once VMID is above about 0.45 V
-XMO2 OK18 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42        ; weak pull-up, long L
-* VDDIO present: T2 above an NMOS threshold (VDDIO above about 1.2 V), else OK18 is held low
-XMV1 VPB T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58           ; on once T2 = 0.48 VDDIO passes Vth
-XMV2 VPB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42         ; weak pull-up, long L
-XMV3 OK18 VPB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58            ; OK18 low while VDDIO is absent
-* BIAS_OK = (MODE33 and OK33) or (LOW and OK18), delayed about 80 ns for the last settling
-XMQ1 BRB MODE33 Q1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26    ; AOI22
-XMQ2 Q1 OK33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; AOI22
-XMQ3 BRB LOW Q2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26       ; AOI22
-XMQ4 Q2 OK18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; AOI22
-XMQ5 BRB MODE33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94    ; AOI22
-XMQ6 BRB OK33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94      ; AOI22
-XMQ7 Q3 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94       ; AOI22
-XMQ8 Q3 OK18 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94      ; AOI22
-XMI11 BR BRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; inverter
-XMI12 BR BRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94      ; 2x for equal edges
-XRD BR BD VSS sky130_fd_pr__res_high_po_0p35 l=90            ; 100 kohm delay resistor
-XMCD VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58               ; 0.8 pF delay capacitor
-XMI13 BDB BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; inverter
-XMI14 BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94      ; 2x for equal edges
-XMI15 BIAS_OK BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 ; BIAS_OK
-XMI16 BIAS_OK BDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 ; 2x for equal edges
+
+* bias currents
+XRBI VDD NB VSS sky130_fd_pr__res_high_po_0p35 l=140         ; 157 kohm, about 6 uA
+XMBI NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMT3 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* mode: T = 0.36 VDDIO against VDD/2, so MODE33 is VDDIO > 1.39 VDD
+XMT1 TL1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; about 12 uA
+XMA1 CA T TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58               ; L=1 for a small offset
+XMA2 CO U TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMA3 CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; lvt for headroom at 1.62 V
+XMA4 CO CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMI1 M33B CO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI2 M33B CO VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMI3 MODE33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMI4 MODE33 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* VDDIO still rising: T3 against T4 delayed by 100 ns
+XRF T4 TF TF sky130_fd_pr__res_high_po_0p35 l=60             ; 68 kohm
+XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28              ; 1 pF; with the taps' 32 kohm, 100 ns
+XMRT TR PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMR1 RA T3 TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58            ; PMOS pair: works from an input of 0 V
+XMR2 RO TF TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMR3 RA RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; lvt loads leave the pair some Vds at low inputs
+XMR4 RO RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMR5 RB RO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; gain stage matched to the load: RO swings only up to TR
+XMR6 RB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58              ; half the tail, so RB trips where the pair balances
+XMI7 RAMP RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI8 RAMP RB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+
+* VDDIO present: T2 above an lvt threshold (VDDIO above about 0.9 V); VPB high while absent
+XMV1 VPB T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV2 VPB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42         ; weak pull-up
+
+* LOW = 1.8 V mode, decided once VDDIO is present and still: NOR of MODE33, RAMP and VPB
+XMLP1 L1 MODE33 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMLP2 L2 RAMP L1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMLP3 LOW VPB L2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XMLN1 LOW MODE33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLN2 LOW RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLN3 LOW VPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* SET33 = 3.3 V mode and VDDIO still
+XMSP1 S1 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSP2 SET33 RAMP S1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMSN3 SET33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMSN4 SET33 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+
+* settled flags: OK33 when 0.52 VMID > 0.24 VDDIO; OK18 when VMID is under about 0.45 V
+XRQ1 VMID VQ VQ sky130_fd_pr__res_high_po_0p35 l=82          ; 92 kohm: VQ = 0.52 VMID, so OK33 leaves VMID 4 % under VDDIO/2 for its load shift
+XRQ2 VQ VSS VSS sky130_fd_pr__res_high_po_0p35 l=89          ; 100 kohm
+XMKT TK PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMK1 KA T5 TK TK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMK2 KO VQ TK TK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMK3 KA KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMK4 KO KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMK5 KN KO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; gain stage, as in the ramp detector
+XMK6 KN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMI9 KB KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI10 KB KN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMI5 OK33 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI6 OK33 KB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMO1 OK18 VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMO2 OK18 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42        ; weak pull-up
+
+* BIAS_OK = (SET33 and OK33) or (LOW and OK18), delayed about 80 ns
+XMQ1 BRB SET33 Q1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMQ2 Q1 OK33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMQ3 BRB OK18 Q2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; OK18 on top: its fall would pull a floating Q2 under VSS
+XMQ4 Q2 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMQ5 BRB SET33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMQ6 BRB OK33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMQ7 Q3 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMQ8 Q3 OK18 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMI11 BR BRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI12 BR BRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XRD BR BD VSS sky130_fd_pr__res_high_po_0p35 l=90            ; 100 kohm
+XMCD VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58           ; 0.8 pF
+XMI13 BDB BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI14 BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMI15 BIAS_OK BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMI16 BIAS_OK BDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+
+* HOLD: VDD's presence as a current into the VDDIO domain, so it needs no VDD to be high
+XMHQ HL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42          ; about 30 uA once VDD is up: the 1.8 V mode at ss_cold leaves the mirror little headroom
+XRHL HL VSS VSS sky130_fd_pr__res_high_po_0p35 l=890         ; 1 Mohm bleeder: keeps the stack biased while VDD is absent
+XMHC HM GH HL HL sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; cascode at max(M, VDD), isolated p-well at HL
+* GH = max(M, VDD): M in the 3.3 V mode, VDD in the 1.8 V mode, where M sits near 0 and would cut the cascode
+XMHGD GH M VDD GH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42      ; passes VDD when VDD is the higher
+XMHGM GH VDD M GH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42      ; passes M when M is the higher
+XMHP HM VP HP HP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; cascode at VP (M - Vsg): in triode, so HM stays near HP and XMHC takes the rest
+XMHP2 HM VMID HP HP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58      ; 1.8 V mode: VP sits too near HP there; VMID near 0 opens this path, lvt for the 0.9 V left at ss_cold
+XMHD HP HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMHO HB HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; 2:1 so HB clips at VDDIO in the 1.8 V mode too
+XRHH HB VMID VMID sky130_fd_pr__res_high_po_0p35 l=89        ; 100 kohm: bleeder current leaves HB 0.15 V over VMID
+XMHI1 HOLD HB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMHI2 HOLD HB VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      ; isolated p-well at VMID
+
 Cw1 M VSS 20f     ; wire estimate
 Cw2 VN VSS 20f    ; wire estimate
 Cw3 VP VSS 20f    ; wire estimate
+Cw4 HOLD VSS 20f  ; wire estimate
 .ends vddio_detector

@@ -15,14 +15,16 @@ module pislew_ctrl #(
     parameter int unsigned SETTLE     = 4,    // cycles for enables to settle
     parameter logic [3:0]  MID_CODE   = 4'd8,
     // Count-to-code maps: code = (count - offset) * gain / 16, saturated.
-    parameter int unsigned N33_OFFSET = 44,
-    parameter int unsigned N33_GAIN   = 8,
-    parameter int unsigned P33_OFFSET = 44,
-    parameter int unsigned P33_GAIN   = 8,
-    parameter int unsigned N18_OFFSET = 44,
-    parameter int unsigned N18_GAIN   = 8,
-    parameter int unsigned P18_OFFSET = 44,
-    parameter int unsigned P18_GAIN   = 8
+    // Fitted from the corner runs by pislew.codemap (the ramp counts of the
+    // whole circuit against the slew tables of the stage).
+    parameter int unsigned N33_OFFSET = 30,
+    parameter int unsigned N33_GAIN   = 7,
+    parameter int unsigned P33_OFFSET = 34,
+    parameter int unsigned P33_GAIN   = 5,
+    parameter int unsigned N18_OFFSET = 34,
+    parameter int unsigned N18_GAIN   = 7,
+    parameter int unsigned P18_OFFSET = 36,
+    parameter int unsigned P18_GAIN   = 5
 ) (
     input  logic       clk,
     input  logic       rst_n,

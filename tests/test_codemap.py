@@ -46,3 +46,22 @@ def test_fit_needs_matching_inputs():
         codemap.fit([40], [3])
     with pytest.raises(codemap.CodeMapError):
         codemap.fit([40, 50], [3])
+
+
+def test_count_of_counts_whole_periods_and_the_synchroniser():
+    assert codemap.count_of(500.3) == 52
+    assert codemap.count_of(499.7) == 52
+    assert codemap.count_of(1010.0) == 103
+    with pytest.raises(codemap.CodeMapError):
+        codemap.count_of(0.0)
+
+
+def test_on_all_codes_interpolates_in_log():
+    codes = np.array([0, 5, 15], dtype=float)
+    slews = np.array([1.0, 2.0 ** 0.5, 2.0])
+    full = codemap.on_all_codes(codes, slews)
+    assert full.shape == (16,)
+    assert full[0] == pytest.approx(1.0) and full[15] == pytest.approx(2.0)
+    assert full[10] == pytest.approx(2.0 ** 0.75)
+    with pytest.raises(codemap.CodeMapError):
+        codemap.on_all_codes(np.array([0.0, 7.0]), np.array([1.0, 2.0]))

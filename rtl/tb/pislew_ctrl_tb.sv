@@ -97,10 +97,10 @@ module pislew_ctrl_tb;
     #1 check("READY after calibration", ready && !go);
     check("N code", en_n == code_of(52, dut.N33_OFFSET, dut.N33_GAIN));
     check("P code", en_p == code_of(62, dut.P33_OFFSET, dut.P33_GAIN));
-    check("slow P side gets more legs than the N side", en_p > en_n);
+    check("a longer ramp gets more legs", en_p > code_of(52, dut.P33_OFFSET, dut.P33_GAIN));
 
     // fast silicon: no compensation legs
-    restart(30, 30, 1'b1);
+    restart(24, 24, 1'b1);
     wait_done(300);
     #1 check("fast corner: codes 0, READY", ready && en_n == 0 && en_p == 0);
 

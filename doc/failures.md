@@ -30,6 +30,26 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Clamp against the switch.** A 6 um X clamp held X at code 0 but fought MP1 on every rising edge, pushing 300-500 uA into VMID and slowing the rise to 1.2 V/ns. Fix: 3/0.15 um.
 
+**Mode decided inside the stage.** The stage compared VDD with VMID (MMB) to find its own mode. At VDD 1.98 V with VDDIO 2.97 V the slow VMID left VDD - VMID at 0.5-0.6 V, the stage took the 1.8 V mode and held NB at VDDIO while Y sat at 0 (MN2 gate-source 2.95 V). Fix: the stage's mode comes from MODE33, through a level shifter inside the stage, and the 1.8 V mode is taken only while VMID is also near 0, so a VMID that already follows VDDIO/2 on the ramp keeps the 3.3 V protections on. HOLD forces the 3.3 V side of the high domain while VDD is absent, because the shifter then holds no level.
+
+**Floating node in the mode NOR.** The series node of the new NOR floated to 2.15 V once MODE33 had kicked it and both PMOS were off (stage33, ff_cold, schematic), 2.15 V against M18L. Fix: a 1 uA bleeder to VDD on that node, and 2 um pull-downs on M18L against MPBS3's coupling.
+
+**Leg range too narrow (review finding A8).** The slew tables (`pislew/tables.py`, five corners, both modes, schematic) give slew nearly proportional to the enabled width, 2.85x apart between ff_hot and ss_cold on the P side and 2.4x between ff_cold and ss_hot on the N side. Two limits bind: the 1.8 V mode at the fast corners (P at most about 108 um and N about 30 um for 1.5 V/ns) and the 3.3 V mode at the slow corners (P at least 141 um and N 34 um for 0.8 V/ns). Fix: P base 80 um with 8.4 um units (2.6x range), N base 20 um with 1.6 um units (2.2x).
+
+**One coupling pair per leg.** The fixed PB dip of the base leg dragged X at code 0. With a pair per leg sized at 2.1 fF of series coupling per um of switch, the dip ran ahead of the switch: PG's 100 ps fall pulled PB down 0.4 V before the legs conducted, and at code 15 X fell to 1.26 V (VDDIO - X 2.04 V, stage33, tt). Cut to 1.4 fF per um; still 2.16 V at ff_cold, code 15 (open, below).
+
+**PB not down before a 200 Mb/s rise (open).** With the base leg alone the fall is slow (0.79 V/ns at tt), PAD passes the PAD-low sense only about 1 ns before the next rise, and PB is still near VMID when the legs turn on. MP2 then conducts late and X reaches 2.28 V while PAD is at 0.04 V (X - PAD 2.24 V, stage33, tt, code 0). Attempt 1: sense inverter trip raised from about 0.4 V to 0.8 V and the PB enable chain made 3x stronger; ENL now rises about 1 ns earlier, but the follower takes PB only from 1.65 to 1.30 V by the rise, and X - PAD is still 2.24 V at tt. The dip wanted from a PB resting at VMID is about twice the dip wanted from a PB already at its low rest level, and a fixed coupling cannot serve both. Next: a floor on PB one step under its rest level with a larger dip, or PB made to track PAD (PB near max(PBL, PAD - 1.8 V)), so that no sensing delay stands between PAD and PB. Attempt 2: the follower itself was the bottleneck. At 40 um it took PB only from 1.80 to 1.58 V in the 3 ns between the PAD-low sense and the next rise (stage33, ff_hot, code 15), so MP2 started each alternating rise near VMID. The follower and its switch went to 120 um, with MPU at 3x (about 24 uA) to keep the follower at 3x the replica's density, and the dip coupling went from 1.4 to 1.8 fF per um, which the new X floor (below) makes safe. X - PAD at tt fell to 1.98 V (code 0) and the stage to 1.93 V (code 15). At ff_hot the alternating rise still kicks PB from 1.35 to 1.85 V through MP2's gate-source capacitance faster than the follower can sink it (X - PAD 2.02 V, code 15).
+
+**X under its window at rest.** With PAD low, MP2 leaks about 0.6 mA at ff_hot and the 3 um clamp left X 0.18 V under VMID, so VDDIO - X was already 2.0 V before the next rise, and any extra PB dip took the switches over. A stronger two-sided clamp fights the legs on every rise (see above). Fix: a one-sided floor, an NMOS follower from VDDIO with its gate on NBH (VMID plus the Vgs of an MN2 replica), which sources into X only below about VMID - 0.1 V. At 20 um X still idled at 1.61 V (stage33, ff_hot); at 60 um it idles at 1.68 V.
+
+**NB's enable kicks Y (open).** When PAD is sensed high the NB follower lifts NB by 0.6 V in about 0.3 ns, and MN2's gate-source capacitance kicks Y from 1.88 to 2.07 V (code 0) and 2.14 V (code 15) at ff_cold. Attempt 1: the follower switch MNFS from 60 to 30 um. Still 2.12 V at ff_cold and ff_hot, code 15 (Y at the start of a fall, MN11 drain-source, stage33, schematic); no second attempt yet.
+
+**Data-timed lift moved PAD with every leg off (review finding R4).** With the base lift taken from NDAT, the bench with every leg off moved PAD by 552 mV while PAD was high (quiet_stage, tt, schematic): each NDAT edge lifted NB and MN2 drained PAD into Y. Fix: the base leg lifts NB from its own gate NG1, so PDAT and NDAT reach no cascode gate; PAD then moves 240 mV (high) and 353 mV (low) over the 40 ns window. What remains is the cascodes' designed idle leakage (about 60 uA into 10 pF) with nothing holding PAD, not the toggling (open, 50 mV limit). The X floor adds to it with PAD low, where PAD now moves 403 mV (high 246 mV, quiet_stage, tt).
+
+**Lift pair of a disabled leg (open).** The middle node of a disabled leg's lift pair rests at VMID with its gate side at 0, so NB's own swing, coupled in through the pair, takes it to 2.07 V against the gate (XCN13, stage33, ff_cold, code 0). Next: a larger gate-side capacitor, so that the middle node follows NB less. The P side now shows the same effect: with the dip coupling at 1.8 fF per um, the disabled leg's XCP13 reaches 2.12 V at ff_cold, code 0 (stage33, schematic), and the same remedy applies.
+
+**Mode shifter inside the stage.** The level shifter that carried the mode reached 2.08 V at tt and 2.33 V at ff_cold in its static state (XMNDA, stage33, schematic), because a data shifter's cascodes are sized for speed, not for a level that sits still. Fix: a static translator of the stage's own. M33L's current (MTI, cascode MTC with its gate on VMID) is mirrored into the VMID..VDDIO domain against a weak pull-down, and a bleed holds the mirror diode a Vsg under VDDIO while the input is off. Its worst pair is 1.82 V (VDDIO - VMID) at every corner and at both supply crossings, in a static deck of the translator alone (schematic).
+
 ## Level shifter
 
 **Stuck in the replica and 1.8 V modes.** The latch node held at 0.89 V because the VMID-side latch NMOS was too strong for the PMOS latch at 1.8 V. Fix: long-channel latch NMOS (0.42/1 um) and an extra pull-down path gated at max(VDD, VMID).
@@ -40,6 +60,14 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Capacitively kicked shifter abandoned.** A second design kicked a VMID-referenced pull-down through a 72 fF kit MIM capacitor on each edge and kept only a weak DC path for state. It was faster at tt (278/481 ps) but did not toggle at ss_hot or at the crossing VDD 1.62 V with VDDIO 3.63 V, because the kick reaches only about VDD minus the Miller dip, which is not enough when VDD is at or below VMID. Miller glitches on the plate drivers also took core devices to 2.25 V at VDD 1.98 V. The first design was kept. The lesson for the next attempt: cut the latch pull-up during the kick rather than trade sizes, and rest the kicked gate above VMID.
 
+**Latch NMOS too weak to finish the swing.** With MN5 at 0.42/1 um the latch node took about 2 ns to settle at VMID after the stack let go, which also kept the stack's lower nodes exposed. Fix: L = 0.3 um. At tt the delays went from 346/505 to 333/475 ps and the replica match from 91 to 88 ps, and the bench's peak at ff_cold from 2.34 to 2.32 V (level_shifter bench, gear, schematic).
+
+**Stack collapse under a high latch node (open, attempt 1 of 3 in this round).** The remaining overstress is a race at the end of each pull. The PMOS cascode MPC starves once H is within about |Vtp| + 0.1 V of VMID, the input device keeps pulling, and Z and M fall to ground while H still sits 0.5-0.6 V above VMID. MNC (gate H) then sees H - Z: 2.32 V at ff_cold with HB at 2.41 V and ZB at 0.09 V (level_shifter bench, gear, schematic), 2.12 V in the whole circuit at tt (top33 under gear, schematic). Attempt: MNC made a diode (gate on M), so M cannot fall more than a threshold under Z's level and nothing collapses under H. This removed the race (3.3 V instance peak 1.91 V at tt, 2.10 V at ff_cold, every remaining peak a core Miller bump), but the diode's threshold adds to MPC's in the replica and 1.8 V modes, where H then stalls near the latch's trip point: the replica took 840 ps at tt and 2.0 ns at ss_cold (replica match 470-970 ps against 100 ps), and at VDD 1.62 V with VDDIO 3.63 V Z rose to within 0.3 V of VDDIO, giving MNK 2.18-2.35 V drain to source. Wider lvt diodes and stronger input devices brought the replica to 490-620 ps at tt, still 130-230 ps from the 3.3 V instance at tt and ff_hot and 440 ps at the high-VDDIO crossing. The design with MNC on H was kept. Next: a diode path for the 3.3 V mode only, with a separate pull path for the low modes whose lower node has a floor, or a pulsed pull-down that ends before MPC starves.
+
+**Delay and skew (open).** The kept design gives 333/475 ps at tt (skew 142 ps), 994/909 ps at ss_cold and 237/331 ps at ff_cold in the level_shifter bench, and about 630 ps for the P instance's falling output in the whole circuit at tt, where it drives the pre-driver and 20 fF of wire (top33 under gear, schematic, DP0 to DP). The fall is slow because the released side rises only after the far side's stack and the assist have acted, one high-side stage more than the rise, and the core-side extra inverter on side A covers only part of it.
+
+**Replica against the P instance at the supply crossings (open).** The N path's replica runs on VDD while the P instance runs on VDDIO - VMID, so the two drift apart when the supplies cross. From DATA to the pre-driver outputs (the edges that start PAD's rise and fall, top33 under gear, schematic, tt), the P path against the N path is 1516/1469 ps at the nominal supplies, 1545/1817 ps at VDD 1.62 V with VDDIO 3.63 V and 1572/1250 ps at VDD 1.98 V with VDDIO 2.97 V. The shifters account for -45 and +204 ps of those differences and the pre-drivers for -224 and +128 ps, while the non-overlap stays matched within 10 ps. Next: a ground-referenced rail equal to VDDIO - VMID for the replica shifter and the N pre-driver.
+
 **Core devices at VDD 1.98 V have 20 mV of headroom.** Any Miller glitch of a few tens of millivolts above VDD or below VSS on a 0..VDD node takes a core device over 2.0 V at the fast corners. This applies to the non-overlap and the N pre-driver as much as to the shifter, and has to be closed with the corners.
 
 ## Non-overlap and pre-drivers
@@ -47,6 +75,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Dead time at the edge of the window.** At ff_cold the dead time was 151 ps with L = 0.15 um delay chains, and the real shifter load is lighter than first estimated. Fix: chain L = 0.2 um.
 
 **Slow PG1 and P-to-N mismatch.** PG1's rising edge took 418 ps with a 24 um PMOS (fix: 32 um), and the P and N pre-drivers differed by 138 ps (fix: L = 0.25 um in stages 2-3 of the N chain).
+
+**Gate edges too fast on the smaller base legs.** With the base legs resized to 80 um (P) and 20 um (N) the last stages, sized for the old loads, gave PG1 edges of 69-86 ps and NG1 edges of 98-139 ps against the 150 ps minimum (predriver bench, tt, schematic, the output stage as load). Fix: PG1 stage 6/16 um and NG1 stage 3.5/8.5 um, for 158-170 ps and 192-251 ps, P-to-N delay match 21 ps.
 
 ## Benches
 
@@ -70,19 +100,54 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **P detector slow in 1.8 V mode.** Stack headroom made it 1.5x slower. Fix: a mode switch taken from VMID adds 40% mirror current.
 
+**Input pair drains kicked over VDD (review finding A6).** The precharge PMOS on the pair drains DP and DN turned off on the sharp rising CK edge and dumped their channel and overlap charge into the drains, which rose from VDD to 2.28 V before the tail pulled them down: the input devices saw 2.31 V drain to bulk at ff_cold (comparator bench, gear, schematic). Fix: the drain precharge devices are removed and DP and DN precharge through the latch NMOS to VDD - Vtn, so a kick leaves them well under VDD (now at most 1.50 V). The trip point moves from 0.07-0.09 mV to 0.10 mV and the delay falls from 481 to 390 ps at ff_cold.
+
+**SR latch node kicked by OUT.** The series node of the NOR latch floated once both series PMOS were off, and OUT's rising edge kicked it to 2.18 V at ff_cold (comparator bench, gear). Fix: a latch of two inverters set and reset by NMOS pull-downs from S and R, with no series node, and a dummy gate that evens the load of S and R.
+
+**Output precharge and clock edge.** XP and XN still rose to 2.08 V from the turn-off of their precharge devices and CK itself overshot to 2.05 V from its buffer's Miller coupling. Fix: precharge devices from 1 to 0.42 um and the last clock inverter from 2/4 to 1/2 um. The comparator's own peak is now 2.04-2.06 V at the fast corners (comparator bench, gear), XP and XN at VDD plus 60-75 mV on each rising CK edge (open, below).
+
+
+## Core overshoots
+
+**Unloaded kit load inverters (review finding A6).** The kit inverter before each bridge input drove nothing, so every input edge kicked its output over VDD: 2.13 V at ff_cold with the clock buffer's 50-70 ps edges. A load alone helps little (2.11 V with a kit inverter behind it), because the kick comes from the input edge. Fix: the logic's first gate (a kit inverter) and a 5 fF wire estimate behind each load inverter, and a smaller final clock buffer in the top level (1.5/0.75 um), which gives 140-270 ps clock edges. In a test deck of the same chain at ff_cold both inverters then peak at 2.01-2.03 V, and in the whole circuit at ff_hot the load inverters and their new loads at 1.98-2.04 V (top33 under gear, schematic). Still over by up to 40 mV (open).
+
+**Non-overlap NOR gates kicked by their own output.** The NOR's series PMOS gates PD and ND were driven by minimum delay-chain inverters, and the NOR's output edge pulled them 0.21 V under ground through the 2.6 um PMOS's gate capacitance (2.19 V gate to bulk at ff_hot, nonoverlap bench, gear). Fix: the last chain stages 1.3/2.6 um and the stage before 0.65/1.3 um to drive them, which kept the dead time in its window (171-395 ps over the five corners and both crossings, equal within 40 ps). The NOR devices are now at 2.09-2.10 V.
+
+**Miller bumps of ordinary gates (open).** With VDD at 1.98 V a core device has 20 mV of headroom, and every CMOS gate in the kit models overshoots its rail by more than that unless its input edge is slower than about 200 ps and its output carries a fan-out load. Measured at ff_cold and ff_hot: the non-overlap's delay-chain inverters 2.15-2.18 V, the level shifter's core inverters 2.07-2.12 V, the comparator 2.04-2.07 V, the clock and data input buffers 2.02-2.04 V, a kit inverter with 140-270 ps input edges and a kit inverter load 2.007-2.010 V (block benches and top33 under gear, schematic). The same holds for blocks outside this group (the pre-drivers' last stages at 2.13-2.15 V). Slowing every core edge to that degree would cost delay and its spread across corners in the data path. This is a property of the 2.0 V limit against the 1.98 V top of the VDD range rather than of one block.
+
 ## VDDIO detector
 
-**Clamp leakage.** lvt diodes in the clamp conducted at 1.65 V in 3.3 V mode (M 28 mV high, quiescent 1.9 mA). Fix: regular-threshold diodes. Still high at ff.
+**Clamp leakage.** lvt diodes in the clamp conducted at 1.65 V in 3.3 V mode (M 28 mV high, quiescent 1.9 mA). Fix: regular-threshold diodes. Still high at ff; the clamp was later removed (below).
 
-**Class-AB current.** DIBL at the followers' 1.7 V drain-source voltage gave 4-5x the intended current ratio (2.7 mA). Fix: bias diodes four times wider. Still 2.4 mA at ff against the 1 mA budget.
+**Class-AB current.** DIBL at the followers' 1.7 V drain-source voltage gave 4-5x the intended current ratio (2.7 mA). Fix: bias diodes four times wider. Still 2.4 mA at ff; closed with L=0.35-0.5 um followers and a mirrored bias (0.97 mA at ff_hot, bias33, schematic).
 
 **Overshoot after MODE33.** VMID reached 1.94 V after MODE33 rose, because the PMOS follower's gate coupling lifted VP, which had only a 2 uA pull-down. Fix: 8 pF on VP.
 
 **BIAS_OK in 1.8 V mode.** It never rose (inverted polarity), and once fixed it rose with VDDIO absent. Fix: the right polarity and a VDDIO-present term.
 
-**Sink against clamp (open).** A weak sink on the divider left VMID at 0.42 V in 1.8 V mode; a strong one lets VDDIO - VMID reach 2.2 V in the gap before MODE33 rises. A passive diode clamp cannot both stay off at VDDIO/2 (ff) and lift VMID by 1.9 V (ss_cold). Next: an active clamp that the 1.8 V mode switches off.
+**Sink against clamp.** A weak sink on the divider left VMID at 0.42 V in 1.8 V mode; a strong one lets VDDIO - VMID reach 2.2 V in the gap before MODE33 rises. A passive diode clamp cannot both stay off at VDDIO/2 (ff) and lift VMID by 1.9 V (ss_cold). Replaced by the still-VDDIO condition below.
+
+**Mode decided while VDDIO still rises.** With VDD up first, MODE33 rises only at 1.39 VDD (2.25-2.75 V), so the 1.8 V sinks held VMID near 0 while VDDIO passed 1.9 V: VMID left its window by up to 0.58 V (ff_cold). A clamp cannot close this, because in the 1.8 V mode VMID must be under 0.2 V at VDDIO 1.98 V and on the ramp at least VDDIO - 1.9 V, which leaves a clamp threshold between 1.78 and 1.9 V over every corner. Fix: the 1.8 V mode waits until VDDIO is still. A comparator sets RAMP while a 0.19 VDDIO tap runs above a 0.20 VDDIO tap delayed by 100 ns, and LOW needs MODE33 low, RAMP low and VDDIO present. VMID now follows VDDIO/2 up every ramp (bias33, window -0.08 to -0.40 V over the five corners and both crossings, schematic). Open: with VDD up, a VDDIO ramp slower than about 1.4 V/us through 1.9-2.75 V is not seen as a ramp and VMID is held low in that stretch. Closing it needs a reference good to about 60 mV over PVT.
+
+**Comparator outputs short of the inverter threshold.** The PMOS-input comparators' outputs swing only up to their tail node (0.6-1.0 V), so RAMP never flipped. Fix: a gain stage matched to the mirror load, with half the tail current.
+
+**MOS capacitors netlisted as transistors.** The top decoupling capacitor and M's upper capacitor had their drain on VDDIO and gate on VMID, so they were off transistors, not capacitors, and VMID rose at 0.7 of the VDDIO slope. Fix: gate on VDDIO, source, drain and isolated p-well on VMID.
+
+**HOLD cascode starved.** The PMOS cascode of the HOLD stack at L=0.5 um and gate VMID had 0.75 V of Vsg against a |Vth| near 0.9 V, so its drain collapsed to 0 V (2.45 V drain-source) and HOLD stayed at VDDIO with VDD up, holding the P legs off in the whole circuit. Fix: L=0.15 um and the gate on VP, so the device sits in triode.
+
+**VP dragged up by VMID on the ramp.** The PMOS follower's gate capacitance to VMID (its well) pulled VP up with VMID, so the follower never sank the bench load during the ramp: VMID reached 2.07 V at tt and left the window by 0.63 V at ss_cold. Tried: 16 pF from VP to M (VP then needed 1.6 us to set up its Vsg), a 12 uA and then a 40 uA mirrored bias (0.18 V, then 0.04 V outside at ss_cold). Fix: an lvt follower and bias diode at L=0.5 um, which start to sink a threshold earlier.
+
+**Bias currents into M.** Resistor-fed bias branches put the difference of Vsg(P) and Vgs(N) over the resistors into M, which moved M by -12 to +20 mV over the corners. Fix: both branch currents are mirrored from one reference (M now within 1 mV of VDDIO/2).
+
+**Load shift.** The followers follow the weak-inversion law, 2 Iq sinh(dV/nVt), so 0.5 mA moves VMID by 24-41 mV with 0.45-0.97 mA of quiescent current (bias33, five corners). Tried: followers twice as wide (1-3 mV better, dropped for area); M set 0.45 % low by the divider (errors then -31 to +1 mV with the lvt follower, dropped). As built, VMID - VDDIO/2 with the 0.5 mA bench load is -9 to +22 mV. The plan's budget of 1 mA within 30 mV is not met: at 125 C even ideal weak inversion needs 0.68 mA of class-AB current for it, and the quiescent limit is 1 mA.
+
+**AOI node under VSS at VDD 1.98 V (open).** In the whole circuit at VDD 1.98 V and VDDIO 2.97 V (tt, schematic) the BIAS_OK gate's XMQ3 saw 2.106 V: the node between its series NMOS floated at -0.09 V after OK18 fell, and BRB overshot to 2.017 V as SET33 rose. Fix: OK18's device on top of the series pair, which brought it to 2.017 V (XMQ1, drain to bulk). A slower SET33 edge (L=0.5 um in its NOR) moved the overshoot to the NOR itself (2.023 V) and was dropped. Open at 2.017 V: at VDD 1.98 V any logic node of the detector has 20 mV of room, as for the other core blocks.
+
+**VMID sags while VDD is absent (open).** In the whole circuit with VDDIO first, VDDIO draws 8.4 mA while VDD is absent against 3.75 mA once it is up, and the extra current leaves through VMID, which sits 0.19 V under M. VMID lags the 200 ns VDDIO ramp by 0.3 V and leaves its window by 0.115 V at its end (XMNO at 2.015 V drain-source, power_up_vddio_first, tt, schematic). A 6 pF capacitor from VN to M made it worse (0.35 V), because VN and M then lag together. The load comes from blocks that sit on VMID without VDD; the level shifters' XMNKB reach 3.1 V in the same run.
 
 **Benches.** The GO inverter crossed VDD/2 during the VDD ramp, so the GO time read as zero. Fix: GO is timed from after the supplies are up.
+
+**HOLD stuck high in the 1.8 V mode.** In the whole circuit at tt the 1.8 V mode never toggled PAD: HOLD stayed at VDDIO with VDD present, so the P side was held off and NB was kept from VDDIO. The hold mirror's cascode took its gate from M, which sits near 0 V in the 1.8 V mode, and its PMOS cascode's gate VP sat only 0.7 V under HP. A 6:1 output mirror was tried first and reverted: with VDD absent its leakage lifted HB to 2.9 V at ff_hot and HOLD fell to 1.89 V. Fix: the NMOS cascode's gate at max(M, VDD) through two cross-connected PMOS, and a parallel lvt PMOS cascode with its gate at VMID, which opens in the 1.8 V mode only. HOLD now sits within 20 mV of VMID with VDD present in both modes and at VDDIO with VDD absent (a check deck of the detector alone at tt, ss_cold and ff_hot, schematic; ss_hot and ff_cold were run before the lvt cascode was added, and passed then).
 
 ## VREF monitor
 
@@ -97,6 +162,14 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **Latch-up spacing.** A 45 um row of P switches with n taps only at its ends failed LU.3 (p-diffusion within 15 um of an n tap). Fix: a tap strip along each row's source bar, merged with it in met1.
 
 **Single-finger gates.** A one-finger device's poly bar was only 0.15 um long, too short for its li (li.1), so its gate was left open and LVS lost it. Fix: the gate bar spans the whole device.
+
+**Wells closer than the row gap.** The first drawing of the whole stage failed dnwell.2 (6.3 um) and nwell.2a (1.27 um) between neighbouring wells of a row. The gap was counted from each group's first tap, but an n-well reaches 0.4 um and an isolated ring 1.83 um further out. Fix: each group starts after its own well margin.
+
+**Narrow resistor implant.** The 0.35 um res_high_po bodies failed rpm.1a, because rpm drawn 0.2 um around the poly is only 0.75 um wide (1.27 um minimum). Fix: rpm is at least 1.27 um wide, and resistors sit 2.2 um apart for the 0.84 um rpm spacing.
+
+**Tracks beside the MIM plates.** Channel tracks 0.55 um from the capacitors failed capm.2b_a (1.2 um from a bottom plate to other met3) and Magic's capm.11 (1.34 um). Fix: the capacitor row's outline carries 1.3 um of met3 clearance, so the channels start beyond it.
+
+**Ideal wire loads in the drawn cell.** LVS of the whole stage stops at the three ideal capacitors of the output stage schematic (CwPB, CwNB, CwPAD), which no layout can hold. With those lines taken out, the drawing matches (144 devices, 70 nets) and passes both DRC decks. They must leave the schematic now that the extracted netlist carries the real wiring.
 
 ## Whole circuit
 
