@@ -5,8 +5,8 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/pislew_cosim.so
 HOLD_SO := $(BUILD)/logic_hold/pislew_cosim_hold.so
 # typical corner's codes, held at every corner for the uncompensated spread
-HOLD_N ?= 4
-HOLD_P ?= 2
+HOLD_N ?= 9
+HOLD_P ?= 4
 TOP_DECKS := top33 top18
 SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)
 # power-up benches, both supply orders
@@ -16,7 +16,7 @@ BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)'
 
 .PHONY: all logic saves top crossings spread test signoff clean tables layout
 
-all: logic saves
+all: logic saves layout
 
 # Verilator build of the calibration logic for d_cosim
 logic: $(LOGIC_SO)

@@ -178,8 +178,4 @@ XMCHPB CLX M18H CHS VDDIO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad
 XMCHNA CLX PADHIH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42               ; minimum NOR pull-down
 XMCHNB CLX M18H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                 ; minimum NOR pull-down
 
-* wire estimates
-CwPB PB VSS 15f   ; PB across 70 um of cascode
-CwNB NB VSS 15f   ; NB across 70 um of cascode
-CwPAD PAD VSS 30f ; PAD bus to the pad
 .ends output_stage

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 
 import gdstk
 import numpy as np
@@ -13,9 +14,9 @@ POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
 NSDM, PSDM = (93, 44), (94, 20)
 LI, MCON, MET1, VIA, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
 VIA2, MET3, VIA3, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-POLY_RES, RPM = (66, 13), (86, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+POLY_RES, RPM, LVTN = (66, 13), (86, 20), (125, 44)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+PIN = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16)}
 
 GRID = 0.005
 SD = 0.29          # source/drain strip between gates
@@ -69,14 +70,15 @@ class Layout:
         self.lib.write_gds(path)
 
 
-def mos(lay, x, y, kind, w, l, nf, flip=False):
+def mos(lay, x, y, kind, w, l, nf, flip=False, drain_out=False):
     """A transistor of nf fingers along x, drawn up from its source bar at y.
 
     The sources (even strips) join on a met1 bar along y, the drains on a met2
     bar over the diffusion, and the gates on a poly bar beyond the diffusion,
-    strapped in met1. With flip the device is drawn downward from y. Returns
-    the boxes of the source bar, the drain bar and the gate strap, and the
-    device's extent.
+    strapped in met1. With drain_out each drain strip rises in met2 past the
+    gate bar to a drain bar beyond it, so no drain metal lies over the sources.
+    With flip the device is drawn downward from y. Returns the boxes of the
+    source bar, the drain bar and the gate strap, and the device's extent.
     """
     sign = -1 if flip else 1
 
@@ -93,8 +95,14 @@ def mos(lay, x, y, kind, w, l, nf, flip=False):
     box(DIFF, x, bottom, x + length, top)
     box(implant, x - 0.125, bottom - 0.125, x + length + 0.125, top + 0.125)
 
+    bar_lo = top + 0.26
+    bar_hi = bar_lo + 0.33
+    drain_lo = bar_hi + 0.25
     source = box(MET1, x, 0.0, x + length, 0.45)
-    drain = box(MET2, x, bottom - 0.03, x + length, top + 0.03)
+    if drain_out:
+        drain = box(MET2, x, drain_lo, x + length, drain_lo + 0.9)
+    else:
+        drain = box(MET2, x, bottom - 0.03, x + length, top + 0.03)
     for k in range(nf + 1):
         cx = x + k * pitch + SD / 2
         x0, x1 = cx - CONTACT / 2, cx + CONTACT / 2
@@ -109,9 +117,9 @@ def mos(lay, x, y, kind, w, l, nf, flip=False):
             box(MET1, cx - M1_STRIP / 2, bottom - 0.03, cx + M1_STRIP / 2, top + 0.03)
             for v in np.arange(bottom + 0.115, top - 0.115 - VIA_SIZE + 1e-9, 0.32):
                 box(VIA, cx - VIA_SIZE / 2, v, cx + VIA_SIZE / 2, v + VIA_SIZE)
+            if drain_out:
+                box(MET2, cx - 0.15, bottom - 0.03, cx + 0.15, drain_lo + 0.1)
 
-    bar_lo = top + 0.26
-    bar_hi = bar_lo + 0.33
     for k in range(nf):
         gx = x + SD + k * pitch
         box(POLY, gx, bottom - 0.13, gx + l, bar_lo)
@@ -123,8 +131,10 @@ def mos(lay, x, y, kind, w, l, nf, flip=False):
     for u in np.arange(x + 0.06, x + length - 0.06 - CONTACT + 1e-9, 0.36):
         box(MCON, u, bar_lo + 0.08, u + CONTACT, bar_hi - 0.08)
     gate = box(MET1, x, bar_lo + 0.05, x + length, bar_hi - 0.05)
-    extent = (x - 0.125, min(y, y + sign * bar_hi), x + length + 0.125, max(y, y + sign * bar_hi))
-    return {"source": source, "drain": drain, "gate": gate, "box": extent, "length": length}
+    far = drain_lo + 0.9 if drain_out else bar_hi
+    extent = (x - 0.125, min(y, y + sign * far), x + length + 0.125, max(y, y + sign * far))
+    return {"source": source, "drain": drain, "gate": gate, "box": extent, "length": length,
+            "finger": finger}
 
 
 def tap(lay, x0, y0, x1, y1, kind):
@@ -148,6 +158,8 @@ def resistor(lay, x, y, w, l):
     lay.rect(POLY_RES, x, y, x + w, y + l)
     for layer, margin in ((RPM, 0.2), (PSDM, 0.11), (NPC, 0.095)):
         lay.rect(layer, x - margin, y - head - margin, x + w + margin, y + l + head + margin)
+    side = max(0.2, (1.27 - w) / 2)
+    lay.rect(RPM, x - side, y - head - 0.2, x + w + side, y + l + head + 0.2)
     heads = []
     for y0 in (y - head + 0.08, y + l + 0.08):
         slots = max(1, int((w - 0.16 + 0.17) / 0.36 + 1e-9))
@@ -212,14 +224,14 @@ def via_stack(lay, x, y, top=MET3):
         lay.rect(MET3, x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
 
 
-def row(lay, x, y, kind, blocks, flip=False, gap=0.8, tap_kind=None):
+def row(lay, x, y, kind, blocks, flip=False, gap=0.8, tap_kind=None, drain_out=False):
     """Blocks (name, width, fingers) side by side, their source bars along y.
 
     The source bars join in met1 and the drain bars in met2 across the gaps.
     Returns each block's device boxes by name, and the row's extent."""
     placed = []
     for name, w, nf in blocks:
-        device = mos(lay, x, y, kind, w, 0.15, nf, flip=flip)
+        device = mos(lay, x, y, kind, w, 0.15, nf, flip=flip, drain_out=drain_out)
         placed.append((name, device))
         x += device["length"] + gap
     first, last = placed[0][1], placed[-1][1]
@@ -234,7 +246,7 @@ def row(lay, x, y, kind, blocks, flip=False, gap=0.8, tap_kind=None):
     y1 = max(d["box"][3] for _, d in placed)
     # one implant over the row, so the gaps carry no notches
     sign = -1 if flip else 1
-    tall = max(d["drain"][3] - d["drain"][1] for _, d in placed) - 0.06
+    tall = max(d["finger"] for _, d in placed)
     edge = y + sign * (0.8 - 0.125)
     far = y + sign * (0.8 + tall + 0.125)
     lay.rect(NSDM if kind == "n" else PSDM, x0, min(edge, far), x1, max(edge, far))
@@ -304,7 +316,8 @@ def stack(lay):
 
     # cascode MP2 below, drawn downward from its source bar (X), in its own n-well on X
     y_b = y_a - 3.0
-    c_row, c_box = row(lay, 2.0, y_b, "p", [("PB", 500, 50), ("PB", 500, 50)], flip=True, tap_kind="n")
+    c_row, c_box = row(lay, 2.0, y_b, "p", [("PB", 500, 50), ("PB", 500, 50)], flip=True, tap_kind="n",
+                       drain_out=True)
     well_taps(lay, c_box, y_b, "n", flip=True)
     lay.rect(NWELL, c_box[0] - 1.8, c_box[1] + 0.2, c_box[2] + 1.8, y_b + 0.85)
 
@@ -315,8 +328,9 @@ def stack(lay):
         lay.via(cx - 0.3, y_b - 0.45, cx + 0.3, y_b)
 
     # cascode MN2 in an isolated p-well on Y, 4.5 um of deep n-well clearance below the X well
-    y_c = c_box[1] + 0.2 - 4.5 - 1.03 - 1.2 - 6.8
-    n_row, n_box = row(lay, 2.0, y_c, "n", [("NB", 200, 40), ("NB", 200, 40)], tap_kind="p")
+    y_c = c_box[1] + 0.2 - 4.5 - 1.03 - 1.2 - 7.95
+    n_row, n_box = row(lay, 2.0, y_c, "n", [("NB", 200, 40), ("NB", 200, 40)], tap_kind="p",
+                       drain_out=True)
     inner = (n_box[0] - 1.0, y_c - 1.2, n_box[2] + 1.0, n_box[3] + 0.4)
     ring = isolated_well(lay, *inner)
     ring_tap = (ring[1][0] + 0.6, ring[1][1] + 0.5, ring[1][2] - 0.6, ring[1][1] + 1.0)
@@ -351,7 +365,402 @@ def stack(lay):
     lay.rect(MET1, trunk_x - 0.3, ring_tap[1], ring_tap[2], ring_tap[3])
     lay.rect(MET3, trunk_x - 0.25, (ring_tap[1] + ring_tap[3]) / 2 - 0.25, trunk_x + 0.25, y_a + 0.475)
     return {"p_row": p_row, "p_gates": p_gates, "c_row": c_row, "n_row": n_row, "s_row": s_row,
-            "s_gates": s_gates, "pad": pad_box}
+            "s_gates": s_gates, "pad": pad_box, "p_box": p_box, "c_box": c_box, "n_box": n_box,
+            "s_box": s_box, "y": (y_a, y_b, y_c, y_d)}
+
+
+# schematic
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+CELLS = tuple(os.path.join(ROOT, "cells", name) for name in ("output_stage.sp", "level_shifter.sp"))
+# what stack() draws, by instance: drain, gate, source and bulk, all at l = 0.15
+STACK_NETS = {f"XMP1{k}": ["X", f"PG{k}", "VDDIO", "VDDIO"] for k in range(1, 6)}
+STACK_NETS.update({f"XMN1{k}": ["Y", f"NG{k}", "VSS", "VSS"] for k in range(1, 6)})
+STACK_NETS.update({"XMP2": ["PAD", "PB", "X", "X"], "XMN2": ["PAD", "NB", "Y", "Y"]})
+STACK = set(STACK_NETS)
+SUPPLIES = ("VDDIO", "VMID", "VDD", "VSS")
+MAX_FINGERS = 24
+ROW_WIDTH = 70.0
+GAP = 1.4          # between devices of one well
+TRACK = 0.9        # met3 track pitch in a channel
+
+
+def read_subckts(paths):
+    """Every subcircuit in the files, as (ports, device lines)."""
+    subckts, name = {}, None
+    for path in paths:
+        for line in open(path):
+            words = re.split(r"[;$]", line)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                subckts[name] = (words[2:], [])
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name:
+                subckts[name][1].append(words)
+    return subckts
+
+
+def flatten(subckts, top, prefix="", mapping=None):
+    """The kit devices of a subcircuit, with instances of others expanded."""
+    ports, lines = subckts[top]
+    mapping = mapping or {port: port for port in ports}
+    devices = []
+    for words in lines:
+        nodes = [w for w in words[1:] if "=" not in w]
+        params = {k: float(v) for k, v in (w.split("=") for w in words[1:] if "=" in w)}
+        nets = [mapping.get(n, prefix + n) for n in nodes[:-1]]
+        model = nodes[-1]
+        if model in subckts:
+            devices += flatten(subckts, model, prefix + words[0] + "/",
+                               dict(zip(subckts[model][0], nets)))
+        elif model.startswith("sky130_fd_pr__"):
+            devices.append({"name": prefix + words[0], "model": model, "nets": nets, **params})
+    return devices
+
+
+def group_key(device):
+    model, nets = device["model"], device["nets"]
+    if "pfet" in model:
+        return ("p", nets[3])
+    if "nfet" in model:
+        return ("n", "VSS") if nets[3] == "VSS" else ("iso", nets[3])
+    return ("r", "") if "res_" in model else ("c", "")
+
+
+def blocks(device):
+    """A device as one or more parallel blocks of at most MAX_FINGERS."""
+    if "fet" not in device["model"]:
+        return [device]
+    nf = int(device.get("nf", 1))
+    count = math.ceil(nf / MAX_FINGERS)
+    finger = device["w"] / nf
+    sizes = [nf // count + (1 if k < nf % count else 0) for k in range(count)]
+    return [dict(device, w=finger * size, nf=size) for size in sizes]
+
+
+# groups: each is one well (or substrate strip) drawn at base y = 0
+
+def place_mos(lay, x, device):
+    kind = "p" if "pfet" in device["model"] else "n"
+    drain, gate, source = device["nets"][:3]
+    d = mos(lay, x, 0.0, kind, device["w"], device["l"], int(device["nf"]))
+    length = d["length"]
+    lo, hi = d["gate"][1] - 0.05, d["gate"][3] + 0.05
+    lay.rect(MET1, x - 0.65, lo, x + 0.1, hi)
+    lay.via(x - 0.6, lo, x - 0.2, hi)
+    lay.rect(MET2, x - 0.6, lo, x - 0.2, hi)
+    lay.via(x, 0.0, x + 0.3, 0.45)
+    lay.rect(MET2, x, 0.0, x + 0.3, 0.45)
+    if "lvt" in device["model"]:
+        finger = device["w"] / device["nf"]
+        lay.rect(LVTN, x - 0.25, 0.45, x + length + 0.25, 0.8 + finger + 0.35)
+    terminals = [(gate, x - 0.4, hi, 1), (drain, x + length - 0.15, d["drain"][3], 1),
+                 (source, x + 0.15, 0.0, -1)]
+    return length, d["box"][3], terminals
+
+
+def draw_group(lay, x, kind, bulk, devices):
+    """One well of devices from x; returns its extent and terminals."""
+    terminals = []
+    x += {"p": 0.4, "n": 0.13, "iso": 1.83}.get(kind, 0.0)
+    if kind in ("p", "n", "iso"):
+        x0, top, cursor = x, 0.0, x + 1.4
+        for device in devices:
+            length, height, terms = place_mos(lay, cursor, device)
+            terminals += terms
+            top = max(top, height)
+            cursor += length + GAP
+        x1 = cursor - GAP + 0.6
+        tap(lay, x0, -0.65, x1, -0.15, "n" if kind == "p" else "p")
+        lay.via(x0 + 0.2, -0.65, x0 + 0.6, -0.15)
+        lay.rect(MET2, x0 + 0.2, -0.65, x0 + 0.6, -0.15)
+        terminals.append((bulk, x0 + 0.4, -0.65, -1))
+        box = (x0 - 0.4, -1.05, x1 + 0.4, top + 0.4)
+        if kind == "p":
+            lay.rect(NWELL, *box)
+        elif kind == "iso":
+            ring = isolated_well(lay, *box)
+            t0, t1 = ring[0][0] + 0.5, ring[0][2] - 0.5
+            tap(lay, t0, box[1] - 1.0, t1, box[1] - 0.5, "n")
+            lay.via(t0 + 0.2, box[1] - 1.0, t0 + 0.6, box[1] - 0.5)
+            lay.rect(MET2, t0 + 0.2, box[1] - 1.0, t0 + 0.6, box[1] - 0.5)
+            terminals.append(("VDDIO", t0 + 0.4, box[1] - 1.0, -1))
+            box = (ring[0][0], ring[0][1], ring[0][2], ring[1][3])
+        else:
+            box = (x0 - 0.13, -0.78, x1 + 0.13, top)
+        return box, terminals
+    if kind == "r":
+        cursor, top = x + 0.46, 0.0
+        for device in devices:
+            w, l = float(device["model"].split("_")[-1].replace("p", ".")), device["l"]
+            bottom, upper = resistor(lay, cursor, 2.16, w, l)
+            for (bx0, by0, bx1, by1), net, side in ((bottom, device["nets"][0], -1),
+                                                    (upper, device["nets"][1], 1)):
+                pad = (bx0, by0, bx1, by0 + 0.45) if side < 0 else (bx0, by1 - 0.45, bx1, by1)
+                lay.via(*pad)
+                lay.rect(MET2, *pad)
+                terminals.append((net, (bx0 + bx1) / 2, pad[1] if side < 0 else pad[3], side))
+            top = max(top, l + 4.52)
+            cursor += w + 2.2
+        return (x, -0.2, cursor - 1.74, top), terminals
+    cursor, top = x, 0.0
+    for device in devices:
+        w, l = device["w"], device["l"]
+        plate, bottom = mim(lay, cursor + 2.6, 0.2, w, l)
+        terminals.append((device["nets"][0], (plate[0] + plate[2]) / 2, 0.2, -1))
+        terminals.append((device["nets"][1], (bottom[0] + bottom[2]) / 2, 0.2, -1))
+        top = max(top, l + 1.8)
+        cursor += w + 6.1
+    # met3 keeps 1.2 um from a bottom plate, so the channels do too
+    return (x - 1.3, -1.4, cursor + 0.2, top), terminals
+
+
+# coupling caps and their resistors next to the stack's gate tracks, then the PB bias, the
+# low-domain logic and the high domain, each sense chain in neighbouring rows
+ORDER = [("c", ""), ("r", ""), ("p", "PBL"), ("p", "PB"), ("p", "VMID"), ("iso", "PSL"), ("n", "VSS"),
+         ("p", "VDD"), ("p", "VDDIO"), ("iso", "VMID"), ("p", "PSH"), ("iso", "MTS"), ("iso", "NB"),
+         ("iso", "NBH"), ("iso", "X")]
+
+
+def placement(devices):
+    """Groups of devices by well, in rows no wider than ROW_WIDTH."""
+    groups = {}
+    for device in devices:
+        if device["name"] not in STACK:
+            groups.setdefault(group_key(device), []).extend(blocks(device))
+    if ("c", "") in groups:
+        groups[("c", "")].sort(key=lambda device: -device["l"])
+    # small devices first, so every row's logic sits at its left end, near the other rows' logic
+    for key in groups:
+        if key[0] in ("p", "n", "iso"):
+            groups[key].sort(key=lambda device: device["w"] * device["l"] > 8.0)
+    keys = [k for k in ORDER if k in groups]
+    keys += sorted(k for k in groups if k not in keys and k[0] in ("p", "n", "iso"))
+    keys += [k for k in (("r", ""), ("c", "")) if k in groups and k not in keys]
+    rows, row, width = [], [], 0.0
+    for key in keys:
+        chunk, length = [], 0.0
+        for device in groups[key]:
+            size = device["nf"] * (device["l"] + SD) + 1.4 if "fet" in device["model"] else \
+                (device["w"] + 6.1 if key[0] == "c" else 3.0)
+            if chunk and length + size > ROW_WIDTH:
+                row, width = fill(rows, row, width, key, chunk, length)
+                chunk, length = [], 0.0
+            chunk.append(device)
+            length += size
+        row, width = fill(rows, row, width, key, chunk, length)
+    if row:
+        rows.append(row)
+    return rows
+
+
+def fill(rows, row, width, key, chunk, length):
+    """Add a group to the row, or start a new row; 8 um allows for wells between groups."""
+    if row and width + length > ROW_WIDTH:
+        rows.append(row)
+        row, width = [], 0.0
+    row.append((key, chunk))
+    return row, width + length + 8.0
+
+
+def spacing(a, b):
+    return 6.0 if "iso" in (a, b) else 1.6
+
+
+class Scratch(Layout):
+    """A throwaway cell to draw a row in before it is moved into place."""
+
+    def __init__(self):
+        self.cell = gdstk.Cell("scratch")
+
+
+def draw_row(x, row):
+    """A row at base y = 0: its polygons, extent, terminals and well kinds."""
+    lay = Scratch()
+    terminals, extent, previous = [], None, None
+    for (kind, bulk), devices in row:
+        if previous:
+            x += spacing(previous, kind)
+        box, terms = draw_group(lay, x, kind, bulk, devices)
+        terminals += terms
+        extent = box if extent is None else (min(extent[0], box[0]), min(extent[1], box[1]),
+                                             max(extent[2], box[2]), max(extent[3], box[3]))
+        x, previous = box[2], kind
+    kinds = {kind for (kind, _), _ in row}
+    return lay.cell, extent, terminals, kinds
+
+
+def stack_lines(lay, drawn):
+    """Each stack net up to met3 at the stack's right side: (net, x, y)."""
+    y_a, y_b, y_c, y_d = drawn["y"]
+    c_box, n_box, s_box, p_box = drawn["c_box"], drawn["n_box"], drawn["s_box"], drawn["p_box"]
+    right = c_box[2] + 1.0
+    lines = [(net, box[2] - 0.3, (box[1] + box[3]) / 2)
+             for net, box in list(drawn["p_gates"].items()) + list(drawn["s_gates"].items())]
+
+    # supplies and middle nodes from their bars
+    via_stack(lay, p_box[2] + 1.0, y_a + 0.225)
+    lines.append(("VDDIO", p_box[2] + 1.0, y_a + 0.225))
+    via_stack(lay, right, y_b - 0.225)
+    lines.append(("X", right, y_b - 0.225))
+    lay.rect(MET1, n_box[2] - 0.3, y_c, right + 0.3, y_c + 0.45)
+    via_stack(lay, right, y_c + 0.225)
+    lines.append(("Y", right, y_c + 0.225))
+    lay.rect(MET1, s_box[2] - 0.3, y_d - 0.45, s_box[2] + 1.3, y_d)
+    via_stack(lay, s_box[2] + 1.0, y_d - 0.225)
+    lines.append(("VSS", s_box[2] + 1.0, y_d - 0.225))
+
+    # cascode gates, out past the PAD plate
+    ends = []
+    for net, device in (("PB", drawn["c_row"][-1][1]), ("NB", drawn["n_row"][-1][1])):
+        gx0, gy0, gx1, gy1 = device["gate"]
+        lay.rect(MET1, gx1 - 0.3, gy0, right + 0.3, gy1)
+        via_stack(lay, right, (gy0 + gy1) / 2)
+        lines.append((net, right, (gy0 + gy1) / 2))
+        ends.append((gy0 + gy1) / 2)
+    lines.append(("PAD", drawn["pad"][2] - 0.3, sum(ends) / 2))
+    return lines
+
+
+def output_stage(path):
+    subckts = read_subckts(CELLS)
+    devices = flatten(subckts, "output_stage")
+    ports = subckts["output_stage"][0]
+    lay = Layout("output_stage")
+    drawn = stack(lay)
+    check_stack(devices, drawn)
+    segments = {}
+    for net, x, y in stack_lines(lay, drawn):
+        segments.setdefault(net, []).append((x - 0.25, x + 0.25, y))
+    (sx0, sy0), (sx1, _) = lay.cell.bounding_box()
+
+    # rows under the stack; a channel's upper tracks take the sources and taps of the row above,
+    # its lower tracks the gates and drains of the row below, so no two stubs cross
+    tracks = []
+    above_y, above_kinds, above_down = sy0, {"n"}, {}
+    caps_bottom = sy0
+    for entry in [draw_row(sx0 + 2.0, row) for row in placement(devices)] + [None]:
+        up = {}
+        if entry:
+            cell, extent, terminals, kinds = entry
+            for net, x, y, side in terminals:
+                if side > 0:
+                    up.setdefault(net, []).append((x, y))
+        y = above_y - 0.8
+        for net in sorted(above_down):
+            tracks.append((net, y, above_down[net]))
+            y -= TRACK
+        up_tracks = []
+        for net in sorted(up):
+            up_tracks.append((net, y))
+            y -= TRACK
+        if entry is None:
+            break
+        gap = 6.0 if "iso" in above_kinds | kinds else 1.6
+        base = min(y + TRACK - 0.8, above_y - gap) - extent[3]
+        for polygon in cell.polygons:
+            lay.cell.add(polygon.translate(0, base))
+        tracks += [(net, ty, [(x, py + base) for x, py in up[net]]) for net, ty in up_tracks]
+        above_down = {}
+        for net, x, py, side in terminals:
+            if side < 0:
+                above_down.setdefault(net, []).append((x, py + base))
+        above_y, above_kinds = base + extent[1], kinds
+        if "c" in kinds:
+            caps_bottom = above_y
+
+    # stubs from each terminal to its track
+    for net, ty, points in tracks:
+        xs = [x for x, _ in points]
+        segments.setdefault(net, []).append((min(xs) - 0.25, max(xs) + 0.25, ty))
+        for x, y in points:
+            lay.rect(MET2, x - 0.15, min(y, ty), x + 0.15, max(y, ty))
+            lay.rect(MET2, x - 0.25, ty - 0.25, x + 0.25, ty + 0.25)
+            lay.via2(x - 0.25, ty - 0.25, x + 0.25, ty + 0.25)
+
+    # a net under the capacitors joins its tracks on a met4 column among its own stubs,
+    # to keep the small logic nets short; the others on met4 trunks right of everything
+    (_, _), (x_right, _) = lay.cell.bounding_box()
+    columns, trunks, cursor, local = [], {}, x_right + 2.0, []
+    for net in sorted(segments, key=lambda n: (n not in SUPPLIES, -max(s[2] for s in segments[n]))):
+        ys = [s[2] for s in segments[net]]
+        if len(ys) < 2:
+            continue
+        lo, hi = min(ys) - 0.3, max(ys) + 0.3
+        if net not in SUPPLIES and hi < caps_bottom - 1.0:
+            middle = sorted((s[0] + s[1]) / 2 for s in segments[net])[len(ys) // 2]
+            for step in range(400):
+                x = snap(middle + (step + 1) // 2 * 1.2 * (1 if step % 2 else -1))
+                if sx0 < x < x_right - 1.0 and not any(
+                        abs(x - cx) < 1.2 and lo < chi + 1.0 and clo < hi + 1.0 for cx, clo, chi in local):
+                    break
+            local.append((x, lo, hi))
+            trunks[net] = (x - 0.3, lo, x + 0.3, hi)
+            lay.rect(MET4, *trunks[net])
+            continue
+        width = 2.0 if net in SUPPLIES else 0.6
+        for column in columns:
+            if net not in SUPPLIES and column["width"] == width and column["low"] > hi + 1.0:
+                column["low"] = lo
+                trunks[net] = (column["x"], lo, column["x"] + width, hi)
+                break
+        else:
+            columns.append({"x": cursor, "width": width, "low": lo})
+            trunks[net] = (cursor, lo, cursor + width, hi)
+            cursor += width + 0.8
+        lay.rect(MET4, *trunks[net])
+
+    # tracks out to their trunks
+    labelled = {}
+    for net, parts in segments.items():
+        for x0, x1, y in parts:
+            if net in trunks:
+                tx0, _, tx1, _ = trunks[net]
+                x0, x1 = min(x0, tx0), max(x1, tx1)
+                lay.contacts(VIA3, tx0 + 0.1, y - 0.2, tx1 - 0.1, y + 0.2, 0.2, 0.2)
+            box = (x0, y - 0.25, x1, y + 0.25)
+            lay.rect(MET3, *box)
+            labelled.setdefault(net, box)
+
+    # ports
+    lay.pin(MET3, "PAD", *drawn["pad"])
+    for net, box in list(drawn["p_gates"].items()) + list(drawn["s_gates"].items()):
+        lay.pin(MET3, net, *box)
+    (spare, bottom), _ = lay.cell.bounding_box()
+    for port in ports:
+        if port == "PAD" or port[:2] in ("PG", "NG"):
+            continue
+        if port in SUPPLIES and port in trunks:
+            lay.pin(MET4, port, *trunks[port])
+        elif port in labelled:
+            lay.pin(MET3, port, *labelled[port])
+        else:
+            # a port that no device uses still gets its own metal
+            lay.pin(MET3, port, spare, bottom - 1.5, spare + 1.0, bottom - 1.0)
+            spare += 2.0
+    lay.save(path)
+
+
+def check_stack(devices, drawn):
+    """The stack is drawn from its own table: stop if the schematic has moved away from it."""
+    found = {d["name"]: d for d in devices if d["name"] in STACK}
+    if set(found) != STACK:
+        raise SystemExit(f"stack: schematic lacks {sorted(STACK - set(found))}")
+    for name, device in found.items():
+        if device["nets"] != STACK_NETS[name] or abs(device["l"] - 0.15) > 1e-6:
+            raise SystemExit(f"stack: {name} is {device['nets']} l={device['l']} in the schematic")
+    wanted = {}
+    for device in found.values():
+        wanted[device["nets"][1]] = wanted.get(device["nets"][1], 0.0) + device["w"]
+    placed = drawn["p_row"] + drawn["c_row"] + drawn["n_row"] + drawn["s_row"]
+    for gate, width in wanted.items():
+        fingers = [(round((d["length"] - SD) / (0.15 + SD)), d["finger"])
+                   for name, d in placed if name == gate]
+        total = sum(nf * finger for nf, finger in fingers)
+        if abs(total - width) > 0.01 * width:
+            raise SystemExit(f"stack: {gate} drawn {total:.2f} um, schematic {width:.2f} um")
 
 
 def stack_probe(path):
@@ -408,15 +817,50 @@ def probe(path):
     lay.save(path)
 
 
+# layers drawn in the plot, bottom first
+PLOT = [(DNWELL, "#c8c8c8", "deep n-well"), (NWELL, "#9fd49f", "n-well"), (DIFF, "#4caf50", "diffusion"),
+        (TAP, "#2e7d32", "tap"), (POLY, "#d32f2f", "poly"), (MET1, "#1e88e5", "met1"),
+        (MET2, "#8e24aa", "met2"), (MET3, "#fb8c00", "met3"), (CAPM, "#6d4c41", "MIM"),
+        (MET4, "#00897b", "met4")]
+
+
+def plot(gds, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    cell = gdstk.read_gds(gds).top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    figure, axes = plt.subplots(figsize=(4.2, 4.2 * (y1 - y0) / (x1 - x0) + 0.4), dpi=110)
+    for (layer, datatype), colour, name in PLOT:
+        shapes = [p.points for p in cell.get_polygons(layer=layer, datatype=datatype)]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                           alpha=0.55, label=name))
+    axes.plot([x0, x0 + 50], [y0 - 6, y0 - 6], color="black", linewidth=2)
+    axes.text(x0 + 25, y0 - 9, "50 um", ha="center", va="top", fontsize=7)
+    axes.set_xlim(x0 - 2, x1 + 2)
+    axes.set_ylim(y0 - 16, y1 + 2)
+    axes.set_aspect("equal")
+    axes.axis("off")
+    axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=6, frameon=False)
+    figure.savefig(png, bbox_inches="tight")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default="build/gds/output_stage.gds")
     parser.add_argument("--probe", choices=["devices", "stack"])
+    parser.add_argument("--png", help="also plot the drawn cell to this file")
     args = parser.parse_args(argv)
     if args.probe == "devices":
         probe(args.out)
     elif args.probe == "stack":
         stack_probe(args.out)
+    else:
+        output_stage(args.out)
+    if args.png:
+        plot(args.out, args.png)
 
 
 if __name__ == "__main__":

@@ -15,53 +15,87 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
 
 ## Results
 
-All figures below come from one sign-off run of this tree, `signoff run signoff/pislew.toml` (signoff 1.6c, 2026-12-22), on the schematic with wire estimates: no block is drawn yet, so nothing here is extracted. "Worst" is the worst value over the five locked corners (or the mismatch samples), and "where" names it.
+The figures below come from one sign-off run of this tree on 2026-12-23, `signoff run signoff/pislew.toml` (and `signoff/schematic.toml` for the skewed corners), on the schematic with wire estimates. The output stage is drawn and matched (below), but the whole circuit is still simulated with the stage's schematic, so no whole-circuit figure here is extracted. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| slew, 3.3 V mode, rise | 0.8-2.4 V/ns | 1.28-1.31 | 0.997 / 1.854 | ss_cold / ff_hot | met |
-| slew, 3.3 V mode, fall | 0.8-2.4 V/ns | 1.22 | 1.083 | ff_hot | met |
-| slew, 1.8 V mode, rise | 0.5-1.5 V/ns | 1.06-1.09 | 1.424 | ff_cold | met |
-| slew, 1.8 V mode, fall | 0.5-1.5 V/ns | 1.06-1.07 | 1.399 | ff_cold | met |
-| duty, 3.3 V mode | 44-56 % | 49.6-50.0 | 55.03 | ff_hot | met |
-| duty, 1.8 V mode | 44-56 % | 48.5 | 48.02 | ss_hot | met |
-| slew and duty, mismatch run (10 samples, both modes) | as above | | 1.056 V/ns, 47.6 % (3.3 V) | samples 6, 3 | met |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.147 | 2.592 | ff_hot | missed, pending |
-| RESETn release to READY, 3.3 V / 1.8 V | at most 2 us | 0.77 / 0.63 | 1.19 / 0.95 | ss_hot / ss_cold | met |
-| power, 3.3 V mode | at most 30 mW | 17.1 | | tt only | met |
-| bit errors, both modes, every corner | 0 | 0 | 0 | | met |
-| VMID start-up, 3.3 V mode | at most 1 us | 0.23 | 0.43 | ss_hot | met |
-| VMID start-up, 1.8 V mode | at most 1 us | 0 | 2.8 | ff_hot | missed, pending |
+| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.15-1.20 / 1.29-1.30 | 0.999 / 0.997 | ss_cold / ss_hot | met |
+| slew, 3.3 V mode, skewed corners (sf, fs) | 0.8-2.4 V/ns | | 0.833 | sf_cold | met |
+| slew, 1.8 V mode | 0.5-1.5 V/ns | 0.99 / 0.90 | no value | ss_cold | missed, pending |
+| duty, 3.3 V mode | 44-56 % | 50.3-50.5 | 49.1-51.8 | over the corners | met |
+| duty, 1.8 V mode | 44-56 % | 52.6 | no value | ss_cold | missed, pending |
+| slew and duty, 3.3 V mode, mismatch run | as above | | 1.057 V/ns, 46.8 % | samples 3 | met |
+| slew and duty, 1.8 V mode, mismatch run | as above | | no value | sample 1 | missed, pending |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.04 | 2.34 | ff_cold | missed, pending |
+| peak device voltage, mismatch run | at most 2.0 V | | 2.15 | sample 2 | missed, pending |
+| RESETn release to READY, 3.3 V mode | at most 2 us | 0.77 | 1.27 | ss_hot | met |
+| power, 3.3 V mode | at most 30 mW | 16.7 | | tt only | met |
+| bit errors, 3.3 V mode, every corner | 0 | 0 | 0 | | met |
+| VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.29 | 0 / 0.60 | ss_cold | met |
 | model against transistors | at most 10 % | | | | not built, pending |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | flow: route violations, setup and hold slack | 0, at least 0 | | | | not built, pending |
-| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.86 | | met (printed, gates nothing) |
+| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.38 | | met (printed, gates nothing) |
 
-The project's own rows, from the same run:
+Project rows, from the same run:
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| cascode drain junction forward bias | at most 0.4 V | 0.001 | 0.014 | ff_hot | met |
-| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 44.4 | | tt only | met |
-| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 56.9 | | tt only | missed, pending |
-| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.29 | | tt only | missed, pending |
-| VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | 0.31 | 0.58 | ff_cold | missed, pending |
-| VMID - VDDIO/2 | within 30 mV | -1.1 | -54.6 | ff_cold | missed, pending |
-| VDDIO detector quiescent current | at most 1 mA | 0.81 | 2.42 | ff_hot | missed, pending |
+| cascode drain junction forward bias | at most 0.4 V | | 0.010 | ff_hot | met |
+| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 43.5 | | tt only | missed, pending |
+| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 57.6 | | tt only | missed, pending |
+| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.19 | | tt only | missed, pending |
+| VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
+| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.6 | 21.8 | ss_cold | met |
+| VDDIO detector quiescent current | at most 1 mA | 0.70 | 0.99 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | | 52.2 | ff_cold | met |
+| VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
+| power-up, VDD first: peak device voltage | at most 2.0 V | 2.18 | 2.22 | ss_cold | missed, pending |
+| power-up, VDDIO first: peak device voltage | at most 2.0 V | | 3.53 | ff_cold | missed, pending |
+| power-up, VDDIO first: VMID window | at most 0 V | | 0.19 | ff_hot | missed, pending |
+| PAD current with VDD absent | at most 10 uA | | 44 | ss_cold | missed, pending |
 
-The sign-off verdict is SIGNOFF OPEN: every failing item is on `signoff/pending`, which also lists the parts of the specification not built yet (the model, the logic's flow, the layout, the planted faults, and the rules from the second review of the plan that wait for those parts).
+The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules, and matches its schematic in netgen (144 devices). Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.98 / 1.93 V at tt on the schematic and 2.14 / 2.16 V on the extracted stage, so it is pending.
+
+Every failing item is on `signoff/pending` with its figure and cause, together with the parts not built yet (the model, the logic's flow, the planted faults, the whole circuit with the stage extracted). The verdict is SIGNOFF OPEN.
+
+### Calibration over the corners
+
+With the codes held at the typical values the 3.3 V edges span 0.53-2.00 V/ns over the corners, a spread of 3.78. Calibrated, they span 1.00-1.38 V/ns, a spread of 1.38 (`make spread`, schematic, recorded in `doc/spread.md`). The counts and codes of the 3.3 V runs are:
+
+| corner | N count | N code | P count | P code |
+|---|---|---|---|---|
+| tt | 51 | 9 | 47 | 4 |
+| ss_hot | 82 | 15 | 63 | 11 |
+| ss_cold | 59 | 13 | 83 | 15 |
+| ff_cold | 35 | 2 | 36 | 1 |
+| ff_hot | 43 | 6 | 35 | 0 |
+
+The maps were fitted by `python3 -m pislew.codemap` from these counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N code now follows temperature at the fast corners (2 at ff_cold, 6 at ff_hot), where both used to sit at code 0.
+
+### Supply crossings
+
+`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (schematic). Slew and bit errors hold everywhere. Duty misses in the 3.3 V mode at most corners (38-59.9 %) and the peak device voltage misses everywhere (2.10-2.46 V). The 1.8 V mode misses duty at the high-VDDIO crossing (up to 61.6 % at ss_cold). The project keeps its tt rows at both crossings; the rest is listed there.
 
 ## Commands
 
-Run the whole circuit at typical in both modes and print its figures:
+Run the whole circuit at typical in both modes and print its figures (a missed row is reported and the other mode still runs; only a run without figures stops it):
 
     make top
 
-Pass the tests (this is what `.ci/run` calls; it builds the logic from source first):
+Pass the tests (this is what `.ci/run` calls; it builds the logic and the layout from source first):
 
     make test
 
-Both commands install nothing themselves beyond the build: `.ci/run` installs the Python packages in `requirements.txt` and checks that the tools are there. The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. Sign-off is `signoff run signoff/pislew.toml`; its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`, which CI prints.
+`.ci/run` installs the Python packages in `requirements.txt`, checks that the tools are there, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own time. The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+
+Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (40 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables), `make layout` (writes `build/gds/output_stage.gds`, not committed).
+
+| configuration | what it judges |
+|---|---|
+| `signoff/pislew.toml` | the locked limits and the project's rows: whole circuit in both modes at five corners and ten mismatch samples, the crossings at tt, VMID start-up and ripple, power-up in both orders, VREF missing, the logic bench |
+| `signoff/schematic.toml` | the peak device voltage on the schematic at the five corners, and slew and duty of both modes at sf and fs at both temperature ends with VDD 1.62 V |
+| `signoff/output_stage.toml` | the drawn stage: DRC, LVS and the stage's own peak device voltage, extracted |
 
 ## Ports
 
@@ -79,54 +113,53 @@ Both commands install nothing themselves beyond the build: `.ci/run` installs th
 
 ## How it works
 
-DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 160-380 ps of dead time over the corners (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID; the N request passes an identical shifter tied to VSS and VDD, so both paths carry the same delay. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
+DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID; the N request passes an identical shifter tied to VSS and VDD, so both paths carry the same delay. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
 
-The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all switching devices feeding one cascode a side (MP2 on the P side, MN2 on the N side). Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and drops toward a replica level near 0.8 V whenever PAD is low, held by a source follower; PG1's own falling edge pulls it further through two kit MIM capacitors in series, timed with the switch turning on. NB mirrors this from the VMID..VDDIO domain while PAD is high, and NDAT lifts it through a capacitor pair. Weak clamps engaged by PAD's level hold the middle nodes X and Y near VMID between edges. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
+The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all feeding one cascode a side (MP2 on the P side, MN2 on the N side). The P base is 80 um against a unit of 8.4 um (base plus every leg is 2.6 times the base), the N base 20 um against 1.6 um (2.2 times), sized from the delay tables so that the fast corners calibrate near codes 0-6 and the slow ones near 11-15. Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and is driven toward a replica level by a source follower whenever PAD is low; each P leg's own gate edge dips PB further through a pair of kit MIM capacitors in series sized with that leg, so the dip follows the enabled drive. An NMOS from VDDIO holds X up to about VMID - 0.1 V at rest. NB mirrors all of this from the VMID..VDDIO domain while PAD is high. The stage takes its mode from MODE33 through a small static translator into the VMID..VDDIO domain, and the 1.8 V-mode levels (PB at 0, NB at VDDIO) are taken only while MODE33 is low and VMID is near 0 V, so no mode that is still undecided can put VDDIO on MN2's gate. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
 
-The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a push-pull source-follower pair (open loop) and 100 pF of MOS decoupling. MODE33 compares VDDIO with VDD (it rises above about 1.39 x VDD), never with VREF. In 1.8 V mode VMID is pulled below 0.2 V.
+The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a class-AB source-follower pair (open loop) and two 63 pF MOS capacitors, one to each rail, so a VDDIO ramp moves VMID by half. MODE33 compares VDDIO with VDD, never with VREF. The 1.8 V mode (VMID under 0.2 V) is taken only once VDDIO has stopped rising, which a comparator of a VDDIO tap against a 100 ns delayed copy tells, and BIAS_OK waits for the same. HOLD, made from VDDIO alone, sits at VDDIO while VDD is absent and forces every P gate high in the P pre-driver.
 
-Each PVT detector holds a MOS ramp capacitor at 0 V while GO is low. When GO rises the current of a scaled replica leg (an N stack with its gates at VDD; a P stack between VDDIO and VMID, so the P code sees VDDIO - VMID as the legs do) is mirrored into it, and a clocked StrongARM comparator flags the first CLK edge after the ramp passes VREF. Ramp times run from 0.34 to 0.90 us over the five corners (`benches/pvt_detector.sp`, schematic, run while designing the detectors).
-
-The logic (`rtl/pislew_ctrl.sv`) synchronises RESETn, waits for BIAS_OK, raises GO and counts CLK cycles until each trip. A count maps linearly to a code: a long ramp means weak silicon and turns more legs on. A count under 16 (comparator stuck high, VREF missing) is a calibration fault, which takes the middle code and keeps READY low. A side that does not trip within 128 counts takes all legs. A change of MODE33 starts calibration again and keeps READY low until the next reset, because a code taken while VDDIO still ramps cannot be trusted. The logic runs inside ngspice through d_cosim, built from source by Verilator (`make logic`). Every bridge input is also loaded by a kit inverter and every bridge output drives a kit `sky130_fd_sc_hd__buf_2`, so no ideal element sits between analog nets; the bridges' delays are set explicitly.
-
+A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the corners; the logic takes a ramp run without VREF as a calibration fault.
 ### The whole circuit at typical
 
 ![top33 at tt](doc/top33_tt.png)
 
-The figure shows the 3.3 V run at tt from the sign-off run above (schematic); `doc/top18_tt.png` is the 1.8 V run. VDD ramps first, VDDIO follows from 0.1 to 0.3 us, and VMID settles at 1.62 V (0.15 V in the 1.8 V mode). RESETn is released at 0.40 us, BIAS_OK is seen and GO rises at 0.58 us. PTRIP rises at 1.03 us and NTRIP at 1.07 us, the logic latches an N code of 4 and a P code of 2 at 1.11 us, and READY rises at 1.17 us, 0.77 us after the release (0.63 us in the 1.8 V mode, with the same codes). The codes set the enables of legs 4 (N) and 3 (P): after READY, NG1 and NG4 toggle with the data while NG2, NG3 and NG5 stay still, and PG1 and PG3 toggle while PG2, PG4 and PG5 stay still (30 crossings each in the 40-bit pattern). PAD follows DATA on every one of the 40 bits in both modes, with edges of 1.22-1.31 V/ns (3.3 V) and 1.06-1.09 V/ns (1.8 V).
-
-The peak device voltage at tt is 2.147 V, which misses the 2.0 V limit. The worst device is a cascode of the data level shifter (gate to source); the output stage itself peaks at 2.02 V (a clamp driver, drain to gate), and core devices such as the comparators' and the kit inverters' reach 2.0-2.1 V because VDD at 1.8-1.98 V leaves almost no room for a glitch. At ff_hot the peak is 2.59 V. Closing the stress is the next step, together with the corners of the VDDIO detector and the count-to-code map, which is still a straight line through guessed points (offset 44 counts, 0.5 code per count).
+The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous design at tt, from the sign-off run of 2026-12-22 on the schematic; it has not been redrawn for this tree. In this tree's run at tt the logic latches an N code of 9 and a P code of 4, READY rises 0.77 us after RESETn release (0.84 us in the 1.8 V mode), and PAD follows every bit with edges of 1.15-1.30 V/ns (3.3 V) and 0.90-1.00 V/ns (1.8 V).
 
 ## Datasheet notes
 
-**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter, the two pre-drivers are matched within 30 ps at tt (61 ps at ss_hot), the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks, with the output stage's gate loads then estimated), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The schematic runs give 46.5-55.0% (3.3 V) and 48.0-51.3% (1.8 V) over the corners; the supply crossings are the open cases.
+**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter, the two pre-drivers are matched within 21 ps at tt with the real stage as their load, the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. In this tree's sign-off run the 3.3 V duty cycle is 49.1-51.8 % over the corners and 46.8 % at worst over the mismatch run (schematic); the supply crossings are the open cases.
 
-**Slew spread.** The compensated 3.3 V edges span 1.00-1.85 V/ns over the corners, a spread of 1.86. The uncompensated spread (base legs only at every corner) is not measured yet; it stands on the pending list.
+**Slew spread.** The calibrated 3.3 V edges span 1.00-1.38 V/ns over the corners, a spread of 1.38; with the codes held at the typical values they span 0.53-2.00 V/ns, a spread of 3.78 (`doc/spread.md`, schematic).
 
 ## Benches and measurements
 
-The whole-circuit benches `benches/top33.sp` and `benches/top18.sp` ramp VDD and then VDDIO, release RESETn at 0.4 us, and drive DATA, RESETn and CLK through 200 ohm with 100 ps edges and VREF through 1 kohm. After calibration DATA sends 24 mixed bits and 16 alternating bits at 200 Mb/s into 5 ohm and 10 pF. The deck writes its raw file and `pislew/post_top.py` measures it:
+The whole-circuit decks `benches/top33.sp` and `benches/top18.sp` set only the mode and include `benches/top_body.sp`: VDD ramps first and VDDIO follows, RESETn is released at 0.4 us, and DATA, RESETn and CLK come through 200 ohm with 100 ps edges, VREF through 1 kohm. From 1.65 us DATA sends 24 mixed and 16 alternating bits at 200 Mb/s, then holds each level for 25 ns, into 5 ohm and 10 pF. `pislew/post_top.py` measures the raw file:
 
-- slew at the capacitor between 20 and 80% of the settled swing, on every edge after READY (the slowest and the fastest edge are both judged);
-- duty cycle at VDDIO/2 over each whole period of the alternating stretch (lowest and highest);
-- bit errors: DATA read mid-slot against PAD read at the end of the slot, on every bit after READY;
-- power over seven whole periods of the alternating stretch, from both supplies;
-- peak voltage across every terminal pair of every device of the IP from RESETn release on, from the run's own flattened netlist (`pislew/netlist.py`). The kit's MOS models carry three body nodes each, so `make saves` writes the `.save` list of all device terminals (`pislew/savelist.py`, a generator; its output is not committed).
+- slew at the capacitor between 20 and 80 % of the settled swing on every edge after READY, the settled levels being taken over the last 2 ns of the 25 ns runs, where PAD must move by less than 20 mV;
+- duty cycle at VDDIO/2 over each whole period of the alternating stretch;
+- bit errors: DATA read mid-slot against PAD at the end of the slot;
+- power over seven whole periods, from both supplies;
+- the ramp times from GO to each trip, from which the latched counts follow;
+- the peak voltage across every terminal pair of every device of the IP from RESETn release on (`pislew/netlist.py`, with the `.save` lists that `make saves` generates), printed with the ten worst device, pair and time triples.
 
-The block benches (`benches/output_stage.sp`, `level_shifter.sp`, `predriver.sp`, `nonoverlap.sp`, `comparator.sp`, `pvt_detector.sp`, `bias33.sp`, `bias18.sp`) load each block with its next stage or a stated estimate. The device list inside the output-stage benches is generated by `benches/output_stage_devices.py`. The block benches are not part of the sign-off configuration and CI does not run them; they were run while designing, at tt and at the corners that `doc/failures.md` names, so no block row is claimed here.
+Decks that judge stress run under `.options method=gear`. Trapezoidal integration at `xtrtol=7` invented peaks of 0.2-0.3 V. We checked this once at ff_hot on the previous tree: gear with `xtrtol=7` gave 2.321 V and trapezoidal integration with the default trtol 2.375 V, with the same worst devices, and the gear run was the faster of the two. The decks also use KLU and a 1 ns step cap.
+
+Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the output stage behind its real pre-drivers at codes 0 and 15, sharing `stage_body.sp`), `quiet_stage.sp`, `predriver.sp`, `level_shifter.sp`, `nonoverlap.sp`, `comparator.sp`, `pvt_detector.sp`, `vref_monitor.sp`, `bias33.sp`, `bias18.sp`, `vmid_ripple.sp` and the power-up decks. `pislew/post_block.py` prints each block's worst device. `novref33.sp` runs the whole circuit with VREF at 0 V (`pislew/post_fault.py`); `hold33.sp` holds the legs at the typical codes for the uncompensated spread.
 
 ### Run time
 
-One whole-circuit run (top33) takes 90 s at ss_hot on one thread, including its post script (`signoff sim signoff/pislew.toml top33 --corner ss_hot --samples 0`, 2026-12-22), and about 100 s at tt. The decks use KLU, the analog trtol (`xtrtol=7`, since ngspice drops trtol to 1 when XSPICE devices are present) and a 1 ns step cap, and end their control block with `quit` so that batch mode does not run the analysis twice. The whole sign-off run holds 32 whole-circuit runs (top33 and top18 at five corners and ten mismatch samples each, and top33 at two supply crossings), ten VDDIO detector runs and the logic bench; it took 9.6 minutes on 8 cores. `.ci/run` prints its own time.
+The sign-off run holds 37 whole-circuit runs (both modes at five corners and ten mismatch samples, top33 at two crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench in `signoff/pislew.toml`, 13 whole-circuit runs in `signoff/schematic.toml`, and five extracted stage runs in `signoff/output_stage.toml`. `signoff/pislew.toml` took 37.5 minutes on 8 cores on 2026-12-23, while other simulations shared the machine, which is over CI's 30-minute aim. `.ci/run` prints its own time.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `pislew.sp` is the top level |
-| `rtl/` | calibration logic and its d_cosim wrapper |
+| `rtl/` | calibration logic, its d_cosim wrappers and its bench |
 | `benches/` | ngspice decks |
-| `pislew/` | measurement code |
-| `signoff/` | the sign-off configuration, the locked limits, `pending` |
+| `pislew/` | measurement code, delay tables, code-map fitting, crossings and spread runs |
+| `layout/` | the gdstk script of the output stage |
+| `signoff/` | the configurations, the locked limits, `pending` |
 | `tests/` | pytest tests, `cases/` with inputs written here |
-| `doc/` | design failures, review tables, plots |
+| `doc/` | design failures, review tables, recorded runs, plots |

@@ -171,6 +171,11 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Ideal wire loads in the drawn cell.** LVS of the whole stage stops at the three ideal capacitors of the output stage schematic (CwPB, CwNB, CwPAD), which no layout can hold. With those lines taken out, the drawing matches (144 devices, 70 nets) and passes both DRC decks. They must leave the schematic now that the extracted netlist carries the real wiring.
 
+**Peak device voltage of the drawn stage (open).** With its extracted netlist the stage missed stage_vpeak33: 2.34 V at code 15 (MN14, on Y) and 2.18 V at code 0 (MP2), against 1.98 V for the schematic (stage33, tt). In the 5 ns low half of the 200 Mb/s pattern NB no longer returned to VMID (1.94 V against 1.61 V, 2 ns after the fall), so the next rise lifted it to 2.98 V and Y followed. The cause is the wiring of the small sense and enable nets (PSH, PADLOH, PADHIH, ENHN, PSL, PADLOL, ENL and their neighbours), 50-100 fF each at first because every net that spans rows ran out to a trunk at the right edge of the cell. Those loads added to the schematic alone give 2.33 V (stage33, tt), while the extracted couplings of the cascodes and middle nodes alone (PAD to X 205 fF, PAD to Y 85 fF, and the PB, NB, X and Y loads) leave it at 1.96 V.
+Attempt 1: the drain bars were moved off the diffusion (each drain strip rises in met2 past the gate to a bar beyond it) on every device. The result was 2.41 V, so this is kept only for the two cascodes, where it takes PAD to X from 223 to 205 fF.
+Attempt 2: nets below the capacitors join on short met4 columns among their own stubs instead of the right-hand trunks, and the rows are ordered so that each sense chain sits in neighbouring rows. This brings those nets to 16-40 fF and the figure to 2.16 V (stage33, tt, extracted).
+Attempt 3: small devices are placed first in every row. The loads hardly move (451 against 455 fF summed over eighteen logic nets) because what remains is spread over stubs, columns and the devices' own metal. The figure is 2.16 V at code 15 and 2.14 V at code 0 (stage33, tt, extracted), the best so far, and the row stays open there. NB and Y now stay under their schematic peaks (NB 2.61 V, Y 1.86 V). The worst devices have moved to the PAD sense pass MSL (PAD above PSL, whose 0.42 um keeper must now lift 24 fF) and to MN2 at code 0. The sense and enable chains must be sized for 20-40 fF of wire per net, with those loads estimated in the schematic.
+
 ## Whole circuit
 
 **Each deck simulated twice.** In batch mode ngspice ran the `.tran` line again after the control block's `run`, doubling every whole-circuit run. Fix: the control block ends with `quit`.
