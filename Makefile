@@ -28,10 +28,10 @@ $(LOGIC_SO): rtl/pislew_cosim.v rtl/pislew_ctrl.sv
 	test -s $(LOGIC_SO) || { tail -20 $(BUILD)/logic/vlnggen.log; exit 1; }
 
 # the same logic with the enables held, for characterisation only
-$(HOLD_SO): rtl/pislew_cosim_hold.v rtl/pislew_ctrl.sv Makefile
+$(HOLD_SO): rtl/pislew_cosim_hold.v rtl/pislew_cosim.v rtl/pislew_ctrl.sv Makefile
 	rm -rf $(BUILD)/logic_hold && mkdir -p $(BUILD)/logic_hold
-	cp rtl/pislew_cosim_hold.v rtl/pislew_ctrl.sv $(BUILD)/logic_hold/
-	cd $(BUILD)/logic_hold && ngspice -- vlnggen pislew_cosim_hold.v pislew_ctrl.sv \
+	cp rtl/pislew_cosim_hold.v rtl/pislew_cosim.v rtl/pislew_ctrl.sv $(BUILD)/logic_hold/
+	cd $(BUILD)/logic_hold && ngspice -- vlnggen pislew_cosim_hold.v pislew_cosim.v pislew_ctrl.sv \
 	  -GN_CODE=$(HOLD_N) -GP_CODE=$(HOLD_P) > vlnggen.log 2>&1
 	test -s $(HOLD_SO) || { tail -20 $(BUILD)/logic_hold/vlnggen.log; exit 1; }
 

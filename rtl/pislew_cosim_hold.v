@@ -7,24 +7,13 @@ module pislew_cosim_hold #(
     input  wire [6:0] din,   // clk rst_n ntrip ptrip mode33 bias_ok vref_ok
     output wire [9:0] dout   // go ready en_n[3:0] en_p[3:0]
 );
-  wire       go, ready;
-  wire [3:0] en_n, en_p;
+  wire [9:0] calibrated;
+  wire       ready = calibrated[8];
 
-  pislew_ctrl ctrl (
-      .clk    (din[6]),
-      .rst_n  (din[5]),
-      .ntrip  (din[4]),
-      .ptrip  (din[3]),
-      .mode33 (din[2]),
-      .bias_ok(din[1]),
-      .vref_ok(din[0]),
-      .go     (go),
-      .en_n   (en_n),
-      .en_p   (en_p),
-      .ready  (ready)
+  pislew_cosim logic_as_built (
+      .din (din),
+      .dout(calibrated)
   );
 
-  wire [3:0] hold_n = ready ? 4'(N_CODE) : 4'd0;
-  wire [3:0] hold_p = ready ? 4'(P_CODE) : 4'd0;
-  assign dout = {go, ready, hold_n, hold_p};
+  assign dout = {calibrated[9:8], ready ? 4'(N_CODE) : 4'd0, ready ? 4'(P_CODE) : 4'd0};
 endmodule

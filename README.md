@@ -21,14 +21,14 @@ The figures below come from one sign-off run of this tree on 2026-12-23, `signof
 |---|---|---|---|---|---|
 | slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.15-1.20 / 1.29-1.30 | 0.999 / 0.997 | ss_cold / ss_hot | met |
 | slew, 3.3 V mode, skewed corners (sf, fs) | 0.8-2.4 V/ns | | 0.833 | sf_cold | met |
-| slew, 1.8 V mode | 0.5-1.5 V/ns | 0.99 / 0.90 | no value | ss_cold | missed, pending |
-| duty, 3.3 V mode | 44-56 % | 50.3-50.5 | 49.1-51.8 | over the corners | met |
-| duty, 1.8 V mode | 44-56 % | 52.6 | no value | ss_cold | missed, pending |
+| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.07 / 1.04-1.05 | no value | ss_cold | missed, pending |
+| duty, 3.3 V mode | 44-56 % | 49.3-49.4 | 49.1-51.8 | over the corners | met |
+| duty, 1.8 V mode | 44-56 % | 51.7 | no value | ss_cold | missed, pending |
 | slew and duty, 3.3 V mode, mismatch run | as above | | 1.057 V/ns, 46.8 % | samples 3 | met |
 | slew and duty, 1.8 V mode, mismatch run | as above | | no value | sample 1 | missed, pending |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.04 | 2.34 | ff_cold | missed, pending |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.13 | 2.34 | ff_cold | missed, pending |
 | peak device voltage, mismatch run | at most 2.0 V | | 2.15 | sample 2 | missed, pending |
-| RESETn release to READY, 3.3 V mode | at most 2 us | 0.77 | 1.27 | ss_hot | met |
+| RESETn release to READY, 3.3 V mode | at most 2 us | 0.83 | 1.27 | ss_hot | met |
 | power, 3.3 V mode | at most 30 mW | 16.7 | | tt only | met |
 | bit errors, 3.3 V mode, every corner | 0 | 0 | 0 | | met |
 | VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.29 | 0 / 0.60 | ss_cold | met |
@@ -41,19 +41,20 @@ Project rows, from the same run:
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| cascode drain junction forward bias | at most 0.4 V | | 0.010 | ff_hot | met |
+| cascode drain junction forward bias | at most 0.4 V | 0.001 | 0.010 | ff_hot | met |
 | duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 43.5 | | tt only | missed, pending |
-| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 57.6 | | tt only | missed, pending |
+| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 57.6 | 55.4 at ff_hot (make crossings) | tt and ff_hot | missed, pending |
+| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 (make crossings) | | tt only | missed, pending |
 | peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.19 | | tt only | missed, pending |
 | VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
-| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.6 | 21.8 | ss_cold | met |
-| VDDIO detector quiescent current | at most 1 mA | 0.70 | 0.99 | ff_cold | met |
-| VMID ripple with PAD toggling | at most 60 mV | | 52.2 | ff_cold | met |
+| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.5 | 21.8 | ss_cold | met |
+| VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.99 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | 39.1 | 52.2 | ff_cold | met |
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
-| power-up, VDD first: peak device voltage | at most 2.0 V | 2.18 | 2.22 | ss_cold | missed, pending |
-| power-up, VDDIO first: peak device voltage | at most 2.0 V | | 3.53 | ff_cold | missed, pending |
-| power-up, VDDIO first: VMID window | at most 0 V | | 0.19 | ff_hot | missed, pending |
-| PAD current with VDD absent | at most 10 uA | | 44 | ss_cold | missed, pending |
+| power-up, VDD first: peak device voltage | at most 2.0 V | 2.18 | 2.22, no value at ff_cold (time-out) | ss_cold | missed, pending |
+| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.99 | 3.53 | ff_cold | missed, pending |
+| power-up, VDDIO first: VMID window | at most 0 V | 0.11 | 0.19 | ff_hot | missed, pending |
+| PAD current with VDD absent | at most 10 uA | 2.7 | 44 | ss_cold | missed, pending |
 
 The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules, and matches its schematic in netgen (144 devices). Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.98 / 1.93 V at tt on the schematic and 2.14 / 2.16 V on the extracted stage, so it is pending.
 
@@ -124,7 +125,7 @@ A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the c
 
 ![top33 at tt](doc/top33_tt.png)
 
-The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous design at tt, from the sign-off run of 2026-12-22 on the schematic; it has not been redrawn for this tree. In this tree's run at tt the logic latches an N code of 9 and a P code of 4, READY rises 0.77 us after RESETn release (0.84 us in the 1.8 V mode), and PAD follows every bit with edges of 1.15-1.30 V/ns (3.3 V) and 0.90-1.00 V/ns (1.8 V).
+The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous design at tt, from the sign-off run of 2026-12-22 on the schematic; it has not been redrawn for this tree. In this tree's sign-off run at tt the logic latches an N code of 9 and a P code of 4 (7 and 3 in the 1.8 V mode), READY rises 0.83 us after RESETn release (0.84 us in the 1.8 V mode), and PAD follows every bit with edges of 1.15-1.30 V/ns (3.3 V) and 1.04-1.07 V/ns (1.8 V).
 
 ## Datasheet notes
 
