@@ -150,7 +150,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 37 whole-circuit runs (both modes at five corners and ten mismatch samples, top33 at two crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench in `signoff/pislew.toml`, 13 whole-circuit runs in `signoff/schematic.toml`, and five extracted stage runs in `signoff/output_stage.toml`. `signoff/pislew.toml` took 37.5 minutes on 8 cores on 2026-12-23, while other simulations shared the machine, which is over CI's 30-minute aim. `.ci/run` prints its own time.
+The sign-off run holds 37 whole-circuit runs (both modes at five corners and ten mismatch samples, top33 at two crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench in `signoff/pislew.toml`, 13 whole-circuit runs in `signoff/schematic.toml`, and five extracted stage runs in `signoff/output_stage.toml`. `signoff/pislew.toml` took 37.5 minutes on 8 cores on 2026-12-23, while other simulations shared the machine, which is over CI's 30-minute aim. `.ci/run` prints its own time: 2,134 s on a clean clone on 2026-12-23 (8 cores), also over the aim.
 
 ## Files
 
