@@ -8,14 +8,14 @@
 XRT VDDIO M M sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm, body at M so neither end sees more than VDDIO/2
 XRB M VSS VSS sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm; Thevenin 9 kohm
 XCMT M VDDIO M M sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32                ; 1.7 pF each way: M halves a fast VDDIO step as VMID does
-XCMB VSS M VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32
+XCMB VSS M VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32   ; MOS capacitor on M: filters the divider's reference
 
 * class-AB bias: VN one NMOS Vgs above M, VP one PMOS Vsg below it. The currents into and out
 * of M come from one reference, so they cancel there whatever the two Vgs do over temperature.
 XMBR1 BRP BRP VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58    ; lvt pair: the reference runs from a VDDIO of about 1 V
 XRR1 BRP BRM BRM sky130_fd_pr__res_high_po_0p35 l=29.5       ; 33 kohm
 XRR2 BRM BRN BRN sky130_fd_pr__res_high_po_0p35 l=29.5       ; 33 kohm: about 36 uA, split so each end stays under 2 V
-XMBR2 BRN BRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMBR2 BRN BRN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; matched to its pair
 XMBN VN BRP VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; 36 uA into VN: slews VN and VP as fast as the ramp
 XMNB VN VN M M sky130_fd_pr__nfet_01v8 w=80 l=0.35 nf=8 as=23.2 ad=23.2 ps=164.64 pd=164.64             ; 1:10.5 of XMNO; L=0.35 keeps DIBL at the follower's 1.8 V Vds near 12 mV
 XMPB VP VP M M sky130_fd_pr__pfet_01v8_lvt w=380 l=0.5 nf=38 as=110.2 ad=110.2 ps=782.04 pd=782.04        ; 1:10.5 of XMPO; lvt and L=0.5 as XMPO
@@ -52,85 +52,85 @@ XRU2 U VSS VSS sky130_fd_pr__res_high_po_0p35 l=88.9         ; 100 kohm: U = VDD
 
 * bias currents
 XRBI VDD NB VSS sky130_fd_pr__res_high_po_0p35 l=140         ; 157 kohm, about 6 uA
-XMBI NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMT3 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMBI NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; bias reference diode
+XMT3 PB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; mirror of XMBI
+XMBP PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; PMOS bias diode for the comparator tails
 
 * mode: T = 0.36 VDDIO against VDD/2, so MODE33 is VDDIO > 1.39 VDD
 XMT1 TL1 NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; about 12 uA
 XMA1 CA T TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58               ; L=1 for a small offset
-XMA2 CO U TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMA2 CO U TL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; matched to XMA1
 XMA3 CA CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; lvt for headroom at 1.62 V
-XMA4 CO CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMI1 M33B CO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI2 M33B CO VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMI3 MODE33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMI4 MODE33 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMA4 CO CA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror of XMA3
+XMI1 M33B CO VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
+XMI2 M33B CO VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
+XMI3 MODE33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; output driver, logic load
+XMI4 MODE33 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; 2x PMOS for equal edges
 
 * VDDIO still rising: T3 against T4 delayed by 100 ns
 XRF T4 TF TF sky130_fd_pr__res_high_po_0p35 l=60             ; 68 kohm
 XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28              ; 1 pF; with the taps' 32 kohm, 100 ns
-XMRT TR PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMRT TR PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; tail, mirror of XMBP
 XMR1 RA T3 TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58            ; PMOS pair: works from an input of 0 V
-XMR2 RO TF TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMR2 RO TF TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; matched to XMR1
 XMR3 RA RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; lvt loads leave the pair some Vds at low inputs
-XMR4 RO RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMR4 RO RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror of XMR3
 XMR5 RB RO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; gain stage matched to the load: RO swings only up to TR
 XMR6 RB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58              ; half the tail, so RB trips where the pair balances
-XMI7 RAMP RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI8 RAMP RB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMI7 RAMP RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
+XMI8 RAMP RB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
 
 * VDDIO present: T2 above an lvt threshold (VDDIO above about 0.9 V); VPB high while absent
-XMV1 VPB T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMV1 VPB T2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; lvt: trips near 0.9 V of VDDIO
 XMV2 VPB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42         ; weak pull-up
 
 * LOW = 1.8 V mode, decided once VDDIO is present and still: NOR of MODE33, RAMP and VPB
-XMLP1 L1 MODE33 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMLP2 L2 RAMP L1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMLP3 LOW VPB L2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMLN1 LOW MODE33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMLN2 LOW RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMLN3 LOW VPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMLP1 L1 MODE33 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58   ; NOR series PMOS, 3x for the stack
+XMLP2 L2 RAMP L1 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58   ; NOR series PMOS, 3x for the stack
+XMLP3 LOW VPB L2 VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58   ; NOR series PMOS, 3x for the stack
+XMLN1 LOW MODE33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum NOR pull-down
+XMLN2 LOW RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum NOR pull-down
+XMLN3 LOW VPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum NOR pull-down
 * SET33 = 3.3 V mode and VDDIO still
-XMSP1 S1 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSP2 SET33 RAMP S1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMSN3 SET33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMSN4 SET33 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMSP1 S1 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; NOR series PMOS, 2x for the stack
+XMSP2 SET33 RAMP S1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; NOR series PMOS, 2x for the stack
+XMSN3 SET33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum NOR pull-down
+XMSN4 SET33 RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum NOR pull-down
 
 * settled flags: OK33 when 0.52 VMID > 0.24 VDDIO; OK18 when VMID is under about 0.45 V
 XRQ1 VMID VQ VQ sky130_fd_pr__res_high_po_0p35 l=82          ; 92 kohm: VQ = 0.52 VMID, so OK33 leaves VMID 4 % under VDDIO/2 for its load shift
 XRQ2 VQ VSS VSS sky130_fd_pr__res_high_po_0p35 l=89          ; 100 kohm
-XMKT TK PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMK1 KA T5 TK TK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMK2 KO VQ TK TK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMK3 KA KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMK4 KO KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMKT TK PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; tail, mirror of XMBP
+XMK1 KA T5 TK TK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; lvt PMOS pair for inputs near 0.7 V
+XMK2 KO VQ TK TK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; matched to XMK1
+XMK3 KA KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; lvt load
+XMK4 KO KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror of XMK3
 XMK5 KN KO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; gain stage, as in the ramp detector
-XMK6 KN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMI9 KB KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI10 KB KN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMI5 OK33 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI6 OK33 KB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMO1 OK18 VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMK6 KN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; half the tail, as in the ramp detector
+XMI9 KB KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
+XMI10 KB KN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
+XMI5 OK33 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
+XMI6 OK33 KB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
+XMO1 OK18 VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; trips once VMID passes about 0.45 V
 XMO2 OK18 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42        ; weak pull-up
 
 * BIAS_OK = (SET33 and OK33) or (LOW and OK18), delayed about 80 ns
-XMQ1 BRB SET33 Q1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMQ2 Q1 OK33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+XMQ1 BRB SET33 Q1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; gate series NMOS
+XMQ2 Q1 OK33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; gate series NMOS
 XMQ3 BRB OK18 Q2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26      ; OK18 on top: its fall would pull a floating Q2 under VSS
-XMQ4 Q2 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMQ5 BRB SET33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMQ6 BRB OK33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMQ7 Q3 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMQ8 Q3 OK18 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMI11 BR BRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI12 BR BRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMQ4 Q2 LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; gate series NMOS
+XMQ5 BRB SET33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; gate PMOS, 2x for the stack
+XMQ6 BRB OK33 Q3 VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; gate PMOS, 2x for the stack
+XMQ7 Q3 LOW VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; gate PMOS, 2x for the stack
+XMQ8 Q3 OK18 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; gate PMOS, 2x for the stack
+XMI11 BR BRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
+XMI12 BR BRB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
 XRD BR BD VSS sky130_fd_pr__res_high_po_0p35 l=90            ; 100 kohm
 XMCD VSS BD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58           ; 0.8 pF
-XMI13 BDB BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI14 BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XMI15 BIAS_OK BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
-XMI16 BIAS_OK BDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMI13 BDB BD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
+XMI14 BDB BD VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
+XMI15 BIAS_OK BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; drives BIAS_OK into the logic
+XMI16 BIAS_OK BDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
 
 * HOLD: VDD's presence as a current into the VDDIO domain, so it needs no VDD to be high
 XMHQ HL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42          ; about 30 uA once VDD is up: the 1.8 V mode at ss_cold leaves the mirror little headroom
@@ -141,10 +141,10 @@ XMHGD GH M VDD GH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218
 XMHGM GH VDD M GH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42      ; passes M when M is the higher
 XMHP HM VP HP HP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; cascode at VP (M - Vsg): in triode, so HM stays near HP and XMHC takes the rest
 XMHP2 HM VMID HP HP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58      ; 1.8 V mode: VP sits too near HP there; VMID near 0 opens this path, lvt for the 0.9 V left at ss_cold
-XMHD HP HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMHD HP HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror diode, 1:2 with XMHO
 XMHO HB HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; 2:1 so HB clips at VDDIO in the 1.8 V mode too
 XRHH HB VMID VMID sky130_fd_pr__res_high_po_0p35 l=89        ; 100 kohm: bleeder current leaves HB 0.15 V over VMID
-XMHI1 HOLD HB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMHI1 HOLD HB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; HOLD inverter, drives the P pre-driver gate
 XMHI2 HOLD HB VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      ; isolated p-well at VMID
 
 Cw1 M VSS 20f     ; wire estimate

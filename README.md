@@ -62,12 +62,12 @@ Every failing item is on `signoff/pending` with its figure and cause, together w
 
 ### Calibration over the corners
 
-With the codes held at the typical values the 3.3 V edges span 0.53-2.00 V/ns over the corners, a spread of 3.78. Calibrated, they span 1.00-1.38 V/ns, a spread of 1.38 (`make spread`, schematic, recorded in `doc/spread.md`). The counts and codes of the 3.3 V runs are:
+With the codes held at the typical values the 3.3 V edges span 0.53-2.00 V/ns over the corners, a spread of 3.78. Calibrated, they span 1.00-1.38 V/ns, a spread of 1.38 (`make spread`, schematic, recorded in `doc/spread.md`). The counts (each ramp time in whole clock periods, plus the two synchroniser flops) and codes of the 3.3 V runs of the sign-off run are:
 
 | corner | N count | N code | P count | P code |
 |---|---|---|---|---|
 | tt | 51 | 9 | 47 | 4 |
-| ss_hot | 82 | 15 | 63 | 11 |
+| ss_hot | 82 | 15 | 68 | 11 |
 | ss_cold | 59 | 13 | 83 | 15 |
 | ff_cold | 35 | 2 | 36 | 1 |
 | ff_hot | 43 | 6 | 35 | 0 |
