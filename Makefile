@@ -63,9 +63,13 @@ crossings: all
 tables:
 	$(PYTHON) -m pislew.tables --out $(BUILD)/tables --plot doc/slew_table.png
 
-# output stage layout, drawn by one gdstk script
+# output stage layout, drawn by one gdstk script; its extracted netlist with the parallel
+# fingers merged is the one the whole-circuit runs take
 layout:
 	$(PYTHON) layout/output_stage.py --out $(BUILD)/gds/output_stage.gds
+	signoff extract signoff/output_stage.toml output_stage > $(BUILD)/gds/extract.log 2>&1 || \
+	  { tail -20 $(BUILD)/gds/extract.log; exit 1; }
+	$(PYTHON) -m pislew.parallel $(BUILD)/extracted/output_stage.spice --out $(BUILD)/extracted/output_stage_merged.spice
 
 test: all
 	$(PYTHON) -m pytest -q tests

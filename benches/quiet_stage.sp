@@ -47,8 +47,8 @@ CPAD cap 0 10p
 .include $ROOT/cells/predriver_p.sp
 .include $ROOT/cells/predriver_n.sp
 
-.options method=gear
-.tran 5p 190n
+.options klu method=gear
+.tran 20p 190n
 
 .control
 run

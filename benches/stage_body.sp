@@ -37,8 +37,8 @@ XC15 vdd vddio mode33 vmid15 vddio vdd stage_slice
 .include $ROOT/cells/predriver_p.sp
 .include $ROOT/cells/predriver_n.sp
 
-.options method=gear
-.tran 5p 150n
+.options klu method=gear
+.tran 20p 150n
 
 .control
 set stages = ( xc0.xout xc15.xout )

@@ -426,7 +426,7 @@ def group_key(device):
         return ("p", nets[3])
     if "nfet" in model:
         return ("n", "VSS") if nets[3] == "VSS" else ("iso", nets[3])
-    return ("r", "") if "res_" in model else ("c", "")
+    return ("r", nets[2]) if "res_" in model else ("c", "")
 
 
 def blocks(device):
@@ -492,6 +492,10 @@ def draw_group(lay, x, kind, bulk, devices):
             box = (x0 - 0.13, -0.78, x1 + 0.13, top)
         return box, terminals
     if kind == "r":
+        # a body off VSS is an n-well under the resistors, tapped below them, so that no
+        # resistor end sits more than its own swing from its body
+        if bulk != "VSS":
+            x += 0.4
         cursor, top = x + 0.46, 0.0
         for device in devices:
             w, l = float(device["model"].split("_")[-1].replace("p", ".")), device["l"]
@@ -504,7 +508,15 @@ def draw_group(lay, x, kind, bulk, devices):
                 terminals.append((net, (bx0 + bx1) / 2, pad[1] if side < 0 else pad[3], side))
             top = max(top, l + 4.52)
             cursor += w + 2.2
-        return (x, -0.2, cursor - 1.74, top), terminals
+        box = (x, -0.2, cursor - 1.74, top)
+        if bulk != "VSS":
+            tap(lay, x, -1.35, box[2], -0.85, "n")
+            lay.via(x + 0.2, -1.35, x + 0.6, -0.85)
+            lay.rect(MET2, x + 0.2, -1.35, x + 0.6, -0.85)
+            terminals.append((bulk, x + 0.4, -1.35, -1))
+            box = (x - 0.4, -1.75, box[2] + 0.4, top + 0.4)
+            lay.rect(NWELL, *box)
+        return box, terminals
     cursor, top = x, 0.0
     for device in devices:
         w, l = device["w"], device["l"]
@@ -519,7 +531,7 @@ def draw_group(lay, x, kind, bulk, devices):
 
 # coupling caps and their resistors next to the stack's gate tracks, then the PB bias, the
 # low-domain logic and the high domain, each sense chain in neighbouring rows
-ORDER = [("c", ""), ("r", ""), ("p", "PBL"), ("p", "PB"), ("p", "VMID"), ("iso", "PSL"), ("n", "VSS"),
+ORDER = [("c", ""), ("r", "VMID"), ("r", "VSS"), ("p", "PBL"), ("p", "PB"), ("p", "VMID"), ("iso", "PSL"), ("n", "VSS"),
          ("p", "VDD"), ("p", "VDDIO"), ("iso", "VMID"), ("p", "PSH"), ("iso", "MTS"), ("iso", "NB"),
          ("iso", "NBH"), ("iso", "X")]
 
@@ -538,7 +550,8 @@ def placement(devices):
             groups[key].sort(key=lambda device: device["w"] * device["l"] > 8.0)
     keys = [k for k in ORDER if k in groups]
     keys += sorted(k for k in groups if k not in keys and k[0] in ("p", "n", "iso"))
-    keys += [k for k in (("r", ""), ("c", "")) if k in groups and k not in keys]
+    keys += sorted(k for k in groups if k not in keys and k[0] == "r")
+    keys += [k for k in (("c", ""),) if k in groups and k not in keys]
     rows, row, width = [], [], 0.0
     for key in keys:
         chunk, length = [], 0.0

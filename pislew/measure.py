@@ -188,6 +188,19 @@ def average_power(t, pairs, t_from, t_to):
     return float(np.trapezoid(total, grid) / (t_to - t_from))
 
 
+def ripple(t, v, t_from, t_to, min_points=20):
+    """Peak-to-peak excursion of v over [t_from, t_to], from the simulator's own points."""
+    if not t_to > t_from:
+        raise MeasureError("ripple window is empty")
+    t, v = _check(t, v)
+    if t_from < t[0] or t_to > t[-1]:
+        raise MeasureError("ripple window runs outside the waveform")
+    inside = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(inside) < min_points:
+        raise MeasureError("too few points in the ripple window")
+    return float(v[inside].max() - v[inside].min())
+
+
 def peak_stress(devices, voltage, t, t_from=None, with_time=False):
     """Largest |V| across any terminal pair of each device.
 

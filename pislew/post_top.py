@@ -106,6 +106,10 @@ def run(args):
     print(f"duty_pct = {duties.min():.3f}")
     print(f"duty_pct = {duties.max():.3f}")
 
+    if args.ripple_ns:
+        swing = measure.ripple(t, vmid, args.ripple_ns[0] * 1e-9, args.ripple_ns[1] * 1e-9)
+        print(f"vmid_pattern_mv = {swing * 1e3:.3f}")
+
     if args.power_ns:
         supplies = [(_vector(data, args.vdd), _vector(data, "i(vvdd)")),
                     (_vector(data, args.vddio), _vector(data, "i(vvddio)"))]
@@ -161,6 +165,7 @@ def main(argv=None):
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--alt-ns", type=float, nargs=2, required=True)
     parser.add_argument("--power-ns", type=float, nargs=2, help="whole periods to average power over")
+    parser.add_argument("--ripple-ns", type=float, nargs=2, help="stretch to take VMID's peak-to-peak excursion over")
     parser.add_argument("--stress", action="store_true")
     args = parser.parse_args(argv)
     try:

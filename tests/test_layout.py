@@ -17,7 +17,7 @@ def schematic():
 def test_nested_cell_is_flattened_with_its_own_nets():
     devices = layout.flatten(layout.read_subckts([CASES / "layout_nested.sp"]), "outer")
     by_name = {d["name"]: d for d in devices}
-    assert sorted(by_name) == ["XC1", "XI1/XMN", "XI1/XMP", "XR1"]
+    assert sorted(by_name) == ["XC1", "XI1/XMN", "XI1/XMP", "XR1", "XR2"]
     assert by_name["XI1/XMP"]["nets"] == ["OUT", "IN", "VDD", "VDD"]
     assert by_name["XI1/XMN"]["nets"] == ["OUT", "IN", "XI1/MID", "XI1/MID"]
     assert by_name["XI1/XMP"]["w"] == 2.0 and by_name["XI1/XMP"]["nf"] == 2.0
@@ -28,7 +28,8 @@ def test_wells_follow_the_bulks():
     devices = {d["name"]: d for d in layout.flatten(layout.read_subckts([CASES / "layout_nested.sp"]), "outer")}
     assert layout.group_key(devices["XI1/XMP"]) == ("p", "VDD")
     assert layout.group_key(devices["XI1/XMN"]) == ("iso", "XI1/MID")
-    assert layout.group_key(devices["XR1"]) == ("r", "")
+    assert layout.group_key(devices["XR1"]) == ("r", "VSS")
+    assert layout.group_key(devices["XR2"]) == ("r", "VDD")
     assert layout.group_key(devices["XC1"]) == ("c", "")
 
 

@@ -239,3 +239,26 @@ def test_power_bad_window():
         measure.average_power(t, [pair], 0.0, 20e-9)
     with pytest.raises(measure.MeasureError):
         measure.average_power(t, [], 0.0, 5e-9)
+
+
+# ripple
+def test_ripple_known_answer():
+    t = np.linspace(0, 100e-9, 10001)
+    v = 1.65 + 0.02 * np.sin(2 * np.pi * t / 10e-9) + np.where(t < 40e-9, 0.3, 0.0)
+    assert measure.ripple(t, v, 50e-9, 100e-9) == pytest.approx(0.040, abs=1e-4)
+    # a window that takes in the earlier step sees it
+    assert measure.ripple(t, v, 30e-9, 100e-9) > 0.3
+
+
+def test_ripple_bad_window_and_input():
+    t = np.linspace(0, 100e-9, 1001)
+    v = np.full_like(t, 1.65)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(t, v, 60e-9, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(t, v, 50e-9, 120e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(t, v, 50e-9, 50.5e-9)
+    v[600] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ripple(t, v, 50e-9, 100e-9)

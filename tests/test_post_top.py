@@ -33,7 +33,8 @@ def _write(path, pad_bits, code_n=5, code_p=10, ready_at=50e-9):
     for side, code in (("n", code_n), ("p", code_p)):
         for k in range(4):
             vec[f"v(xdut.en_{side}{k})"] = np.full_like(t, 1.8 * ((code >> k) & 1))
-    vec["v(xdut.vmid)"] = np.full_like(t, 1.65)
+    # 30 mV of ripple peak to peak from 200 ns on, a 0.2 V step before it
+    vec["v(xdut.vmid)"] = 1.65 + np.where(t < 150e-9, 0.2, 0.015 * np.sin(2 * np.pi * t / 10e-9))
     vec["v(xdut.go)"] = np.where((t > 20e-9) & (t < 45e-9), 1.8, 0.0)
     vec["v(xdut.ntrip)"] = np.where((t > 33e-9) & (t < 45e-9), 1.8, 0.0)
     vec["v(xdut.ptrip)"] = np.where((t > 27e-9) & (t < 45e-9), 1.8, 0.0)
@@ -49,7 +50,8 @@ def _write(path, pad_bits, code_n=5, code_p=10, ready_at=50e-9):
         handle.write(table.astype("<f8").tobytes())
 
 
-ARGS = ["--start-ns", "100", "--bits", "34", "--alt-ns", "218", "272", "--power-ns", "220", "260"]
+ARGS = ["--start-ns", "100", "--bits", "34", "--alt-ns", "218", "272", "--power-ns", "220", "260",
+        "--ripple-ns", "200", "270"]
 
 
 def _figures(text):
@@ -77,6 +79,7 @@ def test_known_waveform(tmp_path, monkeypatch, capsys):
     assert fig["duty_pct"] == pytest.approx([50.0, 50.0], abs=0.2)
     # 1.8 V x 1 mA + 3.3 V x 2 mA
     assert fig["power_mw"] == pytest.approx([8.4], rel=0.01)
+    assert fig["vmid_pattern_mv"] == pytest.approx([30.0], abs=0.1)
 
 
 def test_missed_bit_counts(tmp_path, monkeypatch, capsys):

@@ -176,6 +176,10 @@ Attempt 1: the drain bars were moved off the diffusion (each drain strip rises i
 Attempt 2: nets below the capacitors join on short met4 columns among their own stubs instead of the right-hand trunks, and the rows are ordered so that each sense chain sits in neighbouring rows. This brings those nets to 16-40 fF and the figure to 2.16 V (stage33, tt, extracted).
 Attempt 3: small devices are placed first in every row. The loads hardly move (451 against 455 fF summed over eighteen logic nets) because what remains is spread over stubs, columns and the devices' own metal. The figure is 2.16 V at code 15 and 2.14 V at code 0 (stage33, tt, extracted), the best so far, and the row stays open there. NB and Y now stay under their schematic peaks (NB 2.61 V, Y 1.86 V). The worst devices have moved to the PAD sense pass MSL (PAD above PSL, whose 0.42 um keeper must now lift 24 fF) and to MN2 at code 0. The sense and enable chains must be sized for 20-40 fF of wire per net, with those loads estimated in the schematic.
 
+**Resistor bodies on the substrate.** With the extracted stage in the whole circuit, the NB lift and PB dip resistors read 2.47 V from end to body (top33, tt, extracted). They were drawn on the p-substrate, so their body was VSS, while the schematic gives them VMID; LVS does not compare resistor bodies, so the difference passed. Fix: each group of resistors whose body is not VSS sits in an n-well tapped to that net, with the tap 0.85 um below the heads for the poly and implant spacing rules. The stage's worst device in the same run is then MN2 at 2.053 V.
+
+**Whole-circuit runs with Magic's netlist.** Magic writes every finger group of a wide device as its own instance (603 MOS for the 144 of the schematic), and the whole circuit at tt took 360 s against about 180 s on the schematic (top33, tt, one run at a time). Fix: `make layout` merges instances with the same nets and sizes into one with `m` (`pislew/parallel.py`); the kit's mismatch scales with `w*mult`, so a merged device keeps the sigma of its whole area. The merged netlist gives the same stage33 figures as Magic's within 2 mV (2.144 / 2.165 V against 2.142 / 2.163 V, tt, extracted) and runs the whole circuit in 209 s against 178 s on the schematic (ngspice's own timing, tt).
+
 ## Whole circuit
 
 **Each deck simulated twice.** In batch mode ngspice ran the `.tran` line again after the control block's `run`, doubling every whole-circuit run. Fix: the control block ends with `quit`.
