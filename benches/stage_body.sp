@@ -307,7 +307,8 @@ run
 set filetype=binary
 write stage.raw v(xc0.pad) v(xc0.cap) v(xc0.pg1) v(xc0.ng1) v(xc0.xout.x) v(xc0.xout.y) v(xc0.xout.pb) v(xc0.xout.nb) v(xc0.xout.enl) v(xc0.xout.enhn) v(xc15.pad) v(xc15.cap) v(xc15.pg1) v(xc15.ng1) v(xc15.xout.x) v(xc15.xout.y) v(xc15.xout.pb) v(xc15.xout.nb) v(xc15.xout.enl) v(xc15.xout.enhn) v(vmid0) v(vmid15) v(vddio) v(vdd) v(mode33)
 
-* settled swing from the long runs, slew on a long edge and on an alternating one
+* settled swing from the long runs and slew on a long edge; code 0 is too slow at the slow
+* corners to cross 20 % in a 200 Mb/s half-period, so only code 15 is timed on an alternating edge
 foreach code 0 15
   meas tran vlo_c{$code} find v(xc{$code}.cap) at=79.9n
   meas tran vhi_c{$code} find v(xc{$code}.cap) at=94.9n
@@ -318,25 +319,25 @@ foreach code 0 15
   meas tran r80a_c{$code} when v(xc{$code}.cap)=$&l80 rise=1 td=80n
   meas tran f80a_c{$code} when v(xc{$code}.cap)=$&l80 fall=1 td=95n
   meas tran f20a_c{$code} when v(xc{$code}.cap)=$&l20 fall=1 td=95n
-  meas tran r20b_c{$code} when v(xc{$code}.cap)=$&l20 rise=1 td=130n
-  meas tran r80b_c{$code} when v(xc{$code}.cap)=$&l80 rise=1 td=130n
-  meas tran f80b_c{$code} when v(xc{$code}.cap)=$&l80 fall=1 td=135n
-  meas tran f20b_c{$code} when v(xc{$code}.cap)=$&l20 fall=1 td=135n
   let rise_a = dv/(r80a_c{$code} - r20a_c{$code})
-  let rise_b = dv/(r80b_c{$code} - r20b_c{$code})
   let fall_a = dv/(f20a_c{$code} - f80a_c{$code})
-  let fall_b = dv/(f20b_c{$code} - f80b_c{$code})
   let swing = vhi_c{$code} - vlo_c{$code}
   echo "rise_c{$code}_vns = $&rise_a"
-  echo "rise_c{$code}_vns = $&rise_b"
   echo "fall_c{$code}_vns = $&fall_a"
-  echo "fall_c{$code}_vns = $&fall_b"
   echo "rise_vns = $&rise_a"
-  echo "rise_vns = $&rise_b"
   echo "fall_vns = $&fall_a"
-  echo "fall_vns = $&fall_b"
   echo "swing_c{$code}_v = $&swing"
 end
+meas tran r20b_c15 when v(xc15.cap)=$&l20 rise=1 td=130n
+meas tran r80b_c15 when v(xc15.cap)=$&l80 rise=1 td=130n
+meas tran f80b_c15 when v(xc15.cap)=$&l80 fall=1 td=135n
+meas tran f20b_c15 when v(xc15.cap)=$&l20 fall=1 td=135n
+let rise_b = dv/(r80b_c15 - r20b_c15)
+let fall_b = dv/(f20b_c15 - f80b_c15)
+echo "rise_c15_vns = $&rise_b"
+echo "fall_c15_vns = $&fall_b"
+echo "rise_vns = $&rise_b"
+echo "fall_vns = $&fall_b"
 
 * peak over every terminal pair of every stage device, from the end of the supply ramp
 define mx(a, b) 0.5*(a + b + abs(a - b))

@@ -44,6 +44,8 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **NB's enable kicks Y (open).** When PAD is sensed high the NB follower lifts NB by 0.6 V in about 0.3 ns, and MN2's gate-source capacitance kicks Y from 1.88 to 2.07 V (code 0) and 2.14 V (code 15) at ff_cold. Attempt 1: the follower switch MNFS from 60 to 30 um. Still 2.12 V at ff_cold and ff_hot, code 15 (Y at the start of a fall, MN11 drain-source, stage33, schematic); no second attempt yet.
 
+**PAD drifts with every leg off (open, no attempt yet).** In the quiet-stage bench (every PG and NG off while PDAT and NDAT toggle) PAD moves 226 mV while high and 413 mV while low over 40 ns, against 50 mV (quiet_stage, tt, extracted). The clamps no longer follow the data, and the charge into VMID is 0.4-1.3 pC a cycle against about 10 pC before. What moves PAD now is the cascodes' idle current. NB rests at NBH, a replica's Vgs at about 0.3 uA/um above VMID, while the Y clamp holds Y at VMID, so MN2 carries about 60 uA from a floating PAD into VMID. PB and the X clamp do the same on the other side at about 100 uA. In operation the enabled base leg supplies this current, so it shows only as quiescent current. Holding PAD with every leg off needs that idle density cut by about ten times, which takes about 80 mV of gate drive from MP2 and MN2 at the start of each edge and must be paid back by the dip and lift couplings, or a Y clamp that conducts only above VMID.
+
 **Data-timed lift moved PAD with every leg off (review finding R4).** With the base lift taken from NDAT, the bench with every leg off moved PAD by 552 mV while PAD was high (quiet_stage, tt, schematic): each NDAT edge lifted NB and MN2 drained PAD into Y. Fix: the base leg lifts NB from its own gate NG1, so PDAT and NDAT reach no cascode gate; PAD then moves 240 mV (high) and 353 mV (low) over the 40 ns window. What remains is the cascodes' designed idle leakage (about 60 uA into 10 pF) with nothing holding PAD, not the toggling (open, 50 mV limit). The X floor adds to it with PAD low, where PAD now moves 403 mV (high 246 mV, quiet_stage, tt).
 
 **Lift pair of a disabled leg (open).** The middle node of a disabled leg's lift pair rests at VMID with its gate side at 0, so NB's own swing, coupled in through the pair, takes it to 2.07 V against the gate (XCN13, stage33, ff_cold, code 0). Next: a larger gate-side capacitor, so that the middle node follows NB less. The P side now shows the same effect: with the dip coupling at 1.8 fF per um, the disabled leg's XCP13 reaches 2.12 V at ff_cold, code 0 (stage33, schematic), and the same remedy applies.
