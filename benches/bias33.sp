@@ -14,6 +14,15 @@ XHN holdb hold vmid vmid sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 XRL vddio vmid vmid sky130_fd_pr__res_high_po_0p35 l=1.9
 XL1 mode33 vss vss vdd vdd mode33b sky130_fd_sc_hd__inv_1
 XL2 biasok vss vss vdd vdd biasokb sky130_fd_sc_hd__inv_1
+
+* VDDIO first: a second detector sees VDD only from 2.5 us, with the same HOLD load
+VDDL vddl 0 pwl(0 0 2.5u 0 2.6u {vdd})
+VIOL vddiol 0 pwl(0 0 200n 0 1200n {vddio33})
+XLATE vddiol vddl vss vmidl mode33l biasokl holdl vddio_detector
+XHPL holdbl holdl vddiol vddiol sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XHNL holdbl holdl vmidl vmidl sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XL5 mode33l vss vss vddl vddl mode33lb sky130_fd_sc_hd__inv_1
+XL6 biasokl vss vss vddl vddl biasoklb sky130_fd_sc_hd__inv_1
 XIQ vddioq vdd vss vmidq mode33q biasokq holdq vddio_detector
 XL3 mode33q vss vss vdd vdd mode33qb sky130_fd_sc_hd__inv_1
 XL4 biasokq vss vss vdd vdd biasokqb sky130_fd_sc_hd__inv_1
@@ -22,6 +31,14 @@ XL4 biasokq vss vss vdd vdd biasokqb sky130_fd_sc_hd__inv_1
 run
 meas tran vmid_v find v(vmid) at=3.99u
 meas tran mode33_v find v(mode33) at=3.99u
+* HOLD and HB: VDD first, then VDDIO first with VDD absent and once it is up
+meas tran hold_v find v(hold) at=3.99u
+meas tran hb_v find v(xdut.hb) at=3.99u
+meas tran hold_absent_v find v(holdl) at=2.4u
+meas tran hb_absent_v find v(xlate.hb) at=2.4u
+meas tran hold_late_v find v(holdl) at=3.99u
+meas tran hb_late_v find v(xlate.hb) at=3.99u
+meas tran vmid_late_v find v(vmidl) at=3.99u
 meas tran vio_end find v(vddio) at=3.99u
 meas tran vmidq find v(vmidq) at=3.99u
 meas tran iq avg i(viq) from=3.8u to=3.99u

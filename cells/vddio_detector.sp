@@ -37,16 +37,16 @@ XMCB VSS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=1500 l=5 nf=150 as=435 ad=435 ps
 
 * 1.8 V mode sinks, on while LOW is high
 XMSV VMID LOW VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32        ; about 100 ohm: the P side's load at well under 0.2 V
-XMSN1 VN M SN SN sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58             ; cascode: SN stays near M - Vth while off, so neither device sees 2 V
+XMSN1 VN GH SN SN sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; cascode at max(M, VDD): SN stays near M - Vth while off; VDD on its gate turns XMNO off quickly in the 1.8 V mode
 XMSN2 SN LOW VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; turns XMNO off against XMBN
 
-* VDDIO taps (units of 8 kohm): T2 0.48, T 0.36, T5 0.24, T4 0.20, T3 0.19 of VDDIO
+* VDDIO taps (units of 8 kohm): T2 0.49, T 0.37, T5 0.25, T4 0.20, T3 0.187 of VDDIO
 XRS1 VDDIO T2 T2 sky130_fd_pr__res_high_po_0p35 l=92.5       ; 13 units, 1.9 V at most
 XRS2 T2 T T sky130_fd_pr__res_high_po_0p35 l=21.35           ; 3 units
 XRS3 T T5 T5 sky130_fd_pr__res_high_po_0p35 l=21.35          ; 3 units
 XRS4 T5 T4 T4 sky130_fd_pr__res_high_po_0p35 l=7.115         ; 1 unit
-XRS5 T4 T3 T3 sky130_fd_pr__res_high_po_0p35 l=1.2           ; 0.25 unit: the ramp detector's offset, 1 % of VDDIO
-XRS6 T3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=33.8        ; 4.75 units
+XRS5 T4 T3 T3 sky130_fd_pr__res_high_po_0p35 l=1.8   ; 0.34 unit with the contact heads: T3 1.5 % of VDDIO under T4, six offset sigmas of the ramp detector
+XRS6 T3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=33.2   ; 4.65 units
 XRU1 VDD U U sky130_fd_pr__res_high_po_0p35 l=88.9           ; 100 kohm
 XRU2 U VSS VSS sky130_fd_pr__res_high_po_0p35 l=88.9         ; 100 kohm: U = VDD/2
 
@@ -67,16 +67,17 @@ XMI2 M33B CO VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4
 XMI3 MODE33 M33B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; output driver, logic load
 XMI4 MODE33 M33B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; 2x PMOS for equal edges
 
-* VDDIO still rising: T3 against T4 delayed by 100 ns
+* VDDIO still rising: T3 against a delayed T4
 XRF T4 TF TF sky130_fd_pr__res_high_po_0p35 l=60             ; 68 kohm
-XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=28 l=28              ; 1 pF; with the taps' 32 kohm, 100 ns
-XMRT TR PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; tail, mirror of XMBP
-XMR1 RA T3 TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58            ; PMOS pair: works from an input of 0 V
-XMR2 RO TF TR TR sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; matched to XMR1
-XMR3 RA RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; lvt loads leave the pair some Vds at low inputs
-XMR4 RO RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror of XMR3
-XMR5 RB RO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; gain stage matched to the load: RO swings only up to TR
-XMR6 RB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58              ; half the tail, so RB trips where the pair balances
+XCF TF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   ; with XRF, the taps and the pair's gates: a ramp reads as rising above about 0.65 VDDIO per us (tt)
+XMRT TR PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; tail, twice XMBP: decides soon after VDDIO stops
+XMR1 RA T3 TR TR sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   ; lvt PMOS pair, works from an input of 0 V; 16 um2 for an offset sigma near 4 mV
+XMR2 RO TF TR TR sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   ; matched to XMR1
+XMR3 RA RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58   ; long lvt loads: little offset of their own, and the pair keeps some Vds at low inputs
+XMR4 RO RA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=4 nf=1 as=4.64 ad=4.64 ps=32.58 pd=32.58   ; mirror of XMR3
+XMR5 RB RO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58   ; gain stage at the load's current density: RO swings only up to TR
+XMR6 RB PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; half the tail, so RB trips where the pair balances
+XMR7 RB VPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; holds RAMP high while VDDIO is absent: the pair's gate charge lifts T3 as VDD comes up
 XMI7 RAMP RB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
 XMI8 RAMP RB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
 
@@ -107,6 +108,7 @@ XMK3 KA KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4
 XMK4 KO KA VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror of XMK3
 XMK5 KN KO VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; gain stage, as in the ramp detector
 XMK6 KN PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58   ; half the tail, as in the ramp detector
+XMK7 KO VPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; holds OK33 high while VDDIO is absent, so the BIAS_OK gate sees no edge from T5 as VDD comes up
 XMI9 KB KN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
 XMI10 KB KN VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
 XMI5 OK33 KB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26   ; minimum inverter
@@ -133,14 +135,14 @@ XMI15 BIAS_OK BDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 a
 XMI16 BIAS_OK BDB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.4872 ad=0.4872 ps=3.94 pd=3.94   ; 2x PMOS for equal edges
 
 * HOLD: VDD's presence as a current into the VDDIO domain, so it needs no VDD to be high
-XMHQ HL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42          ; about 30 uA once VDD is up: the 1.8 V mode at ss_cold leaves the mirror little headroom
+XMHQ HL VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; about 30 uA once VDD is up, 6 uA at ss_cold
 XRHL HL VSS VSS sky130_fd_pr__res_high_po_0p35 l=890         ; 1 Mohm bleeder: keeps the stack biased while VDD is absent
 XMHC HM GH HL HL sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; cascode at max(M, VDD), isolated p-well at HL
 * GH = max(M, VDD): M in the 3.3 V mode, VDD in the 1.8 V mode, where M sits near 0 and would cut the cascode
 XMHGD GH M VDD GH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42      ; passes VDD when VDD is the higher
 XMHGM GH VDD M GH sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42      ; passes M when M is the higher
 XMHP HM VP HP HP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; cascode at VP (M - Vsg): in triode, so HM stays near HP and XMHC takes the rest
-XMHP2 HM VMID HP HP sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58      ; 1.8 V mode: VP sits too near HP there; VMID near 0 opens this path, lvt for the 0.9 V left at ss_cold
+XMHN HP GH HM HM sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; the 1.8 V mode's path: VDD on its gate, where XMHP has no headroom at ss_cold; mostly off in the 3.3 V mode, HM near GH
 XMHD HP HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; mirror diode, 1:2 with XMHO
 XMHO HB HP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58         ; 2:1 so HB clips at VDDIO in the 1.8 V mode too
 XRHH HB VMID VMID sky130_fd_pr__res_high_po_0p35 l=89        ; 100 kohm: bleeder current leaves HB 0.15 V over VMID

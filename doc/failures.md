@@ -149,6 +149,18 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **HOLD stuck high in the 1.8 V mode.** In the whole circuit at tt the 1.8 V mode never toggled PAD: HOLD stayed at VDDIO with VDD present, so the P side was held off and NB was kept from VDDIO. The hold mirror's cascode took its gate from M, which sits near 0 V in the 1.8 V mode, and its PMOS cascode's gate VP sat only 0.7 V under HP. A 6:1 output mirror was tried first and reverted: with VDD absent its leakage lifted HB to 2.9 V at ff_hot and HOLD fell to 1.89 V. Fix: the NMOS cascode's gate at max(M, VDD) through two cross-connected PMOS, and a parallel lvt PMOS cascode with its gate at VMID, which opens in the 1.8 V mode only. HOLD now sits within 20 mV of VMID with VDD present in both modes and at VDDIO with VDD absent (a check deck of the detector alone at tt, ss_cold and ff_hot, schematic; ss_hot and ff_cold were run before the lvt cascode was added, and passed then).
 
+**HOLD too high at low VDDIO in the 1.8 V mode.** With VDDIO and VDD both at 1.62 V and -40 C, the whole circuit's 1.8 V mode never toggled PAD, because HOLD sat at 0.55-0.76 V and held the P legs off (top18, ss_cold, schematic). The detector alone showed it too, with HOLD at 1.14 V and HB at 0.73 V at ss_cold and HOLD at 1.61 V and HB at 0.59 V at sf_cold (bias18, schematic). Cause: the mirror diode XMHD needs 0.97 V there, which leaves HP at 0.65 V, and the lvt cascode XMHP2 with its gate at VMID (near 0 V) then had 0.63 V of Vsg, under its threshold at -40 C. The stack carried about 3.5 uA, where HB needs 8 uA to reach VDDIO through its 100 kohm. Tried first: an lvt mirror (XMHD and XMHO at L=0.35 um). It brought HOLD to VMID at every corner, but with VDD absent the diode then dropped only 0.14 V on the bleeder current and XMHC sat at 2.24 V (bias33 with VDDIO first, ff_hot, schematic, against 1.98 V before), so it was reverted. Fix: an NMOS pass XMHN from HP to HM with its gate on GH. In the 1.8 V mode it has VDD on its gate and needs no headroom under HP, and in the 3.3 V mode HM sits near GH, so it adds no stress. XMHP2 was removed, as no figure moved without it. HOLD now sits within 3 mV of VMID with VDD present, in either supply order, and within 90 mV of VDDIO with VDD absent (3.55 V at ff_hot in the 3.3 V mode, as before), in both modes at the five corners and at sf and fs at both temperatures; HB is at 1.37 V at ss_cold and 1.30 V at sf_cold (bias18 and bias33, schematic). At the supply crossings (VDD 1.62 V with VDDIO 1.98 V, and the reverse) HOLD stays within 6 mV of VMID (bias18 at the five corners, schematic). The whole circuit toggles at ss_cold with no bit missed, 1.07 V/ns rising, 0.96 V/ns falling and 55.2 % duty (top18, ss_cold, schematic), and at sf_cold with 1.06 and 0.86 V/ns (top18, sf_cold, schematic). Its duty cycle at sf_cold is 56.6 %, over the 56 % limit, with the P code at its top value of 15 (open, outside the detector).
+
+**Ramp comparator offset.** In mismatch sample 1 of the 1.8 V whole-circuit run at tt, RAMP stayed high with VDDIO still, so LOW and BIAS_OK were never set. Cause: T3 sat 1.18 % of VDDIO (21 mV at 1.8 V) under T4, against an offset sigma of 10.0 mV (the comparator alone with TF swept against T3, 60 samples at tt, schematic), where the lvt loads contribute as much as the pair. Fix: T3 now sits 1.5 % under T4 (24 mV at 1.62 V), the pair is 8/2 um and the loads 16/4 um, and the gain stage matches the loads' current density. The offset sigma is 3.8 mV, with a systematic part of -0.7 to -2.7 mV over the corners (the same sweep), so a still VDDIO leaves six sigmas at 1.62 V. XCF at 30 x 30 um keeps the ramp threshold close to what it was: on a 1.2 V/us ramp RAMP now falls at 1.86 V at tt and 2.25 V at ss_cold, against 2.02 and 2.43 V before (a check deck of the detector alone, schematic). The tail current is doubled so the decision stays quick. All ten mismatch samples of the 1.8 V whole circuit now set BIAS_OK, and READY rises 0.81-0.98 us after RESETn with no bit missed (top18, tt, 10 samples, schematic). After a 200 ns VDDIO ramp BIAS_OK rises 18-48 ns later than before (653 ns against 620 ns at tt, 777 against 743 ns at ss_hot, a check deck with the whole circuit's supply ramps, schematic). In the 3.3 V whole circuit at ss_hot READY now comes 50 ns later into the data pattern (1.32 against 1.27 us after RESETn), and the cascode well figure reads 0.24 V against 0.0007 V, under its 0.4 V limit (top33, ss_hot, schematic). Tried on the way:
+- A 16/4 um pair with 8/4 um loads and gain stage gave 2.5 mV of sigma, but RB flipped 255 ns after TF crossed T3, and bias_start18 rose to 0.87 us (bias18, ss_cold, schematic). The 4/1 um gain stage and the doubled tail fixed the speed.
+- The 16/4 um pair's gate charge lifted T3 and T5 by 0.1 V as VDD came up with VDDIO absent, so RAMP and OK33 pulsed and nodes inside the LOW and BIAS_OK gates reached 2.08-2.13 V (bias33 at tt with its waveforms written and method=gear, schematic, against 1.85 and 1.81 V before). A 0.8 pF capacitor on T3 only cut the lift to 75 mV. The 8/2 um pair carries a quarter of that charge, and XMR7 and XMK7 now hold RAMP high and OK33 high while VDDIO is absent, so neither has an edge when VDD comes up.
+- Holding RAMP low instead (on RO), and a tail switch on VPB, both let LOW pulse when VPB fell during the VDDIO ramp, and the BIAS_OK gate's Q1 fell to -0.3 V (2.14-2.17 V, same run at tt). Holding OK33 low gave an edge as VDD came up (2.07 V).
+- T3 2 % under T4 with a 36 x 36 um XCF kept the ramp threshold but delayed BIAS_OK after the 200 ns ramp by 48-155 ns (109 ns at tt), which the whole circuit's READY would inherit.
+- 16/8 um loads raised RA at ff_hot until the pair had no Vds at VDDIO 1 V, so RAMP fell when XMR7 let go, LOW pulsed and the BIAS_OK gate reached 2.10 V (bias33, ff_hot, method=gear, schematic, against 1.99 V before).
+No device of the detector now exceeds 2.0 V in the 3.3 V mode where it stayed under 2.0 V before (bias33 at the five corners with VDD first and VDDIO first, method=gear, schematic). XMLP3 reaches 2.056 V at ff_cold, against 2.049 V before, as VDD comes up.
+
+**VMID slow to fall in the 1.8 V mode.** At fs_cold VMID came back up to 0.35 V after LOW rose and settled 0.93 us after the VDDIO ramp (bias18, fs_cold, schematic), close to the 1 us of bias_start18. Cause: XMSN1 had its gate on M, 0.73 V there, so it discharged VN and XMNO's gate only slowly against XMBN. Fix: its gate on GH, which is VDD in the 1.8 V mode and M in the 3.3 V mode. bias_start18 is now 0.06-0.23 us over the five corners, against 0.13-0.60 us before (bias18, schematic), and at most 0.17 us at sf and fs.
+
 ## VREF monitor
 
 **Threshold too close to VREF.** The first monitor, a long 1/1 um NMOS on VREF against a 1 uA PMOS load, flagged VREF as missing below 0.64-0.73 V over the corners, only 0.17 V under the 0.9 V reference at ss_cold. Fix: a 2/0.5 um lvt NMOS, which trips at 0.46-0.58 V (`benches/vref_monitor.sp`, five corners, schematic), under the ramp comparators' own trip level.
