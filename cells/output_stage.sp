@@ -10,14 +10,14 @@ XMP12 X PG2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 nf=2 as=2.44 ad=2.4
 XMP13 X PG3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 nf=4 as=3.65 ad=3.65 ps=26.94 pd=26.94                   ; 2 units, binary weight
 XMP14 X PG4 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=33.6 l=0.15 nf=8 as=6.09 ad=6.09 ps=44.9 pd=44.9                     ; 4 units, binary weight
 XMP15 X PG5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=67.2 l=0.15 nf=16 as=11 ad=11 ps=80.82 pd=80.82                     ; 8 units, binary weight
-XMP2 PAD PB X X sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=200 as=146 ad=146 ps=1069 pd=1069                              ; 5x all switches: X moves < 0.5 V from idle to full current
+XMP2 PAD PB X X sky130_fd_pr__pfet_01v8 w=1000 l=0.15 nf=100 as=147.9 ad=147.9 ps=1049.6 pd=1049.6                              ; 5x all switches: X moves < 0.5 V from idle to full current
 
 * N switches under one shared cascode (isolated p-well on Y)
-XMN11 Y NG1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 as=4.35 ad=4.35 ps=31.74 pd=31.74                        ; base, 12.5 units: ff_cold in the 1.8 V mode stays under 1.5 V/ns to code 5
+XMN11 Y NG1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=12 as=3.383 ad=3.383 ps=27.39 pd=27.39                        ; base, 12.5 units: ff_cold in the 1.8 V mode stays under 1.5 V/ns to code 5
 XMN12 Y NG2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 as=0.464 ad=0.464 ps=3.78 pd=3.78                       ; 1 unit: ss_hot at 3.3 V reaches 0.95 V/ns by code 13
-XMN13 Y NG3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=1 as=0.928 ad=0.928 ps=6.98 pd=6.98                       ; 2 units, binary weight
-XMN14 Y NG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=2 as=1.86 ad=1.86 ps=13.96 pd=13.96                      ; 4 units, binary weight
-XMN15 Y NG5 VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=4 as=2.78 ad=2.78 ps=20.94 pd=20.94                     ; 8 units, binary weight
+XMN13 Y NG3 VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=0.15 nf=2 as=0.928 ad=0.928 ps=7.56 pd=7.56                       ; 2 units, binary weight
+XMN14 Y NG4 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.15 nf=4 as=1.392 ad=1.392 ps=11.34 pd=11.34                      ; 4 units, binary weight
+XMN15 Y NG5 VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=0.15 nf=8 as=2.32 ad=2.32 ps=18.9 pd=18.9                     ; 8 units, binary weight
 XMN2 PAD NB Y Y sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 as=59.4 ad=59.4 ps=433.8 pd=433.8                          ; 9x all switches: Y moves < 0.45 V from idle to full current
 
 * middle-node clamps to VMID, engaged by PAD's level only; they also carry MP2/MN2 leakage at rest (~100 uA)

@@ -192,6 +192,10 @@ Attempt 3: small devices are placed first in every row. The loads hardly move (4
 
 **Resistor bodies on the substrate.** With the extracted stage in the whole circuit, the NB lift and PB dip resistors read 2.47 V from end to body (top33, tt, extracted). They were drawn on the p-substrate, so their body was VSS, while the schematic gives them VMID; LVS does not compare resistor bodies, so the difference passed. Fix: each group of resistors whose body is not VSS sits in an n-well tapped to that net, with the tap 0.85 um below the heads for the poly and implant spacing rules. The stage's worst device in the same run is then MN2 at 2.053 V.
 
+**Fingers drawn other than the schematic's.** The drawn stack has MP2 in 10 um fingers and the N switches in 1.6-1.67 um fingers, where the schematic said 5 um and 3.2-5 um. LVS compares only the total width, so it passed. Fix: the schematic now gives the drawn finger counts (XMP2 nf=100, XMN11 nf=12, XMN13 nf=2, XMN14 nf=4, XMN15 nf=8) with their junction areas. This moved the fall at code 15 by 50 ps at ss_cold (stage33, schematic).
+
+**Duty and PB at rest with the stage extracted (open).** With the extracted stage the whole circuit's 3.3 V duty cycle at ss_cold is 57.1 % against 49.1-49.7 % on the schematic (top33, ss_cold, extracted), and 57.5 % in the 1.8 V mode. In the stage alone at code 15 the rise comes 0.29 ns earlier and the fall 0.16 ns later than on the schematic (stage33, ss_cold). Before the first edge PB rests at 0.52 V against 0.70 V on the schematic and X at 1.36 V against 1.46 V. The extracted devices without the extracted capacitances give 0.70 V, and the schematic's own bias devices placed into the extracted netlist still give 0.52 V, so the wiring capacitance sets where PB rests. At ss_cold the PB chain runs near threshold, so PB has not settled from the supply ramp when the data starts. Not traced further yet.
+
 **Whole-circuit runs with Magic's netlist.** Magic writes every finger group of a wide device as its own instance (603 MOS for the 144 of the schematic), and the whole circuit at tt took 360 s against about 180 s on the schematic (top33, tt, one run at a time). Fix: `make layout` merges instances with the same nets and sizes into one with `m` (`pislew/parallel.py`); the kit's mismatch scales with `w*mult`, so a merged device keeps the sigma of its whole area. The merged netlist gives the same stage33 figures as Magic's within 2 mV (2.144 / 2.165 V against 2.142 / 2.163 V, tt, extracted) and runs the whole circuit in 209 s against 178 s on the schematic (ngspice's own timing, tt).
 
 ## Whole circuit
