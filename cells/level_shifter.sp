@@ -1,13 +1,17 @@
 * level_shifter: 0..VDD to VMID..VDDIO, non-inverting, stress-safe cross-coupled latch
 * A latch between VDDIO and VMID (MP1, MN5) holds HA = NOT IN, HB = IN. Each side is
 * pulled down from the core through a four-device stack
-*   H - MPC (gate VMID) - M - MNC (gate H) - Z - MNK (gate VDD) - Y - MNI (gate IN) - VSS
+*   H - MPC (gate VMID) - M - MNC (gate H) - Z - MNK (gate VK) - Y - MNI (gate IN) - VSS
 * MPC blocks the stack while H rests at VMID. MNC's gate follows H, so Z rides about a
 * threshold under H while H is high; MND (gate GM = max(VDD, VMID)) carries the current
 * when H is low (1.8 V mode, replica). MNI is the weakest device: it sets the current and
 * keeps Y up while H is still high. MPP precharges Y to VDD when the side is released,
 * lifting Z and M before H rises. The stack pulls H only to VMID + |Vtp|; the latch, helped
 * by the edge assist below, finishes the swing.
+* With VDD absent the released side's Z still sits a few tenths of a volt under VDDIO, so MNK's
+* gate and Y need a floor that does not come from VDD. MNK's gate is VK (VMID in the 3.3 V mode,
+* VDD once it is a threshold above VMID, and VDD in the low modes), and MPP is fed through MPB,
+* which A opens only once VDD is up, so Y is not drained into the unpowered rail.
 * NMOS above Y sit in isolated p-wells (deep n-well at VDDIO) with bulk at source or VMID;
 * MPC's n-well is its source H. The same cell with VMID=VSS, VDDIO=VDD is the N path's
 * delay replica.
@@ -21,17 +25,27 @@ XMPI1 IND INB VDD VDD sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 as=0.377 ad=0.377 ps=
 * GM = max(VDD, VMID): the higher supply passes, the other PMOS is off
 XMPGD GM VMID VDD GM sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VDD is the higher
 XMPGM GM VDD VMID GM sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VMID is the higher
+* VK: core cascode gate, alive without VDD
+XMPGK GKM VMID VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ GKM = NOT VMID: VDD in the low modes, 0 in the 3.3 V mode or with VDD absent
+XMNGK GKM VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as its PMOS, static
+XMPKM VK GKM VMID VK sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ VMID keeper, weak: it gives way where XMPKD conducts
+XMPKD VK VMID VDD VK sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ VDD once it is a threshold above VMID; never pulls VK under VMID on the VDD ramp
+XCK VK VMID sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF to VMID: takes MNK's gate kicks and carries VK up the VDDIO ramp, faster than the keeper
+* precharge supply, blocked while VDD is absent or low
+XMPA A VDD VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ A = VMID until VDD passes about VMID - 0.7 V; lvt to trip late
+XMNA A VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak against XMPA, so A trips late on the ramp
+XMPB PS A VDD VK sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ series with both MPP, 10x: keeps the precharge edge
 * side A stack: pulls HA down while IN is high
 XMNIA YA IND VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ current-setting input device
-XMPPA YA IND VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ precharge, small
-XMNKA ZA VDD YA YA sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ core cascode, wide: small Vgs keeps Y up
+XMPPA YA IND PS VK sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ precharge, small; n-well on VK, since Y outlives VDD
+XMNKA ZA VK YA YA sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ core cascode, wide: small Vgs keeps Y up
 XMNCA MA HA ZA ZA sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ self-biased cascode, gate follows H
 XMNDA MA GM ZA ZA sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ low-mode path: gate at max(VDD,VMID)
 XMPCA MA VMID HA HA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ blocks the stack at H=VMID, wide
 * side B stack: pulls HB down while IN is low
 XMNIB YB INB VSS VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 as=0.232 ad=0.232 ps=2.18 pd=2.18 $ as side A
-XMPPB YB INB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as side A
-XMNKB ZB VDD YB YB sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as side A
+XMPPB YB INB PS VK sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ as side A
+XMNKB ZB VK YB YB sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ as side A
 XMNCB MB HB ZB ZB sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ as side A
 XMNDB MB GM ZB ZB sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ as side A
 XMPCB MB VMID HB HB sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ as side A

@@ -70,6 +70,23 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Core devices at VDD 1.98 V have 20 mV of headroom.** Any Miller glitch of a few tens of millivolts above VDD or below VSS on a 0..VDD node takes a core device over 2.0 V at the fast corners. This applies to the non-overlap and the N pre-driver as much as to the shifter, and has to be closed with the corners.
 
+**Core side with VDD absent (open).** With VDDIO up first and VDD at 0, the released side of every 3.3 V instance put nearly all of VDDIO across MNK. MNC follows the high latch node, so Z floats to within 0.1-0.3 V of VDDIO, while MNK's gate is VDD and Y sits near 0. XMNKB reached 2.99 V drain to gate in all five instances at tt (power_up_vddio_first, tt, schematic) and 3.16 V in the block bench (level_shifter bench, VDD-absent instances XABA and XABB, tt, schematic). A floor for Y cannot come from the VDD side, because any Y above about 0.5 V turns MPP on backwards into the unpowered rail. The shifters are not the load that pulls VMID down while VDD is absent: each instance passes 0.5 nA into VDD and draws 8 nA from VDDIO in that state (level_shifter bench, tt).
+Attempt 1: MNK's gate and MPP's source on a rail VK, held at VMID by a PMOS with its gate on VSS. The absent state was fixed (Z - Y 1.53 V), but in the replica and 1.8 V instances that PMOS conducted from VK back into VMID = 0 and held VK at 1.43 V, and the 3.3 V instance slowed by 10/19 ps (rise/fall) at tt and 29/59 ps at VDD 1.98 V with VDDIO 2.97 V, where VMID sits 0.5 V under VDD (level_shifter bench, schematic). Split runs at that crossing put 14/26 ps on the cascode gate at VMID and 11/51 ps on the precharge from VMID. A precharge through an NMOS from VDD, which cannot conduct backwards, stops at VDD - Vt and cost 85 ps on the fall at tt. Reverted.
+Attempt 2 (kept): MNK's gate is VK, held at VMID by a weak keeper (XMPKM, its gate on GKM = NOT VMID, so it is off in the low modes) and pulled to VDD by an lvt PMOS with its gate on VMID (XMPKD). XMPKD conducts only once VDD is a threshold above VMID, so VK never falls under VMID on the VDD ramp. The precharge keeps its full VDD swing, but passes through XMPB, whose gate A sits at VMID until VDD reaches about VMID - 0.7 V. A first form with a 0.13 pF MOS capacitor from VK to VSS let VK lag VMID by 0.55 V on the 200 ns VDDIO ramp (XMNKB 2.12 V at tt and 2.13 V at ff_hot, power_up_vddio_first, schematic), so the capacitor is now a kit MIM capacitor from VK to VMID, which also let the keeper go from 2 to 8 um long. A second form gated XMPKD from A as well. It kept every delay within 7/14 ps, but VK then dropped to VDD when A tripped, and the stack reached 2.10 V (MNKA) at VDD 1.62 V with VDDIO 3.63 V and 2.17 V (MNDA) at ff_cold on the ramp (level_shifter bench), so it was dropped. With VDD absent the lvt XMPKD leaks 0.4 uA per instance from VK into the VDD rail at ff_hot and under 5 nA at the other corners (level_shifter bench). With the kept design no level shifter device exceeds 2.0 V from time zero to the first data edge at ss_cold (1.94 V) and ff_cold (1.997 V, XMNDB at the end of the VDD ramp), and the enable shifters that flip on the VDD ramp at tt and ss_cold stay under 1.95 V while they do (power_up_vddio_first, schematic). What remains over 2.0 V in that window is VDDIO - VMID itself, which every device between a high latch node and VMID sees: 2.015 V at tt at the end of the VDDIO ramp, and 2.07-2.09 V at ff_hot through the whole absent phase, where VMID sits 0.19 V under its window (see "VMID sags while VDD is absent"). The delays move as follows (level_shifter bench, schematic, rise/fall in ps).
+
+| case | 3.3 V instance | replica | 1.8 V instance |
+|---|---|---|---|
+| tt | 333/474 to 338/481 | 421/486 to 423/492 | 421/486 to 423/492 |
+| VDD 1.98 V, VDDIO 2.97 V, tt | 369/502 to 374/508 | 357/420 to 359/425 | 378/436 to 380/442 |
+| VDD 1.62 V, VDDIO 3.63 V, tt | 393/507 to 381/500 | 525/590 to 528/597 | 494/564 to 496/569 |
+| ss_cold | 995/908 to 1007/921 | 886/830 to 895/839 | 886/830 to 895/839 |
+| ff_cold | 237/331 to 240/335 | 296/340 to 297/343 | 296/340 to 297/343 |
+| ff_hot | 247/388 to 249/392 | 328/395 to 329/399 | 328/395 to 329/399 |
+
+In the whole circuit the P instance's delay from DP0 to DP moves by 5/6 ps at tt, 2/4 ps at VDD 1.98 V with VDDIO 2.97 V and -9/-3 ps at VDD 1.62 V with VDDIO 3.63 V (top33 under gear, tt, schematic), and the bench's own peaks after start-up stay within 4 mV of the old cell (2.188 against 2.185 V at VDD 1.62 V with VDDIO 3.63 V, 2.093 against 2.089 V at ff_hot).
+Attempt 3: a 0.42/20 um sink on each Y, gated by A, so that a small current through MNK would hold Z a threshold under VDDIO while VDD is absent. The race below fell to 1.92-1.94 V at tt and at VDD 1.62 V with VDDIO 3.63 V, but Z was pulled too far at ff_cold (MNCA 2.10 V), each instance drew 4-9 uA from VDDIO, and the ss_cold run lost its operating point (level_shifter bench). Reverted.
+Open: if the input flips the latch during the VDD ramp, the weak input device pulls Y down while Z is still near VDDIO, and MNK sees 2.05-2.08 V at VDD 1.62 V with VDDIO 3.63 V and 2.07-2.09 V at ff_cold (level_shifter bench, VDD ramped over 50 ns). This is the same race as in "Stack collapse under a high latch node", at a lower VDD.
+
 ## Non-overlap and pre-drivers
 
 **Dead time at the edge of the window.** At ff_cold the dead time was 151 ps with L = 0.15 um delay chains, and the real shifter load is lighter than first estimated. Fix: chain L = 0.2 um.
