@@ -1,36 +1,49 @@
-* predriver bench: DP to PG and DN to NG delay, gate edges at the stage, P-side peak voltage
-* Supplies ramp in 1 ns (3.3 V mode). VMID from a kit poly divider with 100 pF of MOS decap
-* (charged at start). DP and DN come from their real sources: the level shifter (VMID..VDDIO)
-* and its replica (0..VDD), fed from one 0..VDD data source through 200 ohm, 100 ps edges,
-* 200 Mb/s. Enables static: legs 2, 4, 5 on, leg 3 off, on both sides. HOLD is low (VMID).
-* Load: the output stage itself with the wire estimates of the top level, into 5 ohm and 10 pF.
+* predriver bench: pre-driver delays, the P and N paths from one source, gate edges at the stage, P-side peak voltage
+* Supplies ramp in 1 ns (3.3 V mode). VMID comes from a stiff kit divider (about 15 ohm) and
+* 100 pF of kit MIM split between VSS and VDDIO, charged at start with VREP. The stage and the
+* P side push about 1 mA into VMID, and a weaker divider let VMID rise by 50-60 mV, which the
+* replica rail passes to VREP and which then reads as a P-to-N mismatch. DP and DN come from their real
+* sources, the level shifter (VMID..VDDIO) and its replica on VREP from the replica rail, both
+* fed from one 0..VDD source through 200 ohm, 100 ps edges, 200 Mb/s. Enables static: legs 2,
+* 4, 5 on, leg 3 off, on both sides. HOLD is low (VMID). Load: the output stage itself with the
+* wire estimates of the top level, into 5 ohm and 10 pF.
 VDD VDD 0 PWL(0 0 1n {vdd})
 VIO VDDIO 0 PWL(0 0 1n {vddio33})
 VMODE MODE_SRC 0 PWL(0 0 1n {vdd})
 RMODE MODE_SRC MODE33 200
-XR1 VDDIO VMID VMID sky130_fd_pr__res_high_po_0p35 l=30
-XR2 VMID 0 0 sky130_fd_pr__res_high_po_0p35 l=30
-XCD1 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
-XCD2 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
-XCD3 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
-.ic v(vmid)={vddio33/2}
+XR1a VDDIO VMID VMID sky130_fd_pr__res_high_po_5p73 l=0.8
+XR2a VMID 0 0 sky130_fd_pr__res_high_po_5p73 l=0.8
+XR1b VDDIO VMID VMID sky130_fd_pr__res_high_po_5p73 l=0.8
+XR2b VMID 0 0 sky130_fd_pr__res_high_po_5p73 l=0.8
+XR1c VDDIO VMID VMID sky130_fd_pr__res_high_po_5p73 l=0.8
+XR2c VMID 0 0 sky130_fd_pr__res_high_po_5p73 l=0.8
+XR1d VDDIO VMID VMID sky130_fd_pr__res_high_po_5p73 l=0.8
+XR2d VMID 0 0 sky130_fd_pr__res_high_po_5p73 l=0.8
+XCT VDDIO VMID sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+XCB VMID 0 sky130_fd_pr__cap_mim_m3_1 w=158 l=158
+.ic v(vmid)={vddio33/2} v(vrep)={vddio33/2}
 VIN INS 0 PULSE(0 {vdd} 4n 100p 100p 4.9n 10n)
 RIN1 INS IN1 200
 RIN2 INS IN2 200
 XLS IN1 DP VMID VDDIO VDD 0 level_shifter
-XREP IN2 DN 0 VDD VDD 0 level_shifter
+XRAIL VREP MODE33 VMID VDD 0 replica_rail
+XREP IN2 DN 0 VREP VDD 0 level_shifter
 XPP DP VDDIO VMID VDDIO VDDIO VMID PG1 PG2 PG3 PG4 PG5 PDAT VMID VDDIO predriver_p
-XPN DN VDD 0 VDD VDD NG1 NG2 NG3 NG4 NG5 NDAT VDD 0 predriver_n
+XPN DN VDD 0 VDD VDD NG1 NG2 NG3 NG4 NG5 NDAT VREP VDD 0 predriver_n
 XOUT PAD PG1 PG2 PG3 PG4 PG5 NG1 NG2 NG3 NG4 NG5 PDAT NDAT MODE33 VMID VMID VDDIO VDD 0 output_stage
 Cwpg1 PG1 0 60f
 Cwng1 NG1 0 60f
 Cwpad PAD 0 100f
+Cwdp DP 0 20f
+Cwdn DN 0 20f
+Cwvrep VREP 0 40f
 RPAD PAD CAP 5
 CPAD CAP 0 10p
 .include $ROOT/cells/output_stage.sp
 .include $ROOT/cells/level_shifter.sp
 .include $ROOT/cells/predriver_p.sp
 .include $ROOT/cells/predriver_n.sp
+.include $ROOT/cells/replica_rail.sp
 .tran 2p 22n
 .control
 run
@@ -43,12 +56,15 @@ let p80 = vm+0.8*(vio-vm)
 let hn = v(vdd)[nend]/2
 let n20 = 0.2*v(vdd)[nend]
 let n80 = 0.8*v(vdd)[nend]
+let hr = v(vrep)[nend]/2
+meas tran tir when v(ins)=$&hn td=12n rise=1
+meas tran tif when v(ins)=$&hn td=17n fall=1
 meas tran tdpr when v(dp)=$&hp td=12n rise=1
 meas tran tdpf when v(dp)=$&hp td=17n fall=1
 meas tran tpr when v(pg1)=$&hp td=12n rise=1
 meas tran tpf when v(pg1)=$&hp td=17n fall=1
-meas tran tdnr when v(dn)=$&hn td=12n rise=1
-meas tran tdnf when v(dn)=$&hn td=17n fall=1
+meas tran tdnr when v(dn)=$&hr td=12n rise=1
+meas tran tdnf when v(dn)=$&hr td=17n fall=1
 meas tran tnr when v(ng1)=$&hn td=12n rise=1
 meas tran tnf when v(ng1)=$&hn td=17n fall=1
 meas tran tp5r when v(pg5)=$&hp td=12n rise=1
@@ -74,6 +90,10 @@ let delay_n_ps = (delay_n_rise_ps+delay_n_fall_ps)/2
 let dr = abs(delay_p_rise_ps-delay_n_rise_ps)
 let df = abs(delay_p_fall_ps-delay_n_fall_ps)
 let pn_mismatch_ps = (dr+df+abs(dr-df))/2
+* whole path from the shared source: PG1 falling starts PAD's rise, NG1 rising its fall
+let path_p_ps = (tpf-tif)*1e12
+let path_n_ps = (tnr-tir)*1e12
+let path_match_ps = path_p_ps-path_n_ps
 let delay_p5_ps = ((tp5r-tdpr)+(tp5f-tdpf))/2*1e12
 let delay_n5_ps = ((tn5r-tdnr)+(tn5f-tdnf))/2*1e12
 let pg_edge_ps = (pr1+pf1+abs(pr1-pf1))/2*1e12
@@ -185,6 +205,7 @@ let vp = (vp+dd+abs(vp-dd))/2
 let dd = abs(v(xpp.s5)-v(xpp.x5))
 let vp = (vp+dd+abs(vp-dd))/2
 meas tran vpeak_v max vp from=2n
-print delay_p_ps delay_n_ps delay_p_rise_ps delay_p_fall_ps delay_n_rise_ps delay_n_fall_ps pn_mismatch_ps delay_p5_ps delay_n5_ps pg_edge_ps pg_edge_min_ps ng_edge_ps ng_edge_min_ps pg5_edge_ps ng5_edge_ps pg3_off_v ng3_max_v vpeak_v
+let vrep_v = v(vrep)[nend]
+print path_p_ps path_n_ps path_match_ps delay_p_ps delay_n_ps delay_p_rise_ps delay_p_fall_ps delay_n_rise_ps delay_n_fall_ps pn_mismatch_ps delay_p5_ps delay_n5_ps pg_edge_ps pg_edge_min_ps ng_edge_ps ng_edge_min_ps pg5_edge_ps ng5_edge_ps pg3_off_v ng3_max_v vpeak_v vrep_v
 .endc
 .end

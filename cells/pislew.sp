@@ -20,9 +20,9 @@ XMCN2 clk_i clk_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.218 ad=0.21
 * data path
 XNOV data_i dp0 dn0 VDD VSS nonoverlap
 XLSP dp0 dp VMID VDDIO VDD VSS level_shifter
-XLSN dn0 dn VSS VDD VDD VSS level_shifter
+XLSN dn0 dn VSS vrep VDD VSS level_shifter
 XPDP dp ep2 ep3 ep4 ep5 hold pg1 pg2 pg3 pg4 pg5 pdat VMID VDDIO predriver_p
-XPDN dn en_n0 en_n1 en_n2 en_n3 ng1 ng2 ng3 ng4 ng5 ndat VDD VSS predriver_n
+XPDN dn en_n0 en_n1 en_n2 en_n3 ng1 ng2 ng3 ng4 ng5 ndat vrep VDD VSS predriver_n
 XOUT PAD pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 hold VMID VDDIO VDD VSS output_stage
 
 * P enables into the VMID..VDDIO domain
@@ -36,6 +36,7 @@ XBIAS VDDIO VDD VSS VMID mode33 bias_ok hold vddio_detector
 XDETN go clk_i VREF ntrip VDD VSS pvt_detector_n
 XDETP go clk_i VREF ptrip VDDIO VMID VDD VSS pvt_detector_p
 XVMON VREF vref_ok VDD VSS vref_monitor
+XREP vrep mode33 VMID VDD VSS replica_rail
 
 * wire estimates: long routes from the pre-drivers to the stage, and PAD
 Cwpg1 pg1 VSS 60f $ wire estimate, 300 um of met2
@@ -44,6 +45,7 @@ Cwpad PAD VSS 100f $ wire estimate, stage to pad
 Cwvmid VMID VSS 100f $ wire estimate, VMID spine
 Cwdp dp VSS 20f $ wire estimate
 Cwdn dn VSS 20f $ wire estimate
+Cwvrep vrep VSS 40f $ wire estimate, 200 um of met2 from the rail to the N path
 
 * calibration logic
 * Each bridge input is also loaded by a kit inverter, and each bridge output

@@ -1,0 +1,30 @@
+* replica_rail: supply of the N path's delay stages, a copy of the P side's VDDIO - VMID
+* In the 3.3 V mode VMID sits at VDDIO/2, so VMID itself is VDDIO - VMID to within twice
+* the VMID error, and VREP takes it through a PMOS switch. In the 1.8 V mode VREP is VDD.
+* Junction areas: nf=1, as=ad=0.29*w, ps=pd=2*(w+0.29); nf>=2, as=ad=0.29*w*(nf+2)/(2*nf),
+* ps=pd=(nf+2)*(w/nf+0.29).
+.subckt replica_rail VREP MODE33 VMID VDD VSS
+
+* mode, on VDD
+XMMP1 M18 MODE33 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
+XMMN1 M18 MODE33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
+
+* GX = max(VDD, VREP), the well and the gate-off level of the VDD switch
+XMGD GX VREP VDD GX sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VDD is the higher
+XMGR GX VDD VREP GX sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VREP is the higher
+
+* gate of the VDD switch, on GX so that it turns the switch fully off whichever rail is higher
+XMGP G18 M18 GX GX sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
+XMGN G18 M18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
+
+* switches
+* With VDD absent M18 is low, so the VMID switch is on and VREP rests at VMID; G18 then
+* sits at GX = VREP, and the VDD switch keeps VMID out of the absent VDD.
+XMSM VREP M18 VMID VREP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.15 ad=10.15 ps=74.06 pd=74.06 $ 3.3 V mode: Vsg = VMID, about 60 ohm
+XMSD VREP G18 VDD GX sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.15 ad=10.15 ps=74.06 pd=74.06 $ 1.8 V mode
+
+* decoupling
+* 10 pF holds VREP within about 25 mV while the last driven stage takes its 250 fC on an edge.
+XCR1 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=5 nf=12 as=20.3 ad=20.3 ps=144.06 pd=144.06 $ 5 pF MOS capacitor
+XCR2 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=5 nf=12 as=20.3 ad=20.3 ps=144.06 pd=144.06 $ 5 pF MOS capacitor
+.ends replica_rail
