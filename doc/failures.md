@@ -188,19 +188,19 @@ Attempt 3: small devices are placed first in every row. The loads hardly move (4
 
 Attempt 1: the replica shifter and stages 1-5 of the N pre-driver moved onto VREP, a rail of their own that `replica_rail` takes from VMID through a PMOS switch in the 3.3 V mode and from VDD in the 1.8 V mode, with 10 pF of decoupling. In the 3.3 V mode VMID is VDDIO - VMID to within twice its error. The last stage stays on VDD, so the N legs keep the gate level that the N detector calibrates. The whole N path on VMID was tried first in a scratch deck of both paths with fixed codes (tt, schematic) and dropped: NG at VMID weakens the N legs, and the duty rose from 51.8 to 55.5% at the nominal supplies and from 43.9 to 57.4% at low VDDIO. With the split the N path took 51, 54 and 77 ps longer than the P path, and top33 at tt gave 50.5-50.7% (nominal), 47.5-47.9% (low VDDIO) and 55.9-56.0% (high VDDIO), with codes and slews as before. The paths now track, but the nominal case had moved by 1.2 points, because stages 2-3 of the N chain kept the long channels that had matched it against the P pre-driver when it ran from the higher VDD.
 
-Attempt 2: stages 2-3 back to L = 0.15 um. The P path now takes 73, 110 and 25 ps longer, and top33 at tt gives 49.3-49.5%, 45.9-46.2% and 55.0-55.1% (schematic). The other corners give (nominal, low VDDIO, high VDDIO, top33, schematic):
+Attempt 2: stages 2-3 back to L = 0.15 um. The P path now takes 73, 110 and 25 ps longer than the N path (tt). With the GX capacitor described below, the duty cycle is (top33, schematic):
 
 | corner | nominal | low VDDIO | high VDDIO | low VDDIO before | high VDDIO before |
 |---|---|---|---|---|---|
-| tt | 49.3-49.5 | 45.9-46.2 | 55.0-55.1 | 43.5-43.8 | 57.5-57.7 |
-| ss_hot | 51.4-51.6 | 44.4-44.6 | 55.0-55.1 | 42.3-42.5 | 57.4-57.6 |
-| ss_cold | 51.1-51.8 | 42.2-43.0 | 55.5-55.6 | 38.0-39.0 | 59.8-59.9 |
-| ff_cold | 50.6-50.7 | 47.8-47.9 | 56.6 | 45.4-45.6 | 58.8-58.9 |
-| ff_hot | 51.2 | 49.5 | 54.0-54.1 | 48.6-48.7 | 55.3-55.4 |
+| tt | 49.3-49.4 | 45.9-46.2 | 55.0 | 43.5-43.8 | 57.5-57.7 |
+| ss_hot | 51.5-51.6 | 44.4-44.6 | 55.0-55.1 | 42.3-42.5 | 57.4-57.6 |
+| ss_cold | 50.8-51.4 | 41.9-42.9 | 55.6-55.7 | 38.0-39.0 | 59.8-59.9 |
+| ff_cold | 50.5-50.6 | 47.8-47.9 | 56.7 | 45.4-45.6 | 58.8-58.9 |
+| ff_hot | 51.2 | 49.4-49.5 | 54.0-54.1 | 48.6-48.7 | 55.3-55.4 |
 
-The "before" columns come from top33 on the previous cells at tt and from `make crossings` (`doc/crossings.md`) at the other corners. Slews, codes and READY times are as before, and so are the peak device voltages, except 2.217 V against 2.191 V at tt with high VDDIO, in the P shifter (XMNKB, on the first data edge). The 1.8 V mode at tt, where VREP is VDD, gives 50.8-50.9% against 51.7% in the last sign-off run, with the same slews (top18, schematic). The high-VDDIO crossing at ff_cold still misses by 0.6 points, but no row judges it there. What remains at the crossings is the rise against the fall, not the paths: the calibrated edges are 1.05 against 1.40 V/ns at low VDDIO and 1.40-1.45 against 1.14 V/ns at high VDDIO (tt), which moves the VDDIO/2 crossings by about 0.3 ns, and at ss_cold with low VDDIO 0.92-0.98 against 1.58-1.60 V/ns. Each detector moves its code the right way, but neither recovers the whole change of drive (tt, low VDDIO: P code 4 to 7, N code 9 to 7). At ss_cold with low VDDIO the duty stays under the window, outside the rows, which judge that crossing at tt only. Closing it needs codes that follow the drive more closely, not another change of the paths.
+The "before" columns come from top33 on the previous cells at tt and from `make crossings` (`doc/crossings.md`) at the other corners. Slews, codes and READY times are as before, and so are the peak device voltages, except at high VDDIO: 2.217 V against 2.191 V at tt, in the P shifter (XMNKB, on the first data edge), and 2.28 V against 2.27 V at ff_hot, in a P enable shifter as the codes switch (XMNKA). Both are the shifter's own stack race. The 1.8 V mode at tt, where VREP is VDD, gives 50.9% against 51.7% in the last sign-off run, with the same slews (top18, schematic). The high-VDDIO crossing at ff_cold still misses by 0.7 points, but no row judges it there. What remains at the crossings is the rise against the fall, not the paths: the calibrated edges are 1.05 against 1.40 V/ns at low VDDIO and 1.40-1.45 against 1.14 V/ns at high VDDIO (tt), which moves the VDDIO/2 crossings by about 0.3 ns, and at ss_cold with low VDDIO 0.91-0.97 against 1.58-1.60 V/ns. Each detector moves its code the right way, but neither recovers the whole change of drive (tt, low VDDIO: P code 4 to 7, N code 9 to 7). At ss_cold with low VDDIO the duty stays under the window, outside the rows, which judge that crossing at tt only. Closing it needs codes that follow the drive more closely, not another change of the paths.
 
-VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). The well of the VDD switch follows those steps, and the gate it drives reached 1.999 V (XMGN drain to source, ff_hot). That is inside the 2.0 V limit with almost no room, and more decoupling on VREP would buy it back.
+VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). GX, the well and gate-off level of the VDD switch, floats while VDD and VREP are within a threshold of each other, and VREP's steps kicked it through the switch's well to 1.999 V (XMGN drain to source, ff_hot). Fix: 0.85 pF from GX to VSS. The cell's worst pair is now 1.985 V, the Miller bump of its mode inverter, and duty and slews did not move (top33, ff_hot, schematic).
 
 **No calibration at ss_cold with VDD 1.62 V and VDDIO 3.63 V (open).** In an exploratory run at that crossing READY never rose. Not yet traced; it is outside the locked corners but inside the specification's ranges.
 
