@@ -21,11 +21,12 @@ XMGN G18 M18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.12
 * switches
 * With VDD absent M18 is low, so the VMID switch is on and VREP rests at VMID; G18 then
 * sits at GX = VREP, and the VDD switch keeps VMID out of the absent VDD.
-XMSM VREP M18 VMID VREP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.15 ad=10.15 ps=74.06 pd=74.06 $ 3.3 V mode: Vsg = VMID, about 60 ohm
+XMSM VREP M18 VMID VREP sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.15 ad=10.15 ps=74.06 pd=74.06 $ 3.3 V mode: Vsg = VMID, wide so VREP returns to VMID between edges
 XMSD VREP G18 VDD GX sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=12 as=10.15 ad=10.15 ps=74.06 pd=74.06 $ 1.8 V mode
 
 * decoupling
-* 10 pF holds VREP within about 25 mV while the last driven stage takes its 250 fC on an edge.
+* VREP still steps by up to 0.1 V at ff_hot, mostly charge that the replica shifter's precharge
+* pushes in from VDD when VDD is the higher rail; the P path's own rail sits on 63 pF.
 XCR1 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=5 nf=12 as=20.3 ad=20.3 ps=144.06 pd=144.06 $ 5 pF MOS capacitor
 XCR2 VSS VREP VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=5 nf=12 as=20.3 ad=20.3 ps=144.06 pd=144.06 $ 5 pF MOS capacitor
 .ends replica_rail
