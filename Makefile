@@ -67,7 +67,7 @@ tables:
 # fingers merged is the one the whole-circuit runs take
 layout:
 	$(PYTHON) layout/output_stage.py --out $(BUILD)/gds/output_stage.gds
-	signoff extract signoff/output_stage.toml output_stage > $(BUILD)/gds/extract.log 2>&1 || \
+	signoff extract signoff/parts/extract_stage.toml output_stage > $(BUILD)/gds/extract.log 2>&1 || \
 	  { tail -20 $(BUILD)/gds/extract.log; exit 1; }
 	$(PYTHON) -m pislew.parallel $(BUILD)/extracted/output_stage.spice --out $(BUILD)/extracted/output_stage_merged.spice
 

@@ -20,7 +20,7 @@ VDN dn_src 0 PWL(0 0 10n {vdd} 60n {vdd} 60.1n 0 125n 0 125.1n {vdd} 140n {vdd} 
 RDP dp_src dp 200
 RDN dn_src dn 200
 XPDP dp vddio vddio vddio vddio vmid_stage pg1 pg2 pg3 pg4 pg5 pdat_unused vmid_stage vddio predriver_p
-XPDN dn vdd vdd vdd vdd ng1 ng2 ng3 ng4 ng5 ndat_unused vdd 0 predriver_n
+XPDN dn vdd vdd vdd vdd ng1 ng2 ng3 ng4 ng5 ndat_unused vdd vdd 0 predriver_n
 
 * PDAT and NDAT toggle from their own pre-drivers: 80-120 ns with PAD high, 145-185 ns with PAD low
 VDT dt_src vmid_stage PWL(0 0 10n 0 40n {ph} 80n {ph} 80.1n 0 85n 0 85.1n {ph} 90n {ph} 90.1n 0 95n 0 95.1n {ph}
@@ -34,7 +34,7 @@ VNT nt_src 0 PWL(0 0 10n {vdd} 80n {vdd} 80.1n 0 85n 0 85.1n {vdd} 90n {vdd} 90.
 RDT dt_src dt 200
 RNT nt_src nt 200
 XPDT dt vmid_stage vmid_stage vmid_stage vmid_stage vmid_stage tp1 tp2 tp3 tp4 tp5 pdat vmid_stage vddio predriver_p
-XPNT nt 0 0 0 0 tn1 tn2 tn3 tn4 tn5 ndat vdd 0 predriver_n
+XPNT nt 0 0 0 0 tn1 tn2 tn3 tn4 tn5 ndat vdd vdd 0 predriver_n
 
 XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 vmid_stage vmid_stage vddio vdd 0 output_stage
 Cwpg1 pg1 0 60f

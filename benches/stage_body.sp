@@ -18,7 +18,7 @@ VDN dn_src 0 PWL(0 0 10n {vdd} 80n {vdd} 80.1n 0 95.2n 0 95.3n {vdd}
 RDP dp_src dp 200
 RDN dn_src dn 200
 XPDP dp EP EP EP EP VMID pg1 pg2 pg3 pg4 pg5 pdat VMID VDDIO predriver_p
-XPDN dn EN EN EN EN ng1 ng2 ng3 ng4 ng5 ndat VDD 0 predriver_n
+XPDN dn EN EN EN EN ng1 ng2 ng3 ng4 ng5 ndat VDD VDD 0 predriver_n
 XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat MODE33 VMID VMID VDDIO VDD 0 output_stage
 Cwpg1 pg1 0 60f
 Cwng1 ng1 0 60f
@@ -58,7 +58,10 @@ set devices1 = (
 + 1 xc0.xout.xmn2 v(xc0.pad) v(xc0.xout.nb) v(xc0.xout.y) v(xc0.xout.y)
 + 1 xc0.xout.xmcx v(xc0.xout.x) v(xc0.xout.clx) v(vmid0) v(vmid0)
 + 1 xc0.xout.xmfx v(vddio) v(xc0.xout.nbh) v(xc0.xout.x) v(xc0.xout.x)
-+ 1 xc0.xout.xmcy v(xc0.xout.y) v(xc0.xout.clyn) v(vmid0) v(vdd)
++ 1 xc0.xout.xmcy v(xc0.xout.y) v(xc0.xout.clyn) v(xc0.xout.cys) v(vdd)
++ 1 xc0.xout.xmcys v(xc0.xout.cys) v(xc0.xout.ycg) v(vmid0) v(vmid0)
++ 1 xc0.xout.xmcyg v(xc0.xout.ycg) v(vdd) zero zero
++ 1 xc0.xout.xmcyu v(xc0.xout.ycg) zero v(vmid0) v(vmid0)
 + 1 xc0.xout.xmml1p v(xc0.xout.vmlo) v(vmid0) v(vdd) v(vdd)
 + 1 xc0.xout.xmml1n v(xc0.xout.vmlo) v(vmid0) zero zero
 + 1 xc0.xout.xmml2p v(xc0.xout.vmhi) v(xc0.xout.vmlo) v(vdd) v(vdd)
@@ -70,11 +73,11 @@ set devices1 = (
 + 1 xc0.xout.xmml3nb v(xc0.xout.m18l) v(xc0.xout.vmhi) zero zero
 + 1 xc0.xout.xmml4p v(xc0.xout.m33l) v(xc0.xout.m18l) v(vdd) v(vdd)
 + 1 xc0.xout.xmml4n v(xc0.xout.m33l) v(xc0.xout.m18l) zero zero
-+ 1 xc0.xout.xmti v(xc0.xout.mts) v(xc0.xout.m33l) zero zero
++ 1 xc0.xout.xmti v(xc0.xout.mts) v(vmid0) zero zero )
+set devices2 = (
 + 1 xc0.xout.xmtc v(xc0.xout.mtd) v(vmid0) v(xc0.xout.mts) v(xc0.xout.mts)
 + 1 xc0.xout.xmtd v(xc0.xout.mtd) v(xc0.xout.mtd) v(vddio) v(vddio)
-+ 1 xc0.xout.xmtb v(xc0.xout.mtd) v(vddio) v(vmid0) v(vmid0) )
-set devices2 = (
++ 1 xc0.xout.xmtb v(xc0.xout.mtd) v(vddio) v(vmid0) v(vmid0)
 + 1 xc0.xout.xmtm v(xc0.xout.mth) v(xc0.xout.mtd) v(vddio) v(vddio)
 + 1 xc0.xout.xmtl v(xc0.xout.mth) v(vddio) v(vmid0) v(vmid0)
 + 1 xc0.xout.xmth1p v(xc0.xout.mthn) v(xc0.xout.mth) v(vddio) v(vddio)
@@ -101,11 +104,11 @@ set devices2 = (
 + 1 xc0.xout.xmpbi v(xc0.xout.pbg) v(vdd) zero zero
 + 1 xc0.xout.xmpu v(xc0.xout.pb) v(xc0.xout.pbl) v(vmid0) v(vmid0)
 + 1 xc0.xout.xmpf v(xc0.xout.fdp) v(xc0.xout.pbg) v(xc0.xout.pb) v(xc0.xout.pb)
-+ 1 xc0.xout.xmpfs v(xc0.xout.fdp) v(xc0.xout.enl) zero zero
++ 1 xc0.xout.xmpfs v(xc0.xout.fdp) v(xc0.xout.enl) zero zero )
+set devices3 = (
 + 1 xc0.xout.xmpbc v(vmid0) v(xc0.xout.pbg) v(vmid0) v(vmid0)
 + 1 xc0.xout.xcp11 v(xc0.pg1) v(xc0.xout.pm1) v(xc0.pg1) v(xc0.pg1)
-+ 1 xc0.xout.xcp21 v(xc0.xout.pm1) v(xc0.xout.pb) v(xc0.xout.pm1) v(xc0.xout.pm1) )
-set devices3 = (
++ 1 xc0.xout.xcp21 v(xc0.xout.pm1) v(xc0.xout.pb) v(xc0.xout.pm1) v(xc0.xout.pm1)
 + 1 xc0.xout.xrpm1 v(xc0.xout.pm1) v(vmid0) v(vmid0) v(xc0.xout.pm1)
 + 1 xc0.xout.xcp12 v(xc0.pg2) v(xc0.xout.pm2) v(xc0.pg2) v(xc0.pg2)
 + 1 xc0.xout.xcp22 v(xc0.xout.pm2) v(xc0.xout.pb) v(xc0.xout.pm2) v(xc0.xout.pm2)
@@ -132,11 +135,11 @@ set devices3 = (
 + 1 xc0.xout.xmsh v(xc0.xout.psh) v(vmid0) v(xc0.pad) v(xc0.xout.psh)
 + 1 xc0.xout.xmkh v(xc0.xout.psh) v(xc0.xout.padloh) v(vmid0) v(vmid0)
 + 1 xc0.xout.xmshp v(xc0.xout.padloh) v(xc0.xout.psh) v(vddio) v(vddio)
-+ 1 xc0.xout.xmshn v(xc0.xout.padloh) v(xc0.xout.psh) v(vmid0) v(vmid0)
++ 1 xc0.xout.xmshn v(xc0.xout.padloh) v(xc0.xout.psh) v(vmid0) v(vmid0) )
+set devices4 = (
 + 1 xc0.xout.xmsh2p v(xc0.xout.padhih) v(xc0.xout.padloh) v(vddio) v(vddio)
 + 1 xc0.xout.xmsh2n v(xc0.xout.padhih) v(xc0.xout.padloh) v(vmid0) v(vmid0)
-+ 1 xc0.xout.xmne1pa v(xc0.xout.enhn) v(xc0.xout.padhih) v(vddio) v(vddio) )
-set devices4 = (
++ 1 xc0.xout.xmne1pa v(xc0.xout.enhn) v(xc0.xout.padhih) v(vddio) v(vddio)
 + 1 xc0.xout.xmne1pb v(xc0.xout.enhn) v(xc0.xout.m33h) v(vddio) v(vddio)
 + 1 xc0.xout.xmne1na v(xc0.xout.enhn) v(xc0.xout.padhih) v(xc0.xout.ne1s) v(vmid0)
 + 1 xc0.xout.xmne1nb v(xc0.xout.ne1s) v(xc0.xout.m33h) v(vmid0) v(vmid0)
@@ -163,11 +166,11 @@ set devices4 = (
 + 1 xc0.xout.xcn23 v(xc0.xout.nm3) v(xc0.xout.nb) v(xc0.xout.nm3) v(xc0.xout.nm3)
 + 1 xc0.xout.xrnm3 v(xc0.xout.nm3) v(vmid0) v(vmid0) v(xc0.xout.nm3)
 + 1 xc0.xout.xcn14 v(xc0.ng4) v(xc0.xout.nm4) v(xc0.ng4) v(xc0.ng4)
-+ 1 xc0.xout.xcn24 v(xc0.xout.nm4) v(xc0.xout.nb) v(xc0.xout.nm4) v(xc0.xout.nm4)
++ 1 xc0.xout.xcn24 v(xc0.xout.nm4) v(xc0.xout.nb) v(xc0.xout.nm4) v(xc0.xout.nm4) )
+set devices5 = (
 + 1 xc0.xout.xrnm4 v(xc0.xout.nm4) v(vmid0) v(vmid0) v(xc0.xout.nm4)
 + 1 xc0.xout.xcn15 v(xc0.ng5) v(xc0.xout.nm5) v(xc0.ng5) v(xc0.ng5)
-+ 1 xc0.xout.xcn25 v(xc0.xout.nm5) v(xc0.xout.nb) v(xc0.xout.nm5) v(xc0.xout.nm5) )
-set devices5 = (
++ 1 xc0.xout.xcn25 v(xc0.xout.nm5) v(xc0.xout.nb) v(xc0.xout.nm5) v(xc0.xout.nm5)
 + 1 xc0.xout.xrnm5 v(xc0.xout.nm5) v(vmid0) v(vmid0) v(xc0.xout.nm5)
 + 1 xc0.xout.xmchpa v(xc0.xout.chs) v(xc0.xout.padhih) v(vddio) v(vddio)
 + 1 xc0.xout.xmchpb v(xc0.xout.clx) v(xc0.xout.m18h) v(xc0.xout.chs) v(vddio)
@@ -187,20 +190,23 @@ set devices5 = (
 + 2 xc15.xout.xmn2 v(xc15.pad) v(xc15.xout.nb) v(xc15.xout.y) v(xc15.xout.y)
 + 2 xc15.xout.xmcx v(xc15.xout.x) v(xc15.xout.clx) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmfx v(vddio) v(xc15.xout.nbh) v(xc15.xout.x) v(xc15.xout.x)
-+ 2 xc15.xout.xmcy v(xc15.xout.y) v(xc15.xout.clyn) v(vmid15) v(vdd)
++ 2 xc15.xout.xmcy v(xc15.xout.y) v(xc15.xout.clyn) v(xc15.xout.cys) v(vdd)
++ 2 xc15.xout.xmcys v(xc15.xout.cys) v(xc15.xout.ycg) v(vmid15) v(vmid15)
++ 2 xc15.xout.xmcyg v(xc15.xout.ycg) v(vdd) zero zero
++ 2 xc15.xout.xmcyu v(xc15.xout.ycg) zero v(vmid15) v(vmid15)
 + 2 xc15.xout.xmml1p v(xc15.xout.vmlo) v(vmid15) v(vdd) v(vdd)
 + 2 xc15.xout.xmml1n v(xc15.xout.vmlo) v(vmid15) zero zero
 + 2 xc15.xout.xmml2p v(xc15.xout.vmhi) v(xc15.xout.vmlo) v(vdd) v(vdd)
-+ 2 xc15.xout.xmml2n v(xc15.xout.vmhi) v(xc15.xout.vmlo) zero zero
++ 2 xc15.xout.xmml2n v(xc15.xout.vmhi) v(xc15.xout.vmlo) zero zero )
+set devices6 = (
 + 2 xc15.xout.xmml3pa v(xc15.xout.mls) v(mode33) v(vdd) v(vdd)
 + 2 xc15.xout.xmml3pb v(xc15.xout.m18l) v(xc15.xout.vmhi) v(xc15.xout.mls) v(vdd)
 + 2 xc15.xout.xmml3k v(xc15.xout.mls) zero v(vdd) v(vdd)
 + 2 xc15.xout.xmml3na v(xc15.xout.m18l) v(mode33) zero zero
 + 2 xc15.xout.xmml3nb v(xc15.xout.m18l) v(xc15.xout.vmhi) zero zero
-+ 2 xc15.xout.xmml4p v(xc15.xout.m33l) v(xc15.xout.m18l) v(vdd) v(vdd) )
-set devices6 = (
++ 2 xc15.xout.xmml4p v(xc15.xout.m33l) v(xc15.xout.m18l) v(vdd) v(vdd)
 + 2 xc15.xout.xmml4n v(xc15.xout.m33l) v(xc15.xout.m18l) zero zero
-+ 2 xc15.xout.xmti v(xc15.xout.mts) v(xc15.xout.m33l) zero zero
++ 2 xc15.xout.xmti v(xc15.xout.mts) v(vmid15) zero zero
 + 2 xc15.xout.xmtc v(xc15.xout.mtd) v(vmid15) v(xc15.xout.mts) v(xc15.xout.mts)
 + 2 xc15.xout.xmtd v(xc15.xout.mtd) v(xc15.xout.mtd) v(vddio) v(vddio)
 + 2 xc15.xout.xmtb v(xc15.xout.mtd) v(vddio) v(vmid15) v(vmid15)
@@ -222,14 +228,14 @@ set devices6 = (
 + 2 xc15.xout.xmpe1na v(xc15.xout.enln) v(xc15.xout.padlol) v(xc15.xout.pe1s) zero
 + 2 xc15.xout.xmpe1nb v(xc15.xout.pe1s) v(xc15.xout.m33l) zero zero
 + 2 xc15.xout.xmpe2p v(xc15.xout.enl) v(xc15.xout.enln) v(vdd) v(vdd)
-+ 2 xc15.xout.xmpe2n v(xc15.xout.enl) v(xc15.xout.enln) zero zero
++ 2 xc15.xout.xmpe2n v(xc15.xout.enl) v(xc15.xout.enln) zero zero )
+set devices7 = (
 + 2 xc15.xout.xmpbs3 v(xc15.xout.pb) v(xc15.xout.m18l) zero zero
 + 2 xc15.xout.xmpbu v(xc15.xout.pb) v(xc15.xout.enl) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmpbr v(xc15.xout.pbl) v(xc15.xout.pbl) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmpfr v(xc15.xout.pbg) v(xc15.xout.pbg) v(xc15.xout.pbl) v(xc15.xout.pbl)
 + 2 xc15.xout.xmpbi v(xc15.xout.pbg) v(vdd) zero zero
-+ 2 xc15.xout.xmpu v(xc15.xout.pb) v(xc15.xout.pbl) v(vmid15) v(vmid15) )
-set devices7 = (
++ 2 xc15.xout.xmpu v(xc15.xout.pb) v(xc15.xout.pbl) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmpf v(xc15.xout.fdp) v(xc15.xout.pbg) v(xc15.xout.pb) v(xc15.xout.pb)
 + 2 xc15.xout.xmpfs v(xc15.xout.fdp) v(xc15.xout.enl) zero zero
 + 2 xc15.xout.xmpbc v(vmid15) v(xc15.xout.pbg) v(vmid15) v(vmid15)
@@ -253,14 +259,14 @@ set devices7 = (
 + 2 xc15.xout.xmclna v(xc15.xout.clyn) v(xc15.xout.padhil) v(xc15.xout.cls) zero
 + 2 xc15.xout.xmclnb v(xc15.xout.cls) v(xc15.xout.m33l) zero zero
 + 2 xc15.xout.xmmh1pa v(xc15.xout.mhs) v(xc15.xout.m33hr) v(vddio) v(vddio)
-+ 2 xc15.xout.xmmh1pb v(xc15.xout.m18h) v(vmid15) v(xc15.xout.mhs) v(vddio)
++ 2 xc15.xout.xmmh1pb v(xc15.xout.m18h) v(vmid15) v(xc15.xout.mhs) v(vddio) )
+set devices8 = (
 + 2 xc15.xout.xmmh1na v(xc15.xout.m18h) v(xc15.xout.m33hr) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmmh1nb v(xc15.xout.m18h) v(vmid15) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmmh2p v(xc15.xout.m33h) v(xc15.xout.m18h) v(vddio) v(vddio)
 + 2 xc15.xout.xmmh2n v(xc15.xout.m33h) v(xc15.xout.m18h) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmsh v(xc15.xout.psh) v(vmid15) v(xc15.pad) v(xc15.xout.psh)
-+ 2 xc15.xout.xmkh v(xc15.xout.psh) v(xc15.xout.padloh) v(vmid15) v(vmid15) )
-set devices8 = (
++ 2 xc15.xout.xmkh v(xc15.xout.psh) v(xc15.xout.padloh) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmshp v(xc15.xout.padloh) v(xc15.xout.psh) v(vddio) v(vddio)
 + 2 xc15.xout.xmshn v(xc15.xout.padloh) v(xc15.xout.psh) v(vmid15) v(vmid15)
 + 2 xc15.xout.xmsh2p v(xc15.xout.padhih) v(xc15.xout.padloh) v(vddio) v(vddio)
@@ -284,14 +290,14 @@ set devices8 = (
 + 2 xc15.xout.xrnd v(xc15.ng1) v(xc15.xout.ndatr) zero v(xc15.ng1)
 + 2 xc15.xout.xcn11 v(xc15.xout.ndatr) v(xc15.xout.nm1) v(xc15.xout.ndatr) v(xc15.xout.ndatr)
 + 2 xc15.xout.xcn21 v(xc15.xout.nm1) v(xc15.xout.nb) v(xc15.xout.nm1) v(xc15.xout.nm1)
-+ 2 xc15.xout.xrnm1 v(xc15.xout.nm1) v(vmid15) v(vmid15) v(xc15.xout.nm1)
++ 2 xc15.xout.xrnm1 v(xc15.xout.nm1) v(vmid15) v(vmid15) v(xc15.xout.nm1) )
+set devices9 = (
 + 2 xc15.xout.xcn12 v(xc15.ng2) v(xc15.xout.nm2) v(xc15.ng2) v(xc15.ng2)
 + 2 xc15.xout.xcn22 v(xc15.xout.nm2) v(xc15.xout.nb) v(xc15.xout.nm2) v(xc15.xout.nm2)
 + 2 xc15.xout.xrnm2 v(xc15.xout.nm2) v(vmid15) v(vmid15) v(xc15.xout.nm2)
 + 2 xc15.xout.xcn13 v(xc15.ng3) v(xc15.xout.nm3) v(xc15.ng3) v(xc15.ng3)
 + 2 xc15.xout.xcn23 v(xc15.xout.nm3) v(xc15.xout.nb) v(xc15.xout.nm3) v(xc15.xout.nm3)
-+ 2 xc15.xout.xrnm3 v(xc15.xout.nm3) v(vmid15) v(vmid15) v(xc15.xout.nm3) )
-set devices9 = (
++ 2 xc15.xout.xrnm3 v(xc15.xout.nm3) v(vmid15) v(vmid15) v(xc15.xout.nm3)
 + 2 xc15.xout.xcn14 v(xc15.ng4) v(xc15.xout.nm4) v(xc15.ng4) v(xc15.ng4)
 + 2 xc15.xout.xcn24 v(xc15.xout.nm4) v(xc15.xout.nb) v(xc15.xout.nm4) v(xc15.xout.nm4)
 + 2 xc15.xout.xrnm4 v(xc15.xout.nm4) v(vmid15) v(vmid15) v(xc15.xout.nm4)

@@ -23,7 +23,10 @@ XMN2 PAD NB Y Y sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 as=59.4 ad=59.4 ps=43
 * middle-node clamps to VMID, engaged by PAD's level only; they also carry MP2/MN2 leakage at rest (~100 uA)
 XMCX X CLX VMID VMID sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58                          ; X to VMID while PAD low, 3.3 V mode; ~300 ohm holds X as the legs pull PB down
 XMFX VDDIO NBH X X sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 as=10.15 ad=10.15 ps=74.06 pd=74.06                        ; X floor: sources X only below about VMID - 0.1 V, so it never fights a rising leg; 60 um holds ~0.6 mA of MP2 leakage at ff_hot
-XMCY Y CLYN VMID VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2                          ; Y to VMID while PAD high; n-well VDD suits both modes
+XMCY Y CLYN CYS VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2                          ; Y to VMID while PAD high; n-well VDD suits both modes
+XMCYS CYS YCG VMID VMID sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 as=2.32 ad=2.32 ps=17.2 pd=17.2                       ; series switch, off while VDD is absent: CLYN then floats low and would take VMID into Y and PAD
+XMCYG YCG VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                     ; YCG at 0 while VDD is up
+XMCYU YCG VSS VMID VMID sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                      ; under 1 uA: YCG to VMID once VDD is gone
 
 * ===== low domain (0..VDD): mode, PAD sense, PB driver, Y clamp gate =====
 
@@ -41,8 +44,8 @@ XMML3NA M18L MODE33 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0
 XMML3NB M18L VMHI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                        ; as its pair
 XMML4P M33L M18L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26                 ; minimum inverter
 XMML4N M33L M18L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                 ; minimum inverter
-* static translator for the mode: M33L's current, mirrored into VMID..VDDIO against a weak pull-down
-XMTI MTS M33L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                         ; input, long: ~20-60 uA while M33L is high
+* static translator for the mode: VMID's presence as a current, mirrored into VMID..VDDIO against a weak pull-down
+XMTI MTS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                         ; input on VMID, not M33L: on whenever VMID sits near VDDIO/2, so the 3.3 V side holds while VDD ramps
 XMTC MTD VMID MTS MTS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                       ; cascode, gate VMID: MTS stays under VMID - Vt; isolated p-well on MTS; off in the 1.8 V mode
 XMTD MTD MTD VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                         ; mirror diode, wide so Vsg stays under 1.6 V at ff_cold
 XMTB MTD VDDIO VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                      ; ~5 uA bleed: holds MTD a diode drop under VDDIO while the input is off, else MTC sees VDDIO - MTS

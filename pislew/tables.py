@@ -266,7 +266,7 @@ def stage_deck(header, netlists, mode, code_p, code_n):
         "RDP dp_src dp 200\n"
         "RDN dn_src dn 200\n"
         f"XPDP dp {' '.join(ep)} vmid pg1 pg2 pg3 pg4 pg5 pdat vmid vddio predriver_p\n"
-        f"XPDN dn {' '.join(en)} ng1 ng2 ng3 ng4 ng5 ndat vdd 0 predriver_n\n"
+        f"XPDN dn {' '.join(en)} ng1 ng2 ng3 ng4 ng5 ndat vdd vdd 0 predriver_n\n"
         "XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 vmid vmid vddio vdd 0 output_stage\n"
         "RLOAD pad cap 5\n"
         "CLOAD cap 0 10p\n"
@@ -294,7 +294,7 @@ def predriver_deck(header, netlists, loads_pf=LOADS_PF):
         lines += [
             f"RP{k} pin_src dp{k} 200", f"RN{k} in_src dn{k} 200",
             f"XPP{k} dp{k} vddio vddio vddio vddio vmid pg1_{k} pg2_{k} pg3_{k} pg4_{k} pg5_{k} pdat{k} vmid vddio predriver_p",
-            f"XPN{k} dn{k} vdd vdd vdd vdd ng1_{k} ng2_{k} ng3_{k} ng4_{k} ng5_{k} ndat{k} vdd 0 predriver_n",
+            f"XPN{k} dn{k} vdd vdd vdd vdd ng1_{k} ng2_{k} ng3_{k} ng4_{k} ng5_{k} ndat{k} vdd vdd 0 predriver_n",
             _mim(f"XCP{k}", "vddio", f"pg1_{k}", load * 1e-12),
             _mim(f"XCN{k}", f"ng1_{k}", "0", load * 1e-12),
         ]

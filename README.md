@@ -6,8 +6,10 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
  DATA -> input buffer -> nonoverlap -+- DP0 -> level_shifter -------> predriver_p -> PG1..5, PDAT -+
                                      |        (VDD to VMID..VDDIO)   (VMID..VDDIO)                  +-> output_stage -> PAD
                                      +- DN0 -> level_shifter -------> predriver_n -> NG1..5, NDAT -+   (base + 4 binary legs a side,
-                                              (delay replica)         (0..VDD)                          one cascode a side, dynamic bias)
- VDDIO, VDD -> vddio_detector -> VMID (+100 pF), MODE33, BIAS_OK
+                                              (delay replica         (early stages on VREP,            one cascode a side, dynamic bias)
+                                               on 0..VREP)            last stage on 0..VDD)
+ VDDIO, VDD -> vddio_detector -> VMID (+100 pF), MODE33, BIAS_OK, HOLD
+ VMID, VDD, MODE33 -> replica_rail -> VREP (VMID in the 3.3 V mode, VDD in the 1.8 V mode)
  GO, CLK, VREF -> pvt_detector_n (replica N leg) -> NTRIP -+
  GO, CLK, VREF -> pvt_detector_p (replica P leg) -> PTRIP -+-> calibration logic (SystemVerilog in d_cosim) -> EN_N[3:0], EN_P[3:0] (level-shifted), GO, READY
  RESETn, MODE33, BIAS_OK ----------------------------------+
@@ -114,7 +116,7 @@ Longer runs are make targets outside CI, with their results recorded in `doc/`: 
 
 ## How it works
 
-DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID; the N request passes an identical shifter tied to VSS and VDD, so both paths carry the same delay. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
+DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID, and the P pre-driver runs on VDDIO - VMID. The N request passes an identical shifter and the early stages of the N pre-driver on a rail VREP (`cells/replica_rail.sp`), which is VMID in the 3.3 V mode and so equal to VDDIO - VMID within twice VMID's error, and VDD in the 1.8 V mode. Both paths' delays then follow the same supply at the crossings of VDD and VDDIO. The N pre-driver's last stage stays on VDD, so the N legs' gate level, which the N detector calibrates, does not change. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
 
 The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all feeding one cascode a side (MP2 on the P side, MN2 on the N side). The P base is 80 um against a unit of 8.4 um (base plus every leg is 2.6 times the base), the N base 20 um against 1.6 um (2.2 times), sized from the delay tables so that the fast corners calibrate near codes 0-6 and the slow ones near 11-15. Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and is driven toward a replica level by a source follower whenever PAD is low; each P leg's own gate edge dips PB further through a pair of kit MIM capacitors in series sized with that leg, so the dip follows the enabled drive. An NMOS from VDDIO holds X up to about VMID - 0.1 V at rest. NB mirrors all of this from the VMID..VDDIO domain while PAD is high. The stage takes its mode from MODE33 through a small static translator into the VMID..VDDIO domain, and the 1.8 V-mode levels (PB at 0, NB at VDDIO) are taken only while MODE33 is low and VMID is near 0 V, so no mode that is still undecided can put VDDIO on MN2's gate. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
 
@@ -129,7 +131,7 @@ The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous desi
 
 ## Datasheet notes
 
-**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter, the two pre-drivers are matched within 21 ps at tt with the real stage as their load, the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. In this tree's sign-off run the 3.3 V duty cycle is 49.1-51.8 % over the corners and 46.8 % at worst over the mismatch run (schematic); the supply crossings are the open cases.
+**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, the whole P and N paths from DATA to the leg gates are matched within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1), the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. In this tree's sign-off run the 3.3 V duty cycle is 49.1-51.8 % over the corners and 46.8 % at worst over the mismatch run (schematic); the supply crossings are the open cases.
 
 **Slew spread.** The calibrated 3.3 V edges span 1.00-1.38 V/ns over the corners, a spread of 1.38; with the codes held at the typical values they span 0.53-2.00 V/ns, a spread of 3.78 (`doc/spread.md`, schematic).
 

@@ -44,6 +44,10 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **NB's enable kicks Y (open).** When PAD is sensed high the NB follower lifts NB by 0.6 V in about 0.3 ns, and MN2's gate-source capacitance kicks Y from 1.88 to 2.07 V (code 0) and 2.14 V (code 15) at ff_cold. Attempt 1: the follower switch MNFS from 60 to 30 um. Still 2.12 V at ff_cold and ff_hot, code 15 (Y at the start of a fall, MN11 drain-source, stage33, schematic); no second attempt yet.
 
+**Y clamp with VDD absent.** With VDDIO up first and VDD at 0 the Y clamp XMCY took VMID into the VDD rail through its n-well (on VDD) and into Y and PAD through its channel, because its gate CLYN, made in the VDD domain, floated at 0.2-0.5 V. VDDIO drew 8.4 mA, VMID sagged 0.19 V out of its window and PAD charged at 44 uA (power_up_vddio_first, ss_cold and ff_hot, schematic). Attempt 1: an NMOS in series, gated by HOLD inverted in the VMID..VDDIO domain. VMID came back into its window at tt and ss_cold (0.016 V out at ff_hot), but an NMOS pass with its gate at VMID still passes VMID less a threshold, so PAD charged to 0.85 V at 24 uA at tt. Attempt 2: a PMOS in series with its source on VMID, its gate pulled to 0 by an NMOS on VDD while VDD is up and to VMID by a long PMOS once VDD is gone.
+
+**1.8 V side chosen while VDD ramps.** With VDDIO first, HOLD falls once VDD reaches about 1.0 V, but the mode translator, driven from M33L, could not yet pull M33HR up, so for about 20 ns the high domain took the 1.8 V side and held NB at VDDIO while Y sat at 0 (MN2 gate-source 3.56 V at 763 ns, power_up_vddio_first, ff_hot, schematic). Fix: the translator's input takes its gate from VMID instead of M33L. The translator's cascode is gated by VMID as well, so it only ever conducted while VMID sat near VDDIO/2, and it now does so without VDD. At l=2 um the input was too weak at ss_cold with VMID's 1.485 V on its gate (MN2 2.17 V at 42 ns, stage33, code 0, extracted), so it is now 1 um long.
+
 **PAD drifts with every leg off (open, no attempt yet).** In the quiet-stage bench (every PG and NG off while PDAT and NDAT toggle) PAD moves 226 mV while high and 413 mV while low over 40 ns, against 50 mV (quiet_stage, tt, extracted). The clamps no longer follow the data, and the charge into VMID is 0.4-1.3 pC a cycle against about 10 pC before. What moves PAD now is the cascodes' idle current. NB rests at NBH, a replica's Vgs at about 0.3 uA/um above VMID, while the Y clamp holds Y at VMID, so MN2 carries about 60 uA from a floating PAD into VMID. PB and the X clamp do the same on the other side at about 100 uA. In operation the enabled base leg supplies this current, so it shows only as quiescent current. Holding PAD with every leg off needs that idle density cut by about ten times, which takes about 80 mV of gate drive from MP2 and MN2 at the start of each edge and must be paid back by the dip and lift couplings, or a Y clamp that conducts only above VMID.
 
 **Data-timed lift moved PAD with every leg off (review finding R4).** With the base lift taken from NDAT, the bench with every leg off moved PAD by 552 mV while PAD was high (quiet_stage, tt, schematic): each NDAT edge lifted NB and MN2 drained PAD into Y. Fix: the base leg lifts NB from its own gate NG1, so PDAT and NDAT reach no cascode gate; PAD then moves 240 mV (high) and 353 mV (low) over the 40 ns window. What remains is the cascodes' designed idle leakage (about 60 uA into 10 pF) with nothing holding PAD, not the toggling (open, 50 mV limit). The X floor adds to it with PAD low, where PAD now moves 403 mV (high 246 mV, quiet_stage, tt).
