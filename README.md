@@ -17,50 +17,56 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
 
 ## Results
 
-The figures below come from one sign-off run of this tree on 2026-12-23, `signoff run signoff/pislew.toml` (and `signoff/schematic.toml` for the skewed corners), on the schematic with wire estimates. The output stage is drawn and matched (below), but the whole circuit is still simulated with the stage's schematic, so no whole-circuit figure here is extracted. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
+The figures below come from one sign-off run of this tree on 2026-12-23, `signoff run signoff/pislew.toml` (and `signoff/schematic.toml` for the skewed corners and the schematic's peak device voltage). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.15-1.20 / 1.29-1.30 | 0.999 / 0.997 | ss_cold / ss_hot | met |
-| slew, 3.3 V mode, skewed corners (sf, fs) | 0.8-2.4 V/ns | | 0.833 | sf_cold | met |
-| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.07 / 1.04-1.05 | no value | ss_cold | missed, pending |
-| duty, 3.3 V mode | 44-56 % | 49.3-49.4 | 49.1-51.8 | over the corners | met |
-| duty, 1.8 V mode | 44-56 % | 51.7 | no value | ss_cold | missed, pending |
-| slew and duty, 3.3 V mode, mismatch run | as above | | 1.057 V/ns, 46.8 % | samples 3 | met |
-| slew and duty, 1.8 V mode, mismatch run | as above | | no value | sample 1 | missed, pending |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.13 | 2.34 | ff_cold | missed, pending |
-| peak device voltage, mismatch run | at most 2.0 V | | 2.15 | sample 2 | missed, pending |
-| RESETn release to READY, 3.3 V mode | at most 2 us | 0.83 | 1.27 | ss_hot | met |
-| power, 3.3 V mode | at most 30 mW | 16.7 | | tt only | met |
-| bit errors, 3.3 V mode, every corner | 0 | 0 | 0 | | met |
-| VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.29 | 0 / 0.60 | ss_cold | met |
+| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.15-1.20 / 1.27 | 0.980 / 0.948 | ss_cold / ss_hot | met |
+| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.832 | sf_cold | met |
+| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03 / 0.97 | 0.766 | ss_hot | met |
+| duty, 3.3 V mode | 44-56 % | 50.0 | 60.5 | ss_cold | missed, pending |
+| duty, 1.8 V mode | 44-56 % | 52.0 | 56.1 | ss_cold | missed, pending |
+| slew and duty, 3.3 V mode, mismatch run | as above | | 1.059 V/ns, 48.0 % | samples 1, 6 | met |
+| slew and duty, 1.8 V mode, mismatch run | as above | | 0.922 V/ns, 52.7 % | samples 3, 3 | met |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.13 | 2.50 | ss_cold | missed, pending |
+| peak device voltage, mismatch run | at most 2.0 V | | 2.18 | sample 6 | missed, pending |
+| RESETn release to READY, 3.3 V / 1.8 V mode | at most 2 us | 0.87 / 0.87 | 1.32 / 1.30 | ss_hot | met |
+| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.90 / 0.92 | sample 9 | met |
+| power, 3.3 V mode | at most 30 mW | 17.7 | | tt only | met |
+| bit errors, both modes, every corner | 0 | 0 | 0 | | met |
+| VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.13 | 0 / 0.23 | ss_hot | met |
 | model against transistors | at most 10 % | | | | not built, pending |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | flow: route violations, setup and hold slack | 0, at least 0 | | | | not built, pending |
-| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.38 | | met (printed, gates nothing) |
+| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.44 | | met (printed, gates nothing) |
 
 Project rows, from the same run:
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| cascode drain junction forward bias | at most 0.4 V | 0.001 | 0.010 | ff_hot | met |
-| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 43.5 | | tt only | missed, pending |
-| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 57.6 | 55.4 at ff_hot (make crossings) | tt and ff_hot | missed, pending |
-| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 (make crossings) | | tt only | missed, pending |
+| cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.057 | ss_hot | met |
+| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 45.1-48.2 | | tt only | met |
+| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 56.7 | 54.6 at ff_hot | tt and ff_hot | missed, pending |
+| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | | tt only | missed, pending |
 | peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.19 | | tt only | missed, pending |
 | VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
-| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.5 | 21.8 | ss_cold | met |
+| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.5 | 21.9 | ss_cold | met |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.99 | ff_cold | met |
-| VMID ripple with PAD toggling | at most 60 mV | 39.1 | 52.2 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | 35.3 | 49.5 | ff_cold | met |
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
-| power-up, VDD first: peak device voltage | at most 2.0 V | 2.18 | 2.22, no value at ff_cold (time-out) | ss_cold | missed, pending |
-| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.99 | 3.53 | ff_cold | missed, pending |
-| power-up, VDDIO first: VMID window | at most 0 V | 0.11 | 0.19 | ff_hot | missed, pending |
-| PAD current with VDD absent | at most 10 uA | 2.7 | 44 | ss_cold | missed, pending |
+| power-up, VDD first: peak device voltage | at most 2.0 V | 2.22 | 2.46 | ff_cold | missed, pending |
+| power-up, VDD first: VMID window | at most 0 V | -0.13 | 0.067 | ff_cold | missed, pending |
+| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.14 | 2.56 | ss_cold | missed, pending |
+| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | 0.010 | ff_hot | missed, pending |
+| PAD current with VDD absent | at most 10 uA | 1.6 | 4.5 | ss_cold | met |
 
-The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules, and matches its schematic in netgen (144 devices). Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.98 / 1.93 V at tt on the schematic and 2.14 / 2.16 V on the extracted stage, so it is pending.
+The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 2.02-2.34 V over the five corners. The 1.8 V mode misses duty at sf_cold (56.1 %); the other skewed-corner rows are met.
 
-Every failing item is on `signoff/pending` with its figure and cause, together with the parts not built yet (the model, the logic's flow, the planted faults, the whole circuit with the stage extracted). The verdict is SIGNOFF OPEN.
+The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.97-2.49 V on the extracted stage (2.15 V at tt, 2.49 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 33-1146 mV against 50 mV, from the cascodes' idle current. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
+
+With the stage extracted the 3.3 V duty cycle moves from 49.1-51.8 % on the schematic to 50.0-60.5 %, worst at ss_cold, where the extracted stage rises earlier and falls later (see `doc/failures.md`). This is the largest new gap.
+
+Every failing item is on `signoff/pending` with its figure and cause, together with the parts not built yet (the model, the logic's flow, the planted circuit and logic faults). The verdict is SIGNOFF OPEN.
 
 ### Calibration over the corners
 
@@ -92,13 +98,13 @@ Pass the tests (this is what `.ci/run` calls; it builds the logic and the layout
 
 `.ci/run` installs the Python packages in `requirements.txt`, checks that the tools are there, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own time. The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
-Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (40 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables), `make layout` (writes `build/gds/output_stage.gds`, not committed).
+Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (40 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables). `make layout` draws the output stage (`build/gds/output_stage.gds`, not committed), has `signoff extract` write Magic's netlist of it (through `signoff/parts/extract_stage.toml`) and merges that netlist's parallel fingers into `build/extracted/output_stage_merged.spice` (`pislew/parallel.py`), which the sign-off simulates.
 
 | configuration | what it judges |
 |---|---|
 | `signoff/pislew.toml` | the locked limits and the project's rows: whole circuit in both modes at five corners and ten mismatch samples, the crossings at tt, VMID start-up and ripple, power-up in both orders, VREF missing, the logic bench |
 | `signoff/schematic.toml` | the peak device voltage on the schematic at the five corners, and slew and duty of both modes at sf and fs at both temperature ends with VDD 1.62 V |
-| `signoff/output_stage.toml` | the drawn stage: DRC, LVS and the stage's own peak device voltage, extracted |
+| `signoff/output_stage.toml` | the drawn stage: DRC, LVS, the stage's own peak device voltage and the quiet-stage bench, extracted, and the planted layout fault |
 
 ## Ports
 
@@ -152,7 +158,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 37 whole-circuit runs (both modes at five corners and ten mismatch samples, top33 at two crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench in `signoff/pislew.toml`, 13 whole-circuit runs in `signoff/schematic.toml`, and five extracted stage runs in `signoff/output_stage.toml`. `signoff/pislew.toml` took 37.5 minutes on 8 cores on 2026-12-23, while other simulations shared the machine, which is over CI's 30-minute aim. `.ci/run` prints its own time: 2,134 s on a clean clone on 2026-12-23 (8 cores), also over the aim.
+The sign-off run holds 37 whole-circuit runs (both modes at five corners and ten mismatch samples, top33 at two crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench in `signoff/pislew.toml`, 13 whole-circuit runs in `signoff/schematic.toml`, and ten extracted stage runs in `signoff/output_stage.toml`. On 8 cores on 2026-12-23 they took 1,726 s, 360 s and 64 s, so `.ci/run` is over its 30-minute aim. With the stage extracted a whole-circuit run takes about 17 % longer than on the schematic (209 against 178 s at tt, ngspice's own timing), after the merge of parallel fingers, without which it took twice as long.
 
 ## Files
 
@@ -164,5 +170,5 @@ The sign-off run holds 37 whole-circuit runs (both modes at five corners and ten
 | `pislew/` | measurement code, delay tables, code-map fitting, crossings and spread runs |
 | `layout/` | the gdstk script of the output stage |
 | `signoff/` | the configurations, the locked limits, `pending` |
-| `tests/` | pytest tests, `cases/` with inputs written here |
+| `tests/` | pytest tests, `cases/` with inputs written here, `faults/` with the planted faults |
 | `doc/` | design failures, review tables, recorded runs, plots |
