@@ -127,7 +127,7 @@ XMMH2N M33H M18H VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 a
 * PAD sense: lvt PMOS pass with gate VMID gives max(PAD, VMID+Vt); keeper pulls PSH to VMID once PAD is low
 XMSH PSH VMID PAD PSH sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58                      ; pass; n-well on PSH; lvt (L min 0.35) widens the sense window
 XMKH PSH PADLOH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                    ; keeper: PSH-PAD stays under 2 V; weak
-XMSHP PADLOH PSH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58               ; skewed high: must trip above VMID+Vt
+XMSHP PADLOH PSH VDDIO VDDIO sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 as=0.87 ad=0.87 ps=6.58 pd=6.58            ; skewed high, lvt: PSH stops at VMID+0.58 V at ss_cold, where a standard PMOS had ~0.9 V Vsg, near its Vt, and NB stayed lifted into the next rise
 XMSHN PADLOH PSH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                 ; long weak NMOS skews the sense inverter high
 XMSH2P PADHIH PADLOH VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26          ; minimum buffer, 2x PMOS for equal edges
 XMSH2N PADHIH PADLOH VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42            ; minimum buffer

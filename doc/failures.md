@@ -217,7 +217,10 @@ Attempt 3: small devices are placed first in every row. The loads hardly move (4
 
 **Fingers drawn other than the schematic's.** The drawn stack has MP2 in 10 um fingers and the N switches in 1.6-1.67 um fingers, where the schematic said 5 um and 3.2-5 um. LVS compares only the total width, so it passed. Fix: the schematic now gives the drawn finger counts (XMP2 nf=100, XMN11 nf=12, XMN13 nf=2, XMN14 nf=4, XMN15 nf=8) with their junction areas. This moved the fall at code 15 by 50 ps at ss_cold (stage33, schematic).
 
-**Duty and PB at rest with the stage extracted (open).** With the extracted stage the whole circuit's 3.3 V duty cycle at ss_cold is 57.1 % against 49.1-49.7 % on the schematic (top33, ss_cold, extracted), and 57.5 % in the 1.8 V mode. In the stage alone at code 15 the rise comes 0.29 ns earlier and the fall 0.16 ns later than on the schematic (stage33, ss_cold). Before the first edge PB rests at 0.52 V against 0.70 V on the schematic and X at 1.36 V against 1.46 V. The extracted devices without the extracted capacitances give 0.70 V, and the schematic's own bias devices placed into the extracted netlist still give 0.52 V, so the wiring capacitance sets where PB rests. At ss_cold the PB chain runs near threshold, so PB has not settled from the supply ramp when the data starts. Not traced further yet.
+**Duty with the stage extracted.** With the extracted stage the whole circuit's 3.3 V duty cycle at ss_cold was 57.1 % against 49.1-49.7 % on the schematic (top33, ss_cold, extracted), later 60.5 % in the sign-off run, and 56.1 % in the 1.8 V mode (top18, ss_cold, extracted; 54.4-54.5 % on the schematic). In the stage alone at code 15 the rise came 0.11 ns earlier and the fall 0.25 ns later than on the schematic (stage33, ss_cold, 50 % points of the first edges). Before the first edge of the stage bench PB sat at 0.52 V against 0.70 V on the schematic. That is not where PB rests: at ss_cold the bias chain of PBL and PBG carries about 2 uA, and PBL was still falling by 4 mV/ns at 70 ns (1.05 to 0.97 V from 60 to 79 ns, stage33, ss_cold, extracted), since the wiring adds 120 fF to PBL and 64 fF to PBG; the whole circuit has 1.6 us before the data starts.
+Attempt 1: the cause was found on the other side. In the alternating stretch NB stayed lifted through the 5 ns low (1.93 V at the next rise against VMID 1.48 V), because PADLOH, the PAD-high sense inverter, rose at 0.2 V/ns: with PAD low PSH stops at VMID + 0.58 V at ss_cold, which left the standard PMOS of that inverter about 0.9 V of Vsg, at its threshold, and the extracted wire on PSH and PADLOH (25 and 18 fF) slowed it further. The inverter's PMOS became a 3/0.35 um lvt device. The 3.3 V duty at ss_cold went from 60.5 to 53.8-56.0 % and the peak device voltage there from 2.50 to 2.20 V (top33, ss_cold, extracted); the stage alone went from 1.97-2.49 to 1.97-2.20 V over the corners (stage33, extracted). The 1.8 V mode, where NB sits at VDDIO, stayed at 56.1 %.
+Attempt 2: 20 % more NB lift coupling on every leg, against the 273 fF of wire on NB. The fall came 0.05 ns later, not earlier (stage33, ss_cold, extracted), because the larger capacitors load the leg gates; reverted.
+Attempt 3 (kept): one N code more where the P side saturates. At ss_cold the P code is 15 in both modes and the N code 13 (3.3 V) and 11 (1.8 V), so the rise has nothing left to give and the fall leads the duty. The N maps' offsets went from 30 to 28 (3.3 V) and 34 to 31 (1.8 V), two to three counts under the slew fit, which moves each corner's N code up by one or two. Duty is then 53.2-55.6 % (3.3 V) and 55.4 % (1.8 V) at ss_cold, 49.3-49.7 % and 51.0 % at tt (top33 and top18, extracted), and the 1.8 V mode holds 51.0-55.4 % with fall slews of 0.77-1.12 V/ns at all five corners (top18, extracted). At the tt crossings the 3.3 V duty is 45.3-48.4 % at low VDDIO and 55.4-55.6 % at high VDDIO, which had missed at 56.65 %.
 
 **Whole-circuit runs with Magic's netlist.** Magic writes every finger group of a wide device as its own instance (603 MOS for the 144 of the schematic), and the whole circuit at tt took 360 s against about 180 s on the schematic (top33, tt, one run at a time). Fix: `make layout` merges instances with the same nets and sizes into one with `m` (`pislew/parallel.py`); the kit's mismatch scales with `w*mult`, so a merged device keeps the sigma of its whole area. The merged netlist gives the same stage33 figures as Magic's within 2 mV (2.144 / 2.165 V against 2.142 / 2.163 V, tt, extracted) and runs the whole circuit in 209 s against 178 s on the schematic (ngspice's own timing, tt).
 
