@@ -5,7 +5,7 @@ BUILD := build
 LOGIC_SO := $(BUILD)/logic/pislew_cosim.so
 HOLD_SO := $(BUILD)/logic_hold/pislew_cosim_hold.so
 # typical corner's codes, held at every corner for the uncompensated spread
-HOLD_N ?= 9
+HOLD_N ?= 10
 HOLD_P ?= 4
 TOP_DECKS := top33 top18
 SAVES := $(TOP_DECKS:%=$(BUILD)/stress/%_save.sp)

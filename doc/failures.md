@@ -48,7 +48,9 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **1.8 V side chosen while VDD ramps.** With VDDIO first, HOLD falls once VDD reaches about 1.0 V, but the mode translator, driven from M33L, could not yet pull M33HR up, so for about 20 ns the high domain took the 1.8 V side and held NB at VDDIO while Y sat at 0 (MN2 gate-source 3.56 V at 763 ns, power_up_vddio_first, ff_hot, schematic). Fix: the translator's input takes its gate from VMID instead of M33L. The translator's cascode is gated by VMID as well, so it only ever conducted while VMID sat near VDDIO/2, and it now does so without VDD. At l=2 um the input was too weak at ss_cold with VMID's 1.485 V on its gate (MN2 2.17 V at 42 ns, stage33, code 0, extracted), so it is now 1 um long.
 
-**PAD drifts with every leg off (open, no attempt yet).** In the quiet-stage bench (every PG and NG off while PDAT and NDAT toggle) PAD moves 226 mV while high and 413 mV while low over 40 ns, against 50 mV (quiet_stage, tt, extracted). The clamps no longer follow the data, and the charge into VMID is 0.4-1.3 pC a cycle against about 10 pC before. What moves PAD now is the cascodes' idle current. NB rests at NBH, a replica's Vgs at about 0.3 uA/um above VMID, while the Y clamp holds Y at VMID, so MN2 carries about 60 uA from a floating PAD into VMID. PB and the X clamp do the same on the other side at about 100 uA. In operation the enabled base leg supplies this current, so it shows only as quiescent current. Holding PAD with every leg off needs that idle density cut by about ten times, which takes about 80 mV of gate drive from MP2 and MN2 at the start of each edge and must be paid back by the dip and lift couplings, or a Y clamp that conducts only above VMID.
+**PAD drifts with every leg off (open).** In the quiet-stage bench (every PG and NG off while PDAT and NDAT toggle) PAD moves 226 mV while high and 413 mV while low over 40 ns, against 50 mV (quiet_stage, tt, extracted). The clamps no longer follow the data, and the charge into VMID is 0.4-1.3 pC a cycle against about 10 pC before. What moves PAD now is the cascodes' idle current. NB rests at NBH, a replica's Vgs at about 0.3 uA/um above VMID, while the Y clamp holds Y at VMID, so MN2 carries about 60 uA from a floating PAD into VMID. PB and the X clamp do the same on the other side at about 100 uA. In operation the enabled base leg supplies this current, so it shows only as quiescent current. Holding PAD with every leg off needs that idle density cut by about ten times, which takes about 80 mV of gate drive from MP2 and MN2 at the start of each edge and must be paid back by the dip and lift couplings, or a Y clamp that conducts only above VMID.
+Attempt 1: the replicas MNBR and MPBR from 120 to 480 um, for a quarter of the idle density. PAD still moved 391 mV at tt and 1192 mV at ff_hot, against 425 and 1156 mV before (quiet_stage, schematic). With ammeters in series with MN2 and MP2 (a scratch copy of the cell, quiet_stage, ff_hot, schematic), MN2 carried 112-133 uA from PAD into Y while PAD was high, with NB 0.40 V above Y, and MP2 16 uA. NBH fell by 70 mV, but NB did not move (2.32 V): the pull-down mirror MND, a copy of MNBR, now took a quarter of the current, so the follower MNF ran at a quarter of its replica's current and its smaller Vgs gave the 70 mV back.
+Attempt 2: MND widened with MNBR (480 um each), so the follower keeps its replica's current. NB then sits 70 mV lower (2.25 V), MN2 carries 72-80 uA and PAD moves 254 mV while high at ff_hot (same scratch run). At ff_hot MN2 runs above threshold with about 1.5 V across it, so each 70 mV of pre-bias buys less than a factor of two; holding PAD within 50 mV needs NB about 0.2 V lower still, which is the pre-bias that starts each fall. Not kept, since the lift coupling would have to be resized against that loss at every corner. The row stays open at 33-1146 mV.
 
 **Data-timed lift moved PAD with every leg off (review finding R4).** With the base lift taken from NDAT, the bench with every leg off moved PAD by 552 mV while PAD was high (quiet_stage, tt, schematic): each NDAT edge lifted NB and MN2 drained PAD into Y. Fix: the base leg lifts NB from its own gate NG1, so PDAT and NDAT reach no cascode gate; PAD then moves 240 mV (high) and 353 mV (low) over the 40 ns window. What remains is the cascodes' designed idle leakage (about 60 uA into 10 pF) with nothing holding PAD, not the toggling (open, 50 mV limit). The X floor adds to it with PAD low, where PAD now moves 403 mV (high 246 mV, quiet_stage, tt).
 
