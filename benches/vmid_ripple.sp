@@ -6,15 +6,16 @@
 VVDD vdd 0 PWL(0 0 100n {vdd})
 VVDDIO vddio 0 PWL(0 0 100n 0 300n {vddio33})
 
-* bench sources through 200 ohm with 100 ps edges; DATA alternates from 1 us, so the
-* legs run at their calibrated codes well before the measured stretch
+* bench sources through 200 ohm with 100 ps edges; DATA alternates from 1.5 us, and READY
+* rises by 1.72 us at the slow corners, so the measured stretch (from 1.8 us) runs at the
+* calibrated codes
 VRST resetn_src 0 PWL(0 0 400n 0 400.1n {vdd})
 RRST resetn_src resetn 200
 VCLK clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
 RCLK clk_src clk 200
 VREFS vref_src 0 0.9
 RREF vref_src vref 1k
-VDATA data_src 0 PULSE(0 {vdd} 1000n 100p 100p 4.9n 10n)
+VDATA data_src 0 PULSE(0 {vdd} 1500n 100p 100p 4.9n 10n)
 RDATA data_src data 200
 
 * board load
