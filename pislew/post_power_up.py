@@ -57,9 +57,11 @@ def run(args):
         with open(os.path.join(folder, name)) as handle:
             texts.append(handle.read())
     devices = netlist.devices_of(texts, args.instance)
-    worst = measure.peak_stress(devices, lambda n: _vector(data, n), t)
+    worst = measure.peak_stress(devices, lambda n: _vector(data, n), t, with_time=True)
+    for volts, device, pair, when in worst[:10]:
+        print(f"stress: {device} {pair} {volts:.3f} V at {when * 1e9:.2f} ns")
     blocks = {}
-    for volts, device, pair in worst:
+    for volts, device, pair, _ in worst:
         block = ".".join(device.split(".")[:2])
         if block not in blocks:
             blocks[block] = (volts, device, pair)

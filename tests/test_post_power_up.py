@@ -80,8 +80,12 @@ def test_whole_run_known_answers(tmp_path, monkeypatch, capsys):
     _write_raw(tmp_path / "power_up.raw", vec)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post_power_up.main(["--vmid", "vmid", "--absent-ns", "100", "900"]) == 0
-    got = _figures(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    got = _figures(out)
     assert got["vpeak_v"] == pytest.approx(3.3)
+    stress = [line for line in out.splitlines() if line.startswith("stress: ")]
+    assert 1 <= len(stress) <= 10
+    assert stress[0].startswith("stress: xdut.xl") and " 3.300 V at " in stress[0]
     assert got["vmid_window_v"] == pytest.approx(-0.25)
     assert got["pad_ua"] == pytest.approx(5.0, rel=1e-3)
 

@@ -250,7 +250,7 @@ The "before" columns come from top33 on the previous cells at tt and from `make 
 
 VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). GX, the well and gate-off level of the VDD switch, floats while VDD and VREP are within a threshold of each other, and VREP's steps kicked it through the switch's well to 1.999 V (XMGN drain to source, ff_hot). Fix: 0.85 pF from GX to VSS. The cell's worst pair is now 1.985 V, the Miller bump of its mode inverter, and duty and slews did not move (top33, ff_hot, schematic).
 
-**No calibration at ss_cold with VDD 1.62 V and VDDIO 3.63 V (open).** In an exploratory run at that crossing READY never rose. Not yet traced; it is outside the locked corners but inside the specification's ranges.
+**No calibration at ss_cold with VDD 1.62 V and VDDIO 3.63 V.** In an exploratory run at that crossing READY never rose. Not yet traced; it is outside the locked corners but inside the specification's ranges. It no longer happens: with the VREP rail and the mended VDDIO detector READY rises 1.04 us after RESETn at that crossing, with codes N 14 and P 5, no bit missed and 56.8-57.2 % duty (top33, ss_cold, extracted). Which change cured it was not traced.
 
 **BIAS_OK pulses during the VDDIO ramp (open).** In the whole-circuit run at tt BIAS_OK is high from 0.21 to 0.29 us, while VDDIO is still ramping and VMID is not settled, then low until 0.55 us. It does no harm while RESETn is held low through the ramp, which the port table requires, but the detector should hold it low until VMID has settled.
 
