@@ -68,8 +68,9 @@ def table(results, when):
     lines = [
         "# Supply crossings",
         "",
-        "Whole-circuit runs (schematic with wire estimates) at both supply crossings and every",
-        f"corner, made by `make crossings` ({when}). High IO is VDD 1.62 V with VDDIO at its top",
+        "Whole-circuit runs at both supply crossings and every corner, the output stage extracted",
+        "from its layout and the other blocks from their schematics with wire estimates, made by",
+        f"`make crossings` ({when}). High IO is VDD 1.62 V with VDDIO at its top",
         "(3.63 V or 1.98 V); low IO is VDD 1.98 V with VDDIO at its bottom (2.97 V or 1.62 V).",
         "A figure outside the specification's limit is listed under missed.",
         "",

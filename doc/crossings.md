@@ -1,7 +1,8 @@
 # Supply crossings
 
-Whole-circuit runs (schematic with wire estimates) at both supply crossings and every
-corner, made by `make crossings` (2026-12-23). High IO is VDD 1.62 V with VDDIO at its top
+Whole-circuit runs at both supply crossings and every corner, the output stage extracted
+from its layout and the other blocks from their schematics with wire estimates, made by
+`make crossings` (2026-12-23). High IO is VDD 1.62 V with VDDIO at its top
 (3.63 V or 1.98 V); low IO is VDD 1.98 V with VDDIO at its bottom (2.97 V or 1.62 V).
 A figure outside the specification's limit is listed under missed.
 
@@ -9,28 +10,28 @@ A figure outside the specification's limit is listed under missed.
 
 | corner | crossing | code_n | code_p | rise_vns | fall_vns | duty_pct | vpeak_v | ready_us | bit_errors | missed |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | high_io | 11 | 3 | 1.39-1.44 | 1.13-1.14 | 57.4-57.6 | 2.19 | 0.88 | 0 | duty_pct, vpeak_v |
-| tt | low_io | 7 | 7 | 1.04-1.07 | 1.4-1.41 | 43.5-43.7 | 2.16 | 0.89 | 0 | duty_pct, vpeak_v |
-| ss_hot | high_io | 15 | 4 | 1.43-1.45 | 1.02-1.02 | 57.4-57.6 | 2.46 | 1.28 | 0 | duty_pct, vpeak_v |
-| ss_hot | low_io | 14 | 9 | 1.12-1.16 | 1.45-1.47 | 42.3-42.5 | 2.1 | 1.08 | 0 | duty_pct, vpeak_v |
-| ss_cold | high_io | 13 | 5 | 1.32-1.38 | 1.19-1.2 | 59.8-59.9 | 2.42 | 0.98 | 0 | duty_pct, vpeak_v |
-| ss_cold | low_io | 9 | 13 | 0.907-0.971 | 1.6-1.6 | 38-39 | 2.19 | 1.14 | 0 | duty_pct, vpeak_v |
-| ff_cold | high_io | 4 | 2 | 1.38-1.43 | 1.06-1.06 | 58.8-58.9 | 2.22 | 0.63 | 0 | duty_pct, vpeak_v |
-| ff_cold | low_io | 2 | 6 | 1.01-1.07 | 1.35-1.36 | 45.4-45.6 | 2.16 | 0.76 | 0 | vpeak_v |
-| ff_hot | high_io | 11 | 1 | 1.42-1.47 | 1.07-1.07 | 55.3-55.4 | 2.27 | 0.81 | 0 | vpeak_v |
-| ff_hot | low_io | 6 | 4 | 1.16-1.2 | 1.09-1.1 | 48.6-48.7 | 2.1 | 0.73 | 0 | vpeak_v |
+| tt | high_io | 12 | 3 | 1.41-1.45 | 1.17-1.17 | 55.4-55.6 | 2.19 | 0.92 | 0 | vpeak_v |
+| tt | low_io | 7 | 7 | 0.968-1.13 | 1.24-1.36 | 45.3-48.4 | 2.18 | 0.93 | 0 | vpeak_v |
+| ss_hot | high_io | 15 | 4 | 1.4-1.42 | 0.98-0.981 | 56.9-57 | 2.35 | 1.33 | 0 | duty_pct, vpeak_v |
+| ss_hot | low_io | 15 | 9 | 1.05-1.26 | 1.34-1.42 | 45.2-46.7 | 2.14 | 1.12 | 0 | vpeak_v |
+| ss_cold | high_io | 14 | 5 | 1.32-1.38 | 1.22-1.22 | 56.8-57.2 | 2.43 | 1.04 | 0 | duty_pct, vpeak_v |
+| ss_cold | low_io | 10 | 13 | 0.935-1.25 | 1.46-1.56 | 46.4-48.6 | 2.26 | 1.19 | 0 | vpeak_v |
+| ff_cold | high_io | 5 | 2 | 1.46-1.51 | 1.06-1.06 | 59.1-59.1 | 2.23 | 0.67 | 0 | duty_pct, vpeak_v |
+| ff_cold | low_io | 3 | 6 | 0.997-1.05 | 1.35-1.35 | 47.8-48.3 | 2.16 | 0.79 | 0 | vpeak_v |
+| ff_hot | high_io | 11 | 1 | 1.39-1.44 | 1.12-1.12 | 54.7-54.7 | 2.11 | 0.85 | 0 | vpeak_v |
+| ff_hot | low_io | 7 | 4 | 1.13-1.17 | 1.28-1.29 | 48-48.2 | 2.08 | 0.75 | 0 | vpeak_v |
 
 ## top18
 
 | corner | crossing | code_n | code_p | rise_vns | fall_vns | duty_pct | ready_us | bit_errors | missed |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | high_io | 9 | 2 | 1.24-1.24 | 0.962-0.966 | 57.3-57.3 | 0.88 | 0 | duty_pct |
-| tt | low_io | 5 | 6 | 0.965-0.969 | 1.05-1.06 | 48.1-48.1 | 0.88 | 0 | none |
-| ss_hot | high_io | 15 | 3 | 1.23-1.23 | 0.93-0.938 | 56-56.1 | 1.28 | 0 | duty_pct |
-| ss_hot | low_io | 12 | 9 | 1.09-1.1 | 1.07-1.08 | 47.5-47.5 | 1.08 | 0 | none |
-| ss_cold | high_io | 11 | 4 | 1.28-1.28 | 1.02-1.03 | 61.5-61.6 | 0.99 | 0 | duty_pct |
-| ss_cold | low_io | 7 | 12 | 0.99-1 | 1.21-1.22 | 27.4-35.9 | 1.14 | 0 | duty_pct |
-| ff_cold | high_io | 3 | 0 | 1.14-1.14 | 0.913-0.915 | 57.1-57.2 | 0.64 | 0 | duty_pct |
-| ff_cold | low_io | 0 | 4 | 0.898-0.902 | 1.02-1.02 | 48.8-48.8 | 0.73 | 0 | none |
-| ff_hot | high_io | 9 | 0 | 1.15-1.16 | 0.871-0.876 | 54.9-55 | 0.8 | 0 | none |
-| ff_hot | low_io | 4 | 3 | 0.975-0.983 | 0.803-0.805 | 50.6-50.7 | 0.7 | 0 | none |
+| tt | high_io | 11 | 2 | 1.19-1.2 | 0.955-0.958 | 56.9-56.9 | 0.92 | 0 | duty_pct |
+| tt | low_io | 6 | 6 | 0.938-0.945 | 1.04-1.05 | 47.6-47.7 | 0.9 | 0 | none |
+| ss_hot | high_io | 15 | 3 | 1.18-1.19 | 0.833-0.839 | 56.3-56.4 | 1.32 | 0 | duty_pct |
+| ss_hot | low_io | 14 | 8 | 1.01-1.02 | 1.03-1.05 | 46.4-46.4 | 1.1 | 0 | none |
+| ss_cold | high_io | 12 | 4 | 1.24-1.24 | 0.964-0.973 | 61.9-62 | 1.03 | 0 | duty_pct |
+| ss_cold | low_io | 8 | 12 | 0.966-0.973 | 1.19-1.2 | 45.8-45.8 | 1.16 | 0 | none |
+| ff_cold | high_io | 4 | 0 | 1.1-1.11 | 0.872-0.875 | 58.1-58.1 | 0.67 | 0 | duty_pct |
+| ff_cold | low_io | 2 | 4 | 0.875-0.88 | 1.06-1.06 | 48.2-48.2 | 0.75 | 0 | none |
+| ff_hot | high_io | 10 | 0 | 1.11-1.12 | 0.911-0.916 | 54.3-54.3 | 0.83 | 0 | none |
+| ff_hot | low_io | 5 | 3 | 0.948-0.953 | 0.894-0.9 | 49.1-49.1 | 0.71 | 0 | none |
