@@ -12,7 +12,8 @@ XMMN1 M18 MODE33 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=
 * GX = max(VDD, VREP), the well and the gate-off level of the VDD switch
 XMGD GX VREP VDD GX sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VDD is the higher
 XMGR GX VDD VREP GX sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ on when VREP is the higher
-XCGX VSS GX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 as=5.8 ad=5.8 ps=41.16 pd=41.16 $ 0.85 pF: GX floats while the rails are within a threshold, and VREP's steps kick it through the switch's well
+XMGK GX VSS VDD GX sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds GX at VDD while the rails are within a threshold: GX had floated a diode under VDD, and the VDD switch stayed on in the 3.3 V mode
+XCGX VSS GX VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=5 nf=2 as=5.8 ad=5.8 ps=41.16 pd=41.16 $ 0.85 pF: VREP's steps kick GX through the switch's well, which XMGK alone restores slowly
 
 * gate of the VDD switch, on GX so that it turns the switch fully off whichever rail is higher
 XMGP G18 M18 GX GX sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter

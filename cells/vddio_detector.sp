@@ -7,8 +7,8 @@
 * VDDIO/2 reference
 XRT VDDIO M M sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm, body at M so neither end sees more than VDDIO/2
 XRB M VSS VSS sky130_fd_pr__res_high_po_0p35 l=15            ; 18 kohm; Thevenin 9 kohm
-XCMT M VDDIO M M sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32                ; 1.7 pF each way: M halves a fast VDDIO step as VMID does
-XCMB VSS M VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=5 nf=4 as=11.6 ad=11.6 ps=82.32 pd=82.32   ; MOS capacitor on M: filters the divider's reference
+XCMT M VDDIO M M sky130_fd_pr__nfet_01v8 w=640 l=5 nf=64 as=185.6 ad=185.6 ps=1317.12 pd=1317.12   ; 27 pF each way: M halves a fast VDDIO step as VMID does, and holds it while the bias sets up
+XCMB VSS M VSS VSS sky130_fd_pr__nfet_01v8 w=640 l=5 nf=64 as=185.6 ad=185.6 ps=1317.12 pd=1317.12   ; matched to XCMT
 
 * class-AB bias: VN one NMOS Vgs above M, VP one PMOS Vsg below it. The currents into and out
 * of M come from one reference, so they cancel there whatever the two Vgs do over temperature.

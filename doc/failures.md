@@ -170,7 +170,12 @@ Open: if the input flips the latch during the VDD ramp, the weak input device pu
 
 **AOI node under VSS at VDD 1.98 V (open).** In the whole circuit at VDD 1.98 V and VDDIO 2.97 V (tt, schematic) the BIAS_OK gate's XMQ3 saw 2.106 V: the node between its series NMOS floated at -0.09 V after OK18 fell, and BRB overshot to 2.017 V as SET33 rose. Fix: OK18's device on top of the series pair, which brought it to 2.017 V (XMQ1, drain to bulk). A slower SET33 edge (L=0.5 um in its NOR) moved the overshoot to the NOR itself (2.023 V) and was dropped. Open at 2.017 V: at VDD 1.98 V any logic node of the detector has 20 mV of room, as for the other core blocks.
 
-**VMID sags while VDD is absent (open).** In the whole circuit with VDDIO first, VDDIO draws 8.4 mA while VDD is absent against 3.75 mA once it is up, and the extra current leaves through VMID, which sits 0.19 V under M. VMID lags the 200 ns VDDIO ramp by 0.3 V and leaves its window by 0.115 V at its end (XMNO at 2.015 V drain-source, power_up_vddio_first, tt, schematic). A 6 pF capacitor from VN to M made it worse (0.35 V), because VN and M then lag together. The load comes from blocks that sit on VMID without VDD; the level shifters' XMNKB reach 3.1 V in the same run.
+**VMID sags while VDD is absent.** In the whole circuit with VDDIO first, VDDIO draws 8.4 mA while VDD is absent against 3.75 mA once it is up, and the extra current leaves through VMID, which sits 0.19 V under M. VMID lags the 200 ns VDDIO ramp by 0.3 V and leaves its window by 0.115 V at its end (XMNO at 2.015 V drain-source, power_up_vddio_first, tt, schematic). A 6 pF capacitor from VN to M made it worse (0.35 V), because VN and M then lag together. The load comes from blocks that sit on VMID without VDD; the level shifters' XMNKB reach 3.1 V in the same run.
+In this round VDDIO draws 1.27 mA while VDD is absent (power_up_vddio_first, ff_hot, schematic), VMID rests 27 mV under M, and the row missed by 0.010 V at 756 ns, as VDD passed 0.8-1.1 V. At that moment a load of about 0.4 mA appears on VMID (XMNO sources 0.25 mA more and XMPO sinks 0.14 mA less), HOLD falls to VMID, and M, pulled along through VN and VP, dips 29 mV with VMID. With the larger capacitors on M from the next entry, VMID stays inside its window by 3.7 mV at 14 pF and by 6.5 mV at 27 pF (same run); at 14 pF M dips 7 mV. The load that appears with VDD was not traced further, and the margin is small.
+
+**VMID overshoot at the end of the VDDIO ramp.** With VDD up first, VMID followed VDDIO/2 until MODE33 rose at 462 ns, then ran up to 0.15 V above it and reached 1.967 V at the end of the 200 ns ramp, 0.067 V outside its window (power_up_vdd_first, ff_cold, schematic). Two causes added up.
+The first was outside the detector: the VDD switch of `replica_rail` never turned off. Its gate-off level GX floats while VDD and VREP are within a threshold, and it had sat a diode under VDD (1.2 V at ff_cold) since the VDD ramp, so XMSD kept 0.78 V of Vsg in the 3.3 V mode. When MODE33 rose it passed 1.1 mA from VDD through VREP into VMID for about 15 ns, then 0.3 mA for as long as the mode lasted. Fix: XMGK, a 0.42/4 um PMOS from VDD to GX with its gate on VSS, holds GX at VDD. With VDD absent it leaks about 5 uA from VMID into the VDD rail (power_up_vddio_first, ff_hot). The window then came to 0.029 V (a scratch run of the same deck to 650 ns).
+The second was M, which ran up to 56 mV above VDDIO/2 as the class-AB bias set up during the ramp. The detector alone on the same ramp gave 70 mV (a check deck, ff_cold, schematic). While VN rose from M, XCN passed up to 13 uA into M, against 5 uA out through XCP, a MOS capacitor that XMPB's 0.42 V keeps under its threshold. Near the end of the ramp XMNB put its 34 uA into M about 30 ns before XMPB took it out, because XMPO's gate capacitance holds VP near VMID until VDDIO stops. Tried: XCP as a 4 pF MIM capacitor (M 83 mV over), XCN removed (99 mV), XCN at 1 and 1.5 pF (89 and 81 mV), and both as 2 pF MIM capacitors (80 mV). Each slowed the set-up of VP more than it balanced the charge. Kept: XCMT and XCMB went from 1.7 to 27 pF each, so that M holds VDDIO/2 through the set-up by capacitive division. In the detector alone M is 26 mV over at 14 pF. In the whole circuit the row read 0.0013 V outside at 14 pF, and 0.0032 and 0.0057 V inside at 20 and 27 pF (power_up_vdd_first, ff_cold, scratch runs to 620 ns). M then settles with a time constant of about 0.25 us. What remains is the charge in VREP's 10 pF, which sits at VDD until MODE33 moves VREP onto VMID 40 ns before the ramp ends. VMID then stays 35-60 mV above M until the ramp stops, because the P follower can sink only after VP has set up. With both fixes the rows read 0.0058 V inside (power_up_vdd_first, ff_cold) and 0.0065 V inside (power_up_vddio_first, ff_hot), and bias33 and bias18 moved by under 6 mV and 1 ns at the five corners (schematic). The power-up rows were not run again at the other corners.
 
 **Benches.** The GO inverter crossed VDD/2 during the VDD ramp, so the GO time read as zero. Fix: GO is timed from after the supplies are up.
 
