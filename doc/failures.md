@@ -68,7 +68,29 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Latch NMOS too weak to finish the swing.** With MN5 at 0.42/1 um the latch node took about 2 ns to settle at VMID after the stack let go, which also kept the stack's lower nodes exposed. Fix: L = 0.3 um. At tt the delays went from 346/505 to 333/475 ps and the replica match from 91 to 88 ps, and the bench's peak at ff_cold from 2.34 to 2.32 V (level_shifter bench, gear, schematic).
 
-**Stack collapse under a high latch node (open, attempt 1 of 3 in this round).** The remaining overstress is a race at the end of each pull. The PMOS cascode MPC starves once H is within about |Vtp| + 0.1 V of VMID, the input device keeps pulling, and Z and M fall to ground while H still sits 0.5-0.6 V above VMID. MNC (gate H) then sees H - Z: 2.32 V at ff_cold with HB at 2.41 V and ZB at 0.09 V (level_shifter bench, gear, schematic), 2.12 V in the whole circuit at tt (top33 under gear, schematic). Attempt: MNC made a diode (gate on M), so M cannot fall more than a threshold under Z's level and nothing collapses under H. This removed the race (3.3 V instance peak 1.91 V at tt, 2.10 V at ff_cold, every remaining peak a core Miller bump), but the diode's threshold adds to MPC's in the replica and 1.8 V modes, where H then stalls near the latch's trip point: the replica took 840 ps at tt and 2.0 ns at ss_cold (replica match 470-970 ps against 100 ps), and at VDD 1.62 V with VDDIO 3.63 V Z rose to within 0.3 V of VDDIO, giving MNK 2.18-2.35 V drain to source. Wider lvt diodes and stronger input devices brought the replica to 490-620 ps at tt, still 130-230 ps from the 3.3 V instance at tt and ff_hot and 440 ps at the high-VDDIO crossing. The design with MNC on H was kept. Next: a diode path for the 3.3 V mode only, with a separate pull path for the low modes whose lower node has a floor, or a pulsed pull-down that ends before MPC starves.
+**Stack collapse under a high latch node (open, attempts 1 to 5 in this round).** The remaining overstress is a race at the end of each pull. The PMOS cascode MPC starves once H is within about |Vtp| + 0.1 V of VMID, the input device keeps pulling, and Z and M fall to ground while H still sits 0.5-0.6 V above VMID. MNC (gate H) then sees H - Z: 2.32 V at ff_cold with HB at 2.41 V and ZB at 0.09 V (level_shifter bench, gear, schematic), 2.12 V in the whole circuit at tt (top33 under gear, schematic). Attempt: MNC made a diode (gate on M), so M cannot fall more than a threshold under Z's level and nothing collapses under H. This removed the race (3.3 V instance peak 1.91 V at tt, 2.10 V at ff_cold, every remaining peak a core Miller bump), but the diode's threshold adds to MPC's in the replica and 1.8 V modes, where H then stalls near the latch's trip point: the replica took 840 ps at tt and 2.0 ns at ss_cold (replica match 470-970 ps against 100 ps), and at VDD 1.62 V with VDDIO 3.63 V Z rose to within 0.3 V of VDDIO, giving MNK 2.18-2.35 V drain to source. Wider lvt diodes and stronger input devices brought the replica to 490-620 ps at tt, still 130-230 ps from the 3.3 V instance at tt and ff_hot and 440 ps at the high-VDDIO crossing. The design with MNC on H was kept. Next: a diode path for the 3.3 V mode only, with a separate pull path for the low modes whose lower node has a floor, or a pulsed pull-down that ends before MPC starves.
+
+Attempt 2: a floor on Y for the 3.3 V mode, an lvt PMOS (6/0.35 um, gate on VSS) between Y and the input device, bypassed in the low modes by an NMOS on GKM. The race was gone (3.3 V instance 2.07 V at ff_cold, a core Miller bump), but the floor device sits in the pull path while Y is only about 1 V, and the 3.3 V delays went from 240/335 to 419/504 ps at ff_cold, and to 936/990 ps with a standard PMOS (level_shifter bench, gear, schematic). Reverted.
+
+Attempt 3: a windowed pull-down from H to VMID in the high domain, gated by OUT and by HAD3, so that it acts for three inverter delays after H falls. OUT trips only when H is about VMID + 0.7 V, after Z has already collapsed (Z 0.5 V with H 2.56 V at ff_cold), so the peak stayed at 2.35 V at ff_cold and 2.14 V at tt, and the extra gate on OUT slowed the 3.3 V instance from 338/481 to 373/511 ps at tt. Gated by the other latch node instead, as MN5 but only in the window, it was slower still (398/571 ps at tt), because the window then also opens on the rising side while the other node is still high. Reverted.
+
+Attempt 4: MNC a diode in every mode, and a second pull path for the low modes, M - MNL (gate H) || MND (gate GM) - ZL - MNM (gate VK) - YL - MNS (gate GKM) - Y. MNS is open in the 3.3 V mode, so that path cannot take M down there, and its nodes follow M. This removed the race at all five corners and both crossings. M now stops 0.6-0.95 V up while H is still 0.5-0.8 V above VMID, and the 3.3 V instance's worst pairs after start-up are 1.71-1.89 V at ss_hot, ss_cold and tt, the core Miller bumps on IND at VDD 1.98 V (2.04-2.06 V, against 2.07-2.08 V before at ff_cold and at VDD 1.98 V with VDDIO 2.97 V), and 2.005 V on MP1A at VDD 1.62 V with VDDIO 3.63 V, where HA dips 0.19 V under VMID on the first edge. Before, the same instance reached 2.12 V (tt), 2.13 V (ss_cold), 2.33 V (ff_cold), 2.18 V (ff_hot) and 2.19 V (VDD 1.62 V with VDDIO 3.63 V). The VDD ramp improved (2.05 against 2.09 V at ff_cold, 2.06 against 2.08 V at that crossing), and so did the first edge after it (MNK 2.08 against 2.09 V at that crossing, 2.13 against 2.17 V at ff_hot), though both stay over 2.0 V. All figures are from the level_shifter bench (gear, schematic), in its 3.3 V instance and its VDD-absent instances.
+Four side effects had to be dealt with. A floating YL was kicked through MNM's junction by ZL's rise to 2.15 V (MNS drain to gate, VDD-absent instance at VDD 1.62 V with VDDIO 3.63 V). Held from PS, YL followed PS down on the VDD ramp while ZL stayed at 3.4 V (MNM 2.11 V at ff_cold). Held from VK, it drained VK, which only a weak keeper holds at VMID, to 1.57 V within 90 ns at that crossing. Held from VMID directly, it would drain Y's precharge in the low modes, where VMID is VSS, so a PMOS on GKM opens that supply in the 3.3 V mode only. The diode has less drive than MNC on H, so the input devices went from 0.8 to 1.6 um. An lvt diode lowered M by only 0.08 V and raised MNK to 2.10 V on the first edge after the ramp, so it was dropped.
+What was not recovered is the end of each pull. MPC's drain now stops at the diode's floor instead of at ground, and MPC carries less near its threshold with the smaller drain voltage. So H stalls higher, where the latch PMOS MP1 holds it against MPC (2.26 V against 2.15 V at ss_cold), and the other node's strike, whose gate is H, opens later. Rise/fall delay and replica match in ps (level_shifter bench, schematic):
+
+| case | before | lvt MP1 | standard MP1 | standard MP1, 8 um strike |
+|---|---|---|---|---|
+| tt | 338/481, 85 | 366/505, 54 | 340/516, 53 | |
+| ss_hot | 462/698, 142 | | 434/750, 120 | |
+| ss_cold | 1006/921, 111 | 1211/1103, 240 | 1096/1024, 201 | 1144/981, 174 |
+| ff_cold | 240/335, 57 | 257/347, 40 | 238/356, 38 | |
+| ff_hot | 249/392, 80 | | 213/554, 137 | 267/375, 118 |
+| VDD 1.62 V, VDDIO 3.63 V | 381/500, 147 | 334/473, 200 | 317/489, 175 | |
+| VDD 1.98 V, VDDIO 2.97 V | 374/508, 83 | 451/587, 147 | 406/589, 149 | |
+
+The standard-Vt MP1 holds H less at the stall but slows the other node's final rise, which is what OUT waits for at ff_hot. The wider strike recovers ff_hot but loads H: with wider input inverters as well it gave 1120/976 ps at ss_cold, but at VDD 1.62 V with VDDIO 3.63 V a rise of 376 ps, a replica match of 208 ps and 2.04 V on MP1A. No sizing held the delays and the match near the old figures at every case, and the largest losses fall on the low-VDDIO cases, which are already the weakest for duty (see "Duty at the supply crossings"), so the cell was reverted to the design with MNC on H.
+
+Attempt 5: on top of attempt 4, each MP1 in series with a PMOS cut by a trip-high sensor of its own node, so that MP1 stops fighting MPC once H has started to fall. At ss_cold this made things worse (1183/1110 ps with the standard MP1, 1222/1146 ps with the lvt MP1), so MP1's fight is not what holds H at the stall. Reverted. Next: attempt 4's diode and low-mode path with attempt 3's windowed pull-down from H to VMID, which no longer has to beat a collapse, triggered by a sensor that trips above the stall; OUT itself rises only once HA is under about 2.05 V at ss_cold, below the 2.26 V stall.
 
 **Delay and skew (open).** The kept design gives 333/475 ps at tt (skew 142 ps), 994/909 ps at ss_cold and 237/331 ps at ff_cold in the level_shifter bench, and about 630 ps for the P instance's falling output in the whole circuit at tt, where it drives the pre-driver and 20 fF of wire (top33 under gear, schematic, DP0 to DP). The fall is slow because the released side rises only after the far side's stack and the assist have acted, one high-side stage more than the rise, and the core-side extra inverter on side A covers only part of it.
 
