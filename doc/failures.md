@@ -68,7 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 
 **Latch NMOS too weak to finish the swing.** With MN5 at 0.42/1 um the latch node took about 2 ns to settle at VMID after the stack let go, which also kept the stack's lower nodes exposed. Fix: L = 0.3 um. At tt the delays went from 346/505 to 333/475 ps and the replica match from 91 to 88 ps, and the bench's peak at ff_cold from 2.34 to 2.32 V (level_shifter bench, gear, schematic).
 
-**Stack collapse under a high latch node (open, attempts 1 to 5 in this round).** The remaining overstress is a race at the end of each pull. The PMOS cascode MPC starves once H is within about |Vtp| + 0.1 V of VMID, the input device keeps pulling, and Z and M fall to ground while H still sits 0.5-0.6 V above VMID. MNC (gate H) then sees H - Z: 2.32 V at ff_cold with HB at 2.41 V and ZB at 0.09 V (level_shifter bench, gear, schematic), 2.12 V in the whole circuit at tt (top33 under gear, schematic). Attempt: MNC made a diode (gate on M), so M cannot fall more than a threshold under Z's level and nothing collapses under H. This removed the race (3.3 V instance peak 1.91 V at tt, 2.10 V at ff_cold, every remaining peak a core Miller bump), but the diode's threshold adds to MPC's in the replica and 1.8 V modes, where H then stalls near the latch's trip point: the replica took 840 ps at tt and 2.0 ns at ss_cold (replica match 470-970 ps against 100 ps), and at VDD 1.62 V with VDDIO 3.63 V Z rose to within 0.3 V of VDDIO, giving MNK 2.18-2.35 V drain to source. Wider lvt diodes and stronger input devices brought the replica to 490-620 ps at tt, still 130-230 ps from the 3.3 V instance at tt and ff_hot and 440 ps at the high-VDDIO crossing. The design with MNC on H was kept. Next: a diode path for the 3.3 V mode only, with a separate pull path for the low modes whose lower node has a floor, or a pulsed pull-down that ends before MPC starves.
+**Stack collapse under a high latch node (attempts 1 to 6 in this round; attempt 6 kept).** The remaining overstress is a race at the end of each pull. The PMOS cascode MPC starves once H is within about |Vtp| + 0.1 V of VMID, the input device keeps pulling, and Z and M fall to ground while H still sits 0.5-0.6 V above VMID. MNC (gate H) then sees H - Z: 2.32 V at ff_cold with HB at 2.41 V and ZB at 0.09 V (level_shifter bench, gear, schematic), 2.12 V in the whole circuit at tt (top33 under gear, schematic). Attempt: MNC made a diode (gate on M), so M cannot fall more than a threshold under Z's level and nothing collapses under H. This removed the race (3.3 V instance peak 1.91 V at tt, 2.10 V at ff_cold, every remaining peak a core Miller bump), but the diode's threshold adds to MPC's in the replica and 1.8 V modes, where H then stalls near the latch's trip point: the replica took 840 ps at tt and 2.0 ns at ss_cold (replica match 470-970 ps against 100 ps), and at VDD 1.62 V with VDDIO 3.63 V Z rose to within 0.3 V of VDDIO, giving MNK 2.18-2.35 V drain to source. Wider lvt diodes and stronger input devices brought the replica to 490-620 ps at tt, still 130-230 ps from the 3.3 V instance at tt and ff_hot and 440 ps at the high-VDDIO crossing. The design with MNC on H was kept. Next: a diode path for the 3.3 V mode only, with a separate pull path for the low modes whose lower node has a floor, or a pulsed pull-down that ends before MPC starves.
 
 Attempt 2: a floor on Y for the 3.3 V mode, an lvt PMOS (6/0.35 um, gate on VSS) between Y and the input device, bypassed in the low modes by an NMOS on GKM. The race was gone (3.3 V instance 2.07 V at ff_cold, a core Miller bump), but the floor device sits in the pull path while Y is only about 1 V, and the 3.3 V delays went from 240/335 to 419/504 ps at ff_cold, and to 936/990 ps with a standard PMOS (level_shifter bench, gear, schematic). Reverted.
 
@@ -91,6 +91,21 @@ What was not recovered is the end of each pull. MPC's drain now stops at the dio
 The standard-Vt MP1 holds H less at the stall but slows the other node's final rise, which is what OUT waits for at ff_hot. The wider strike recovers ff_hot but loads H: with wider input inverters as well it gave 1120/976 ps at ss_cold, but at VDD 1.62 V with VDDIO 3.63 V a rise of 376 ps, a replica match of 208 ps and 2.04 V on MP1A. No sizing held the delays and the match near the old figures at every case, and the largest losses fall on the low-VDDIO cases, which are already the weakest for duty (see "Duty at the supply crossings"), so the cell was reverted to the design with MNC on H.
 
 Attempt 5: on top of attempt 4, each MP1 in series with a PMOS cut by a trip-high sensor of its own node, so that MP1 stops fighting MPC once H has started to fall. At ss_cold this made things worse (1183/1110 ps with the standard MP1, 1222/1146 ps with the lvt MP1), so MP1's fight is not what holds H at the stall. Reverted. Next: attempt 4's diode and low-mode path with attempt 3's windowed pull-down from H to VMID, which no longer has to beat a collapse, triggered by a sensor that trips above the stall; OUT itself rises only once HA is under about 2.05 V at ss_cold, below the 2.26 V stall.
+
+Attempt 6 (kept): attempt 4 with the old cell's lvt MP1 and 4 um strike, plus attempt 3's windowed pull-down from H to VMID (MNF, 2 um, in series with MNG on HAD3 or HBD3). Its gate now comes from a sensor inverter on H that trips high (lvt PMOS 2/0.35 um against an NMOS 0.42/0.15 um), so that it reads the stall as low. With the diode in place the pull-down no longer has to beat a collapse; it only takes H from the stall to VMID. A 1 um sensor PMOS left H at the stall for 0.5 ns at ss_cold (1037 ps fall), and a weaker sensor NMOS (0.42/0.5 um) with a window two inverters longer broke the 3.3 V instance at ff_hot, where the pull-down then caught the rising node. Rise/fall delay and replica match in ps (level_shifter bench, schematic):
+
+| case | before | attempt 6 |
+|---|---|---|
+| tt | 338/481, 85 | 339/495, 66 |
+| ss_hot | 462/698, 142 | 452/719, 126 |
+| ss_cold | 1006/921, 111 | 742/920, 98 |
+| ff_cold | 240/335, 57 | 240/345, 45 |
+| ff_hot | 249/392, 80 | 230/439, 92 |
+| VDD 1.62 V, VDDIO 3.63 V | 381/500, 147 | 328/468, 167 |
+| VDD 1.98 V, VDDIO 2.97 V | 374/508, 83 | 384/566, 114 |
+
+The 3.3 V instance's worst pairs after start-up are now 1.74 V (ss_cold), 1.89 V (tt) and 1.98 V (VDD 1.62 V with VDDIO 3.63 V, MNK), and at VDD 1.98 V the core Miller bumps on IND and Y, 2.04-2.07 V against 2.07-2.08 V before (level_shifter bench, gear, schematic). The VDD ramp gives 1.90, 2.05 and 2.06 V at tt, ff_cold and VDD 1.62 V with VDDIO 3.63 V (1.93, 2.09 and 2.08 V before), and the first edge after it 2.07 V at that crossing and 2.13 V at ff_hot (2.09 and 2.17 V before), on MNK, which stays open with the entry below. The fall is 47 ps slower at ff_hot and 58 ps slower at VDD 1.98 V with VDDIO 2.97 V, where the match is also 31 ps wider. In the replica and 1.8 V instances the sensor output overshoots VDD through MNF's gate, and at VDD 1.98 V the sensor NMOS sees 2.14 V drain to source (ff_cold, and VDD 1.98 V with VDDIO 2.97 V), against 2.12 V for their worst pair before, one more core Miller bump of the kind under "Core devices at VDD 1.98 V". The cell has 71 devices against 54.
+In the whole circuit (top33 under gear, extracted stage) the shifters' worst pairs are 1.88 V at tt and 2.05-2.08 V at ff_cold, where only core nodes (IN, Y) pass VDD, against 2.13 V (xlsp.xmnca) and 2.36 V before. At tt with VDD 1.62 V and VDDIO 3.63 V the first-edge race leaves 2.03 V on xlsp.xmnkb (2.22 V before), and at ff_cold at that crossing the new sensor NMOS of xlsp reaches 2.03 V drain to source. Duty is 48.0-48.4 % at tt and 51.1-51.2 % at ff_cold, slews 1.15-1.39 V/ns, with no bit errors in any of the six runs.
 
 **Delay and skew (open).** The kept design gives 333/475 ps at tt (skew 142 ps), 994/909 ps at ss_cold and 237/331 ps at ff_cold in the level_shifter bench, and about 630 ps for the P instance's falling output in the whole circuit at tt, where it drives the pre-driver and 20 fF of wire (top33 under gear, schematic, DP0 to DP). The fall is slow because the released side rises only after the far side's stack and the assist have acted, one high-side stage more than the rise, and the core-side extra inverter on side A covers only part of it.
 
