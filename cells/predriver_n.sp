@@ -33,28 +33,28 @@ XMPE2 EB2 EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.2
 XMP62A X2 EB2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 nf=1 as=0.392 ad=0.392 ps=3.28 pd=3.28 $ enable, static; series pair 2x
 XMP62B NG2 S5 X2 VDD sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 nf=1 as=0.392 ad=0.392 ps=3.28 pd=3.28 $ data, next to the output
 XMN62A NG2 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ data pull-down
-XMN62B NG2 EB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg low; static
+XMN62B NG2 EB2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg low; static, as wide as the data pull-down, since Y and NB kick the gate at every edge (0.42 um let NG5 fall 0.24 V under VSS at ff_cold)
 * stage 6, leg 3: NOR(S5, NOT EN3), sized to 0.09 of leg 1
 XMNE3 EB3 EN3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ enable inverter, static
 XMPE3 EB3 EN3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ enable inverter, static
 XMP63A X3 EB3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=1 as=0.783 ad=0.783 ps=5.98 pd=5.98 $ enable, static; series pair 2x
 XMP63B NG3 S5 X3 VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 nf=1 as=0.783 ad=0.783 ps=5.98 pd=5.98 $ data, next to the output
 XMN63A NG3 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 as=0.157 ad=0.157 ps=1.66 pd=1.66 $ data pull-down
-XMN63B NG3 EB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg low; static
+XMN63B NG3 EB3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.54 l=0.15 nf=1 as=0.157 ad=0.157 ps=1.66 pd=1.66 $ holds a disabled leg low; static, as wide as the data pull-down, since Y and NB kick the gate at every edge (0.42 um let NG5 fall 0.24 V under VSS at ff_cold)
 * stage 6, leg 4: NOR(S5, NOT EN4), sized to 0.18 of leg 1
 XMNE4 EB4 EN4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ enable inverter, static
 XMPE4 EB4 EN4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ enable inverter, static
 XMP64A X4 EB4 VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=2 as=1.566 ad=0.783 ps=11.96 pd=5.98 $ enable, static; series pair 2x
 XMP64B NG4 S5 X4 VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.15 nf=2 as=1.566 ad=0.783 ps=11.96 pd=5.98 $ data, next to the output
 XMN64A NG4 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=1 as=0.313 ad=0.313 ps=2.74 pd=2.74 $ data pull-down
-XMN64B NG4 EB4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg low; static
+XMN64B NG4 EB4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=1 as=0.313 ad=0.313 ps=2.74 pd=2.74 $ holds a disabled leg low; static, as wide as the data pull-down, since Y and NB kick the gate at every edge (0.42 um let NG5 fall 0.24 V under VSS at ff_cold)
 * stage 6, leg 5: NOR(S5, NOT EN5), sized to 0.36 of leg 1
 XMNE5 EB5 EN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ enable inverter, static
 XMPE5 EB5 EN5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ enable inverter, static
 XMP65A X5 EB5 VDD VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=4 as=2.349 ad=1.566 ps=17.94 pd=11.96 $ enable, static; series pair 2x
 XMP65B NG5 S5 X5 VDD sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 nf=4 as=2.349 ad=1.566 ps=17.94 pd=11.96 $ data, next to the output
 XMN65A NG5 S5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 nf=1 as=0.626 ad=0.626 ps=4.9 pd=4.9 $ data pull-down
-XMN65B NG5 EB5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg low; static
+XMN65B NG5 EB5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 nf=1 as=0.626 ad=0.626 ps=4.9 pd=4.9 $ holds a disabled leg low; static, as wide as the data pull-down, since Y and NB kick the gate at every edge (0.42 um let NG5 fall 0.24 V under VSS at ff_cold)
 * NDAT: ungated copy of the data; the output stage takes its bias timing from PAD and the leg gates, so NDAT only drives its wire
 XMND NDAT S5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ NDAT drive
 XMPD NDAT S5 VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ NDAT drive

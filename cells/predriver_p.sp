@@ -33,22 +33,22 @@ XMP61 PG1 S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 as=3.48 ad=2.3
 XMN62A PG2 S5 X2 VMID sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=1 as=0.313 ad=0.313 ps=2.74 pd=2.74 $ series pair, 2x
 XMN62B X2 EP2 VMID VMID sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=1 as=0.313 ad=0.313 ps=2.74 pd=2.74 $ enable, static
 XMP62A PG2 S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 nf=1 as=0.418 ad=0.418 ps=3.46 pd=3.46 $ data pull-up
-XMP62B PG2 EP2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg high; static
+XMP62B PG2 EP2 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 nf=1 as=0.418 ad=0.418 ps=3.46 pd=3.46 $ holds a disabled leg high; static, as wide as the data pull-up, since X and PB kick the gate at every edge
 * stage 6, leg 3: NAND(S5, EP3), sized to 0.09 of leg 1
 XMN63A PG3 S5 X3 VMID sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 nf=1 as=0.626 ad=0.626 ps=4.9 pd=4.9 $ series pair, 2x
 XMN63B X3 EP3 VMID VMID sky130_fd_pr__nfet_01v8 w=2.16 l=0.15 nf=1 as=0.626 ad=0.626 ps=4.9 pd=4.9 $ enable, static
 XMP63A PG3 S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2.88 l=0.15 nf=1 as=0.835 ad=0.835 ps=6.34 pd=6.34 $ data pull-up
-XMP63B PG3 EP3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg high; static
+XMP63B PG3 EP3 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2.88 l=0.15 nf=1 as=0.835 ad=0.835 ps=6.34 pd=6.34 $ holds a disabled leg high; static, as wide as the data pull-up, since X and PB kick the gate at every edge
 * stage 6, leg 4: NAND(S5, EP4), sized to 0.18 of leg 1
 XMN64A PG4 S5 X4 VMID sky130_fd_pr__nfet_01v8 w=4.32 l=0.15 nf=2 as=1.253 ad=0.626 ps=9.8 pd=4.9 $ series pair, 2x
 XMN64B X4 EP4 VMID VMID sky130_fd_pr__nfet_01v8 w=4.32 l=0.15 nf=2 as=1.253 ad=0.626 ps=9.8 pd=4.9 $ enable, static
 XMP64A PG4 S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5.76 l=0.15 nf=2 as=1.67 ad=0.835 ps=12.68 pd=6.34 $ data pull-up
-XMP64B PG4 EP4 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg high; static
+XMP64B PG4 EP4 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=5.76 l=0.15 nf=2 as=1.67 ad=0.835 ps=12.68 pd=6.34 $ holds a disabled leg high; static, as wide as the data pull-up, since X and PB kick the gate at every edge
 * stage 6, leg 5: NAND(S5, EP5), sized to 0.36 of leg 1
 XMN65A PG5 S5 X5 VMID sky130_fd_pr__nfet_01v8 w=8.64 l=0.15 nf=4 as=1.879 ad=1.253 ps=14.7 pd=9.8 $ series pair, 2x
 XMN65B X5 EP5 VMID VMID sky130_fd_pr__nfet_01v8 w=8.64 l=0.15 nf=4 as=1.879 ad=1.253 ps=14.7 pd=9.8 $ enable, static
 XMP65A PG5 S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 as=2.506 ad=1.67 ps=19.02 pd=12.68 $ data pull-up
-XMP65B PG5 EP5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ holds a disabled leg high; static
+XMP65B PG5 EP5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=4 as=2.506 ad=1.67 ps=19.02 pd=12.68 $ holds a disabled leg high; static, as wide as the data pull-up, since X and PB kick the gate at every edge
 * PDAT: ungated copy of the data; the output stage now takes its bias timing from PAD and PG1, so PDAT only drives its wire
 XMND PDAT S5 VMID VMID sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ PDAT drive
 XMPD PDAT S5 VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 as=0.487 ad=0.487 ps=3.94 pd=3.94 $ PDAT drive

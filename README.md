@@ -17,74 +17,78 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
 
 ## Results
 
-The figures below come from one sign-off run of this tree on 2026-12-23, `signoff run signoff/pislew.toml` (and `signoff/schematic.toml` for the skewed corners and the schematic's peak device voltage). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-23 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`), before the devices that hold a disabled leg's gate in the pre-drivers were widened; that last change was run afterwards in top33 at ff_cold, ff_hot and ss_cold, and the peak device voltage row gives those figures. In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.15-1.20 / 1.27 | 0.980 / 0.948 | ss_cold / ss_hot | met |
-| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.832 | sf_cold | met |
-| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03 / 0.97 | 0.766 | ss_hot | met |
-| duty, 3.3 V mode | 44-56 % | 50.0 | 60.5 | ss_cold | missed, pending |
-| duty, 1.8 V mode | 44-56 % | 52.0 | 56.1 | ss_cold | missed, pending |
-| slew and duty, 3.3 V mode, mismatch run | as above | | 1.059 V/ns, 48.0 % | samples 1, 6 | met |
-| slew and duty, 1.8 V mode, mismatch run | as above | | 0.922 V/ns, 52.7 % | samples 3, 3 | met |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.13 | 2.50 | ss_cold | missed, pending |
-| peak device voltage, mismatch run | at most 2.0 V | | 2.18 | sample 6 | missed, pending |
+| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.19 / 1.33 | 0.955 / 0.947 | ss_cold / ss_hot | met |
+| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.875 | sf_cold | met |
+| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.05-1.06 | 0.766 | ss_hot | met |
+| duty, 3.3 V mode | 44-56 % | 48.1-48.6 | 53.1 | ss_cold | met |
+| duty, 1.8 V mode | 44-56 % | 49.6-49.7 | 52.3 | ss_cold | met |
+| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 53.8 / 53.6 | sf_cold | met |
+| slew and duty, 3.3 V mode, mismatch run | as above | | 1.068 V/ns, 45.9 % | samples 3, 2 | met |
+| slew and duty, 1.8 V mode, mismatch run | as above | | 0.926 V/ns, 51.5 % | samples 6, 7 | met |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.01 | 2.18 | ss_cold | missed, pending |
+| peak device voltage, mismatch run | at most 2.0 V | | 2.14 (1.95 at best) | sample 7 | missed, pending |
 | RESETn release to READY, 3.3 V / 1.8 V mode | at most 2 us | 0.87 / 0.87 | 1.32 / 1.30 | ss_hot | met |
-| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.90 / 0.92 | sample 9 | met |
+| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.90 / 0.91 | sample 3 | met |
 | power, 3.3 V mode | at most 30 mW | 17.7 | | tt only | met |
 | bit errors, both modes, every corner | 0 | 0 | 0 | | met |
 | VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.13 | 0 / 0.23 | ss_hot | met |
 | model against transistors | at most 10 % | | | | not built, pending |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | flow: route violations, setup and hold slack | 0, at least 0 | | | | not built, pending |
-| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.44 | | met (printed, gates nothing) |
+| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.47 | | met (printed, gates nothing) |
 
 Project rows, from the same run:
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
 | cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.057 | ss_hot | met |
-| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 45.1-48.2 | | tt only | met |
-| duty, VDD 1.62 V with VDDIO 3.63 V | 44-56 % | 56.7 | 54.6 at ff_hot | tt and ff_hot | missed, pending |
+| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 46.2-49.0 | | tt only | met |
+| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 54.8-54.9 | 58.4 | ff_cold | missed, pending |
+| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 55.8 | 58.8 | ss_cold | missed, pending |
 | peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | | tt only | missed, pending |
-| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.19 | | tt only | missed, pending |
+| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.11 | 2.36 | ss_hot | missed, pending |
 | VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
 | VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.5 | 21.9 | ss_cold | met |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.99 | ff_cold | met |
-| VMID ripple with PAD toggling | at most 60 mV | 35.3 | 49.5 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | 37.0 | 51.5 | ff_cold | met |
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
-| power-up, VDD first: peak device voltage | at most 2.0 V | 2.22 | 2.46 | ff_cold | missed, pending |
-| power-up, VDD first: VMID window | at most 0 V | -0.13 | 0.067 | ff_cold | missed, pending |
-| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.14 | 2.56 | ss_cold | missed, pending |
-| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | 0.010 | ff_hot | missed, pending |
-| PAD current with VDD absent | at most 10 uA | 1.6 | 4.5 | ss_cold | met |
+| power-up, VDD first: peak device voltage | at most 2.0 V | 2.08 | 2.20 | ss_hot | missed, pending |
+| power-up, VDD first: VMID window | at most 0 V | -0.18 | -0.007 | ff_cold | met |
+| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.12 | 2.56 | ss_cold | missed, pending |
+| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.004 | ff_hot | met |
+| PAD current with VDD absent | at most 10 uA | 1.7 | 3.0 | ff_cold | met |
 
-The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 2.02-2.34 V over the five corners. The 1.8 V mode misses duty at sf_cold (56.1 %); the other skewed-corner rows are met.
+The high-VDDIO crossing rows were judged at all five corners in that run; `signoff/pislew.toml` now judges them at tt and at their worst corner (`doc/crossings.md` has every corner). With the pre-drivers' hold devices widened the peak device voltage is 2.16 V at ff_cold (the detector comparators' XM7), 2.09 V at ff_hot (the non-overlap NOR) and 2.18 V at ss_cold (the stage's MN2 at the start of a fall), top33, extracted.
 
-The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.97-2.49 V on the extracted stage (2.15 V at tt, 2.49 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 33-1146 mV against 50 mV, from the cascodes' idle current. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
+The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 1.85-2.22 V over the five corners (1.98 V at tt) in that run; the skewed-corner rows are all met.
 
-With the stage extracted the 3.3 V duty cycle moves from 49.1-51.8 % on the schematic to 50.0-60.5 %, worst at ss_cold, where the extracted stage rises earlier and falls later (see `doc/failures.md`). This is the largest new gap.
+The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.97-2.20 V on the extracted stage (2.15 V at tt, 2.20 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 3-1146 mV against 50 mV, from MN2's and MP2's idle current into a PAD that nothing holds. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
+
+With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower bring it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (see `doc/failures.md`, "Duty with the stage extracted").
 
 Every failing item is on `signoff/pending` with its figure and cause, together with the parts not built yet (the model, the logic's flow, the planted circuit and logic faults). The verdict is SIGNOFF OPEN.
 
 ### Calibration over the corners
 
-With the codes held at the typical values the 3.3 V edges span 0.53-2.00 V/ns over the corners, a spread of 3.78. Calibrated, they span 1.00-1.38 V/ns, a spread of 1.38 (`make spread`, schematic, recorded in `doc/spread.md`). The counts (each ramp time in whole clock periods, plus the two synchroniser flops) and codes of the 3.3 V runs of the sign-off run are:
+With the codes held at the typical values (N 10, P 4) the 3.3 V edges span 0.56-2.01 V/ns over the corners, a spread of 3.59. Calibrated, they span 0.96-1.40 V/ns, a spread of 1.46 (`make spread`, schematic, recorded in `doc/spread.md`); in the sign-off run with the stage extracted the calibrated spread is 1.47. The counts (each ramp time in whole clock periods, plus the two synchroniser flops) and codes of the 3.3 V runs of the sign-off run are:
 
 | corner | N count | N code | P count | P code |
 |---|---|---|---|---|
-| tt | 51 | 9 | 47 | 4 |
+| tt | 51 | 10 | 48 | 4 |
 | ss_hot | 82 | 15 | 68 | 11 |
-| ss_cold | 59 | 13 | 83 | 15 |
-| ff_cold | 35 | 2 | 36 | 1 |
-| ff_hot | 43 | 6 | 35 | 0 |
+| ss_cold | 59 | 14 | 84 | 15 |
+| ff_cold | 35 | 3 | 36 | 1 |
+| ff_hot | 43 | 7 | 35 | 0 |
 
-The maps were fitted by `python3 -m pislew.codemap` from these counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N code now follows temperature at the fast corners (2 at ff_cold, 6 at ff_hot), where both used to sit at code 0.
+The maps were fitted by `python3 -m pislew.codemap` from these counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N offsets were then set two to three counts lower (28 instead of 30 at 3.3 V, 31 instead of 34 at 1.8 V), one N code more at most corners, because at ss_cold the P code saturates at 15 and the fall must come in to hold the duty cycle. The N code follows temperature at the fast corners (3 at ff_cold, 7 at ff_hot).
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (schematic). Slew and bit errors hold everywhere. Duty misses in the 3.3 V mode at most corners (38-59.9 %) and the peak device voltage misses everywhere (2.10-2.46 V). The 1.8 V mode misses duty at the high-VDDIO crossing (up to 61.6 % at ss_cold). The project keeps its tt rows at both crossings; the rest is listed there.
+`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted). Slew and bit errors hold everywhere. The 3.3 V duty cycle holds at low VDDIO at every corner (45.2-48.6 %) and misses at high VDDIO at ss_hot, ss_cold and ff_cold (up to 59.1 %); the 1.8 V mode misses at high VDDIO at four corners (up to 62.0 % at ss_cold). The peak device voltage misses at every corner of both crossings (2.08-2.43 V). These tables were made before the level shifter, replica rail and pre-driver changes of the last sign-off run, which moved the high-VDDIO duty at ss_cold to 55.1 % (3.3 V) and 58.8 % (1.8 V). The project keeps rows at tt and at each failing figure's worst corner.
 
 ## Commands
 

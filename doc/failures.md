@@ -292,6 +292,12 @@ The "before" columns come from top33 on the previous cells at tt and from `make 
 
 VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). GX, the well and gate-off level of the VDD switch, floats while VDD and VREP are within a threshold of each other, and VREP's steps kicked it through the switch's well to 1.999 V (XMGN drain to source, ff_hot). Fix: 0.85 pF from GX to VSS. The cell's worst pair is now 1.985 V, the Miller bump of its mode inverter, and duty and slews did not move (top33, ff_hot, schematic).
 
+**Peak device voltage in operation (open).** vpeak33 is judged from RESETn release on, over every device, with the stage extracted. Its history in the sign-off runs of this tree: 2.02-2.50 V over the corners (2.13 V at tt) with the stage first extracted, where the stage's PAD-high sense (ss_cold), the P level shifter's stack race (tt and ff_cold, 2.36 V) and core gates led.
+Attempt 1: the level shifter's MNC as a diode ("Stack collapse under a high latch node", attempt 1). It removed the race, but broke the replica and 1.8 V instances, and was reverted.
+Attempt 2: the stage's PAD-high sense inverter on an lvt PMOS ("Duty with the stage extracted", attempt 1), 2.50 to 2.20 V at ss_cold (top33, extracted).
+Attempt 3: the level shifter's diode cascode with a low-mode pull path and a sensed finish ("Stack collapse", attempt 6), which takes the shifters under 2.0 V at the nominal supplies. With it vpeak33 is 2.01 V at tt and 2.18 V at ss_cold (sign-off run in CI on a clean clone, extracted). The worst devices are then the stage's MN2 at the start of a fall at ss_cold, the detector comparators' XM7 at ff_cold (2.16 V) and the non-overlap NOR at ff_hot (2.09 V).
+Attempt 4: the pre-drivers' devices that hold a disabled leg's gate (0.42 um) were widened to their data devices. Y and NB kick a disabled N gate at every edge, and the weak hold let NG5 fall 0.24 V under VSS at ff_cold (XMP65B 2.22 V drain to bulk, top33 on the schematic). The N pre-driver no longer appears among the worst devices (top33, ff_cold, ff_hot and ss_cold, extracted); vpeak33 is 2.16 V at ff_cold and 2.09 V at ff_hot, from the comparator and the non-overlap stage. What remains is the 20 mV of headroom that VDD 1.98 V leaves a core gate (see "Miller bumps of ordinary gates") and the stage at the slow corners, so the row stays open at 2.01-2.18 V.
+
 **No calibration at ss_cold with VDD 1.62 V and VDDIO 3.63 V.** In an exploratory run at that crossing READY never rose. Not yet traced; it is outside the locked corners but inside the specification's ranges. It no longer happens: with the VREP rail and the mended VDDIO detector READY rises 1.04 us after RESETn at that crossing, with codes N 14 and P 5, no bit missed and 56.8-57.2 % duty (top33, ss_cold, extracted). Which change cured it was not traced.
 
 **BIAS_OK pulses during the VDDIO ramp (open).** In the whole-circuit run at tt BIAS_OK is high from 0.21 to 0.29 us, while VDDIO is still ramping and VMID is not settled, then low until 0.55 us. It does no harm while RESETn is held low through the ramp, which the port table requires, but the detector should hold it low until VMID has settled.

@@ -1,36 +1,36 @@
 # Review table
 
-Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole circuit as built (A1-A8), the test or run that shows it closed, and where it stands. Figures come from the sign-off run of 2026-12-23 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`), on the schematic unless marked extracted. The failing cases themselves are described in the Design review of the Pislew plan and in the project's Design review document.
+Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole circuit as built (A1-A8), the test or run that shows it closed, and where it stands. Figures come from the sign-off run in CI on a clean clone on 2026-12-23 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`), with the output stage extracted unless marked schematic. The failing cases themselves are described in the Design review of the Pislew plan and in the project's Design review document.
 
 ## Review of the plan
 
 | finding | fix as built | test or run | status |
 |---|---|---|---|
-| R1 cascode overstress on every edge | PB and NB follow PAD's level through followers, dipped and lifted by per-leg coupling pairs | rows vpeak33, vpeak33_schematic, stage_vpeak33 (stage33 prints the peak per device) | open: the stage alone 1.93-2.12 V (schematic) and 2.16 V at tt (extracted); the whole circuit 2.04-2.34 V; pending |
-| R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID | rows duty33_cross_low_io and duty33_cross_high_io; `make crossings` | open: 43.5 % and 57.6 % at tt; the paths themselves differ by about 0.3 ns at the crossings; pending |
-| R3 duty budget | legs 1:2:4:8, pre-drivers matched, a replica shifter in the N path | rows duty33, duty18 and their mismatch rows | met in the 3.3 V mode (49.1-51.8 %, 46.8 % over the mismatch run); the 1.8 V mode gives no value at ss_cold; pending |
-| R4 data-gated clamps drive PAD | clamps engaged by PAD's level, off in 1.8 V mode | `benches/quiet_stage.sp`: every leg off while PDAT and NDAT toggle | open: PAD moves 246 mV (high) and 403 mV (low) against 50 mV at tt, the cascodes' idle leakage with nothing holding PAD; listed |
-| R5 VMID margin | 126 pF split to both rails, class-AB followers from one reference | rows vmid_error33, vmid_ripple_mv | met: error -9 to +22 mV, ripple 27-52 mV |
-| R6 VMID step on the VDDIO ramp | MODE33 from VDDIO against VDD; the 1.8 V mode only once VDDIO is still | row vmid_window33; power-up rows in both orders | met on the bias bench (-0.40 to -0.076 V); with VDDIO first and VDD absent VMID leaves its window by 0.19 V; pending |
-| R7 N stack resting on VDD | NB and the Y clamp rest at VMID-domain levels | row vpeak33_cross_high_io | open: 2.19 V at tt; pending |
+| R1 cascode overstress on every edge | PB and NB follow PAD's level through followers, dipped and lifted by per-leg coupling pairs | rows vpeak33, vpeak33_schematic, stage_vpeak33 (stage33 prints the peak per device) | open: the stage alone 1.97-2.20 V (extracted); the whole circuit 2.01-2.18 V, where the stage leads only at ss_cold (2.18 V); pending |
+| R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID | rows duty33_cross_low_io and duty33_cross_high_io; `make crossings` | partly: at tt 46.2-49.0 % (low VDDIO) and 54.8-54.9 % (high VDDIO), met; high VDDIO misses at ff_cold (58.4 %) and in the 1.8 V mode at ss_cold (58.8 %); pending |
+| R3 duty budget | legs 1:2:4:8, pre-drivers matched, a replica shifter in the N path | rows duty33, duty18 and their mismatch rows | met: 48.1-53.1 % (3.3 V) and 49.6-52.3 % (1.8 V) over the corners, 45.9-52.8 % and 49.3-51.5 % over the mismatch run, extracted |
+| R4 data-gated clamps drive PAD | clamps engaged by PAD's level, off in 1.8 V mode | `benches/quiet_stage.sp`: every leg off while PDAT and NDAT toggle | open: PAD moves 3-1146 mV against 50 mV (414 mV at tt), MN2's and MP2's idle current into a PAD that nothing holds; two attempts recorded; pending |
+| R5 VMID margin | 126 pF split to both rails, class-AB followers from one reference | rows vmid_error33, vmid_ripple_mv | met: error -9 to +22 mV, ripple 26-51 mV |
+| R6 VMID step on the VDDIO ramp | MODE33 from VDDIO against VDD; the 1.8 V mode only once VDDIO is still | row vmid_window33; power-up rows in both orders | met: bias bench -0.40 to -0.076 V, power-up -0.007 V (VDD first, ff_cold) and -0.004 V (VDDIO first, ff_hot) at worst |
+| R7 N stack resting on VDD | NB and the Y clamp rest at VMID-domain levels | row vpeak33_cross_high_io | open: 2.11 V at tt, from the stage and the P shifter's first-edge race; pending |
 | R8 calibration error paths | fault below 16 counts or with VREF missing, all legs on a timeout, recalibration on a MODE33 change | rows logic_bench, logic_reset, vref_missing_ready, vref_missing_bits | met |
-| R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: the whole-circuit configuration alone took 37.5 minutes on a shared machine |
-| S1 slew and stress judged only on the schematic | the output stage drawn, clean and matched | `signoff/output_stage.toml`; the whole-circuit rows with the stage extracted | partly: the stage alone is extracted (stage_vpeak33 2.16 V, pending); the whole circuit with the stage extracted is not run yet (extracted_stage, pending) |
-| S2 paths on independent supplies | not changed yet | crossing rows; `make crossings` | open, as R2 |
-| S3 forward-biased cascode wells | one cascode a side, its well on X (Y) | row well_fwd33 | met: 0.010 V at worst |
-| S4 no skewed corner | sf and fs at both temperatures, VDD 1.62 V | `signoff/schematic.toml` | met in the 3.3 V mode (slew 0.833 V/ns at worst, duty 49.1-52.3 %); the 1.8 V mode gives no value at sf_cold; pending |
+| R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: 35.9 minutes in the clean-clone run with the high-VDDIO crossing rows at every corner; those rows now run at two or three corners and the whole circuit on every core (see the README's run time) |
+| S1 slew and stress judged only on the schematic | the output stage drawn, clean and matched | `signoff/output_stage.toml`; the whole-circuit rows with the stage extracted | met as a run: every whole-circuit row is judged with the stage extracted; its figures are in the README |
+| S2 paths on independent supplies | not changed yet | crossing rows; `make crossings` | partly: N path on VREP, a copy of VDDIO - VMID in the 3.3 V mode; see R2 |
+| S3 forward-biased cascode wells | one cascode a side, its well on X (Y) | row well_fwd33 | met: 0.057 V at worst |
+| S4 no skewed corner | sf and fs at both temperatures, VDD 1.62 V | `signoff/schematic.toml` | met: slew 0.859 V/ns at worst, duty 47.9-53.8 % (3.3 V) and 48.9-53.6 % (1.8 V) |
 | S5 MODE33 change during a ramp | READY low until the next RESETn | logic bench case "MODE33 change drops READY" | met |
-| S6 nothing holds the P legs off without VDD | HOLD from the VDDIO detector, made without VDD, forces every P gate high | row power_up_pad_ua | open: 0.5-2.7 uA at three corners, 44 uA at ss_cold against 10 uA; pending |
+| S6 nothing holds the P legs off without VDD | HOLD from the VDDIO detector, made without VDD, forces every P gate high | row power_up_pad_ua | met: 0.5-3.0 uA over the corners |
 
 ## Review of the first whole circuit
 
 | finding | fix as built | test or run | status |
 |---|---|---|---|
-| A1 the stage decides its own mode | mode from MODE33 through a static translator into the VMID..VDDIO domain; 1.8 V-mode levels only with MODE33 low and VMID near 0 V | row vpeak33_cross_low_io; `make crossings` at VDD 1.98 V with VDDIO 2.97 V; power-up rows | partly: the low-IO crossing peaks at 2.10-2.19 V (was 2.95 V), no longer on MN2; VDDIO first with VDD absent reaches 2.66-3.53 V in the level shifters; pending |
-| A2 N code blind to temperature at the fast corners | maps fitted from the corner counts by `pislew.codemap` | codes of every corner in the README; row duty33_cross_high_io at tt and ff_hot | met: N codes 2 (ff_cold) and 6 (ff_hot), duty at ff_hot 51.8 % (was 55.0 %) |
+| A1 the stage decides its own mode | mode from MODE33 through a static translator into the VMID..VDDIO domain; 1.8 V-mode levels only with MODE33 low and VMID near 0 V | row vpeak33_cross_low_io; `make crossings` at VDD 1.98 V with VDDIO 2.97 V; power-up rows | partly: the low-IO crossing peaks at 2.16 V at tt (was 2.95 V), no longer from the mode; VDDIO first 2.09-2.56 V, MP2 as VDD arrives; pending |
+| A2 N code blind to temperature at the fast corners | maps fitted from the corner counts by `pislew.codemap` | codes of every corner in the README; row duty33_cross_high_io at tt and ff_hot | met: N codes 3 (ff_cold) and 7 (ff_hot) |
 | A3 a missing VREF is not caught | VREF monitor forcing the calibration fault; the bench's detector model trips at the ramp threshold | rows vref_missing_ready, vref_missing_bits; logic bench case "VREF missing" | met: READY stays low, codes 8/8, no bit missed |
-| A4 fixed PB dip drags X at code 0 | per-leg coupling pairs, a floor on X, a faster follower | stage33 at codes 0 and 15; vpeak33 | open: 1.93-2.12 V on the stage alone; pending |
+| A4 fixed PB dip drags X at code 0 | per-leg coupling pairs, a floor on X, a faster follower | stage33 at codes 0 and 15; vpeak33 | partly: the stage alone 1.97-2.20 V extracted, no longer on X at tt; pending |
 | A5 settled swing taken mid-edge | levels over the last 2 ns of 25 ns runs, PAD must be still | `tests/test_measure.py` (slot ends mid-edge), `tests/test_post_top.py` | met |
-| A6 integration invents stress peaks | gear in every stress deck; comparator precharge, the non-overlap NOR and the kit load inverters mended | vpeak33 under gear; the check against the default trtol in the README | met for the named devices (comparator 2.07 V, NOR 2.09 V, load inverters 1.98-2.04 V); core gates still overshoot VDD 1.98 V; pending |
+| A6 integration invents stress peaks | gear in every stress deck; comparator precharge, the non-overlap NOR and the kit load inverters mended | vpeak33 under gear; the check against the default trtol in the README | met for the named devices; the level shifters under 2.0 V at the nominal supplies; comparators 2.16 V and the non-overlap NOR 2.09 V at the fast corners; pending |
 | A7 crossing rows judge only what was suspected | `make crossings`, both modes, both crossings, every corner | `doc/crossings.md`; rows at tt | run and recorded; the failing figures are listed there and in pending |
-| A8 leg range too narrow | P base plus legs 2.6x the base, N 2.2x, from the delay tables | stretch ratio; `make spread` | met: calibrated spread 1.38 (uncompensated 3.78) |
+| A8 leg range too narrow | P base plus legs 2.6x the base, N 2.2x, from the delay tables | stretch ratio; `make spread` | met: calibrated spread 1.46 (schematic) and 1.47 (extracted), uncompensated 3.59 |
