@@ -14,7 +14,7 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 | R6 VMID step on the VDDIO ramp | MODE33 from VDDIO against VDD; the 1.8 V mode only once VDDIO is still | row vmid_window33; power-up rows in both orders | met: bias bench -0.40 to -0.076 V, power-up -0.007 V (VDD first, ff_cold) and -0.004 V (VDDIO first, ff_hot) at worst |
 | R7 N stack resting on VDD | NB and the Y clamp rest at VMID-domain levels | row vpeak33_cross_high_io | open: 2.11 V at tt, from the stage and the P shifter's first-edge race; pending |
 | R8 calibration error paths | fault below 16 counts or with VREF missing, all legs on a timeout, recalibration on a MODE33 change | rows logic_bench, logic_reset, vref_missing_ready, vref_missing_bits | met |
-| R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: 35.9 minutes in the clean-clone run with the high-VDDIO crossing rows at every corner; those rows now run at two or three corners and the whole circuit on every core (see the README's run time) |
+| R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: 36 minutes on a clean clone (2,154 s), with the crossing rows at two or three corners and the whole circuit on every core; the runs add up to about 15,000 s of simulation (see the README's run time) |
 | S1 slew and stress judged only on the schematic | the output stage drawn, clean and matched | `signoff/output_stage.toml`; the whole-circuit rows with the stage extracted | met as a run: every whole-circuit row is judged with the stage extracted; its figures are in the README |
 | S2 paths on independent supplies | not changed yet | crossing rows; `make crossings` | partly: N path on VREP, a copy of VDDIO - VMID in the 3.3 V mode; see R2 |
 | S3 forward-biased cascode wells | one cascode a side, its well on X (Y) | row well_fwd33 | met: 0.057 V at worst |
