@@ -162,7 +162,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 37 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, the high-VDDIO crossing at three corners in the 3.3 V mode and two in the 1.8 V mode, the low-VDDIO crossing at tt, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench; 13 whole-circuit runs in `signoff/schematic.toml`; and ten extracted stage runs and the layout fault in `signoff/output_stage.toml`. `.ci/run` runs `signoff/pislew.toml` on all eight cores with the other two configurations beside it on two. On a clean clone on 2026-12-23 it took 2,154 s, 36 minutes, over its 30-minute aim: the whole-circuit configuration alone took 2,139 s, and its runs add up to about 12,400 s of simulation, 200-400 s each, so eight cores cannot bring it under about 26 minutes with the schematic configuration's 2,600 s beside it. In that run the ripple bench at ff_cold outran its 10-minute allowance with ten simulations sharing the eight cores; its allowance is now 20 minutes. With the stage extracted a whole-circuit run takes about 17 % longer than on the schematic, after the merge of parallel fingers, without which it took twice as long.
+The sign-off run holds 37 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, the high-VDDIO crossing at three corners in the 3.3 V mode and two in the 1.8 V mode, the low-VDDIO crossing at tt, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench; 13 whole-circuit runs in `signoff/schematic.toml`; and ten extracted stage runs and the layout fault in `signoff/output_stage.toml`. `.ci/run` runs `signoff/pislew.toml` on all eight cores with the other two configurations beside it on two. On a clean clone on 2026-12-23 it took 2,154 s, 36 minutes, over its 30-minute aim: the whole-circuit configuration alone took 2,139 s, and its runs add up to about 12,400 s of simulation, 200-400 s each, so with the schematic configuration's 2,600 s beside it eight fully used cores would still need about 31 minutes. In that run the ripple bench at ff_cold outran its 10-minute allowance with ten simulations sharing the eight cores; its allowance is now 20 minutes. With the stage extracted a whole-circuit run takes about 17 % longer than on the schematic, after the merge of parallel fingers, without which it took twice as long.
 
 ## Files
 
