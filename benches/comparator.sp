@@ -14,7 +14,7 @@ XCINN inn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
 VINP inps 0 pwl(0 0 100n 0.88 300n 0.88 1900n 0.92)
 XRINP inps inp sky130_fd_pr__res_generic_po w=1 l=20.75
 XCINP inp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=33
-XDUT inp inn ck out vdd vss comparator
+XDUT inp inn ck vss out vdd vss comparator
 XLD out vss vss vdd vdd outb sky130_fd_sc_hd__inv_1
 .options method=gear
 .tran 20p 2000n

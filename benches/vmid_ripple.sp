@@ -11,7 +11,8 @@ VVDDIO vddio 0 PWL(0 0 100n 0 300n {vddio33})
 * calibrated codes
 VRST resetn_src 0 PWL(0 0 400n 0 400.1n {vdd})
 RRST resetn_src resetn 200
-VCLK clk_src 0 PULSE(0 {vdd} 0 100p 100p 4.9n 10n)
+* the bus clock starts once both supplies are up, before RESETn is released
+VCLK clk_src 0 PULSE(0 {vdd} 350n 100p 100p 4.9n 10n)
 RCLK clk_src clk 200
 VREFS vref_src 0 0.9
 RREF vref_src vref 1k

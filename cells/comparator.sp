@@ -1,5 +1,5 @@
 * comparator: clocked StrongARM latch with an SR output latch, 0..VDD
-.subckt comparator INP INN CLK OUT VDD VSS
+.subckt comparator INP INN CLK CLR OUT VDD VSS
 * junction areas: as=ad=0.29*w, ps=pd=2*(w+0.29*nf) for w total width and nf fingers
 * clock buffer: two inverters isolate CLK
 XMC1 CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26     ; small input load on CLK
@@ -32,6 +32,7 @@ XMS3 OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.
 XMS4 OUTB OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; keeper
 XMS5 OUTB S VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58            ; set: about 2x the keeper PMOS
 XMS6 OUT R VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58         ; reset: overcomes the 1 um output PMOS
+XMS7 OUT CLR VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58       ; clear while the clock is gated off, as XMS6
 Cw1 XP VSS 1f   ; wire estimate
 Cw2 XN VSS 1f   ; wire estimate
 Cw3 OUT VSS 2f  ; wire estimate

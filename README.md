@@ -130,6 +130,8 @@ DATA is buffered and split by a transistor break-before-make stage into a P and 
 
 The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all feeding one cascode a side (MP2 on the P side, MN2 on the N side). The P base is 80 um against a unit of 8.4 um (base plus every leg is 2.6 times the base), the N base 20 um against 1.6 um (2.2 times), sized from the delay tables so that the fast corners calibrate near codes 0-6 and the slow ones near 11-15. Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and is driven toward a replica level by a source follower whenever PAD is low; each P leg's own gate edge dips PB further through a pair of kit MIM capacitors in series sized with that leg, so the dip follows the enabled drive. An NMOS from VDDIO holds X up to about VMID - 0.1 V at rest. NB mirrors all of this from the VMID..VDDIO domain while PAD is high. The stage takes its mode from MODE33 through a small static translator into the VMID..VDDIO domain, and the 1.8 V-mode levels (PB at 0, NB at VDDIO) are taken only while MODE33 is low and VMID is near 0 V, so no mode that is still undecided can put VDDIO on MN2's gate. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
 
+Each PVT detector mirrors a replica of one leg's current into a MOS ramp capacitor while GO is high, and a StrongARM comparator (`cells/comparator.sp`) compares the ramp with VREF on each rising CLK edge. The logic counts the cycles from GO to each trip. The comparators are clocked through a NAND gate only while GO is high, and GO low clears their output latches, so once the codes are latched they neither kick VREF nor draw switching current.
+
 The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a class-AB source-follower pair (open loop) and two 63 pF MOS capacitors, one to each rail, so a VDDIO ramp moves VMID by half. MODE33 compares VDDIO with VDD, never with VREF. The 1.8 V mode (VMID under 0.2 V) is taken only once VDDIO has stopped rising, which a comparator of a VDDIO tap against a 100 ns delayed copy tells, and BIAS_OK waits for the same. HOLD, made from VDDIO alone, sits at VDDIO while VDD is absent and forces every P gate high in the P pre-driver.
 
 A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the corners; the logic takes a ramp run without VREF as a calibration fault.
@@ -147,7 +149,7 @@ The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous desi
 
 ## Benches and measurements
 
-The whole-circuit decks `benches/top33.sp` and `benches/top18.sp` set only the mode and include `benches/top_body.sp`: VDD ramps first and VDDIO follows, RESETn is released at 0.4 us, and DATA, RESETn and CLK come through 200 ohm with 100 ps edges, VREF through 1 kohm. From 1.65 us DATA sends 24 mixed and 16 alternating bits at 200 Mb/s, then holds each level for 25 ns, into 5 ohm and 10 pF. `pislew/post_top.py` measures the raw file:
+The whole-circuit decks `benches/top33.sp` and `benches/top18.sp` set only the mode and include `benches/top_body.sp`: VDD ramps first and VDDIO follows, CLK starts at 0.35 us once both are up, RESETn is released at 0.4 us, and DATA, RESETn and CLK come through 200 ohm with 100 ps edges, VREF through 1 kohm. From 1.65 us DATA sends 24 mixed and 16 alternating bits at 200 Mb/s, then holds each level for 25 ns, into 5 ohm and 10 pF. `pislew/post_top.py` measures the raw file:
 
 - slew at the capacitor between 20 and 80 % of the settled swing on every edge after READY, the settled levels being taken over the last 2 ns of the 25 ns runs, where PAD must move by less than 20 mV;
 - duty cycle at VDDIO/2 over each whole period of the alternating stretch;

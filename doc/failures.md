@@ -171,6 +171,8 @@ Open: if the input flips the latch during the VDD ramp, the weak input device pu
 **Output precharge and clock edge.** XP and XN still rose to 2.08 V from the turn-off of their precharge devices and CK itself overshot to 2.05 V from its buffer's Miller coupling. Fix: precharge devices from 1 to 0.42 um and the last clock inverter from 2/4 to 1/2 um. The comparator's own peak is now 2.04-2.06 V at the fast corners (comparator bench, gear), XP and XN at VDD plus 60-75 mV on each rising CK edge (open, below).
 
 
+**Comparators clocked through the whole run.** Both comparators decided on every CLK edge from power-up on, long after the codes were latched, so they kicked VREF and drew switching current through the data pattern. Fix: a NAND gate passes CLK to each comparator only while GO is high, and GO low clears the SR latch through XMS7. The first try used the kit's latch clock gate, sky130_fd_sc_hd__dlclkp_1. Its series PMOS node was kicked over VDD by the clock and put 2.25 V across X3 at tt, 2.43 V with VDD 1.98 V and VDDIO 2.97 V (top33, stage extracted). The second kept the AND of OUT and GO at the detector output. Its stack node sat at 0 V and floated as GO fell, and the clear then pulled OUT down and kicked it under VSS, 2.18 V across XMA1 at tt. The AND is now a buffer, since the clear takes OUT low as soon as GO falls. Codes, ramp times, READY, slews and duty at tt and at both crossings are as before, the peak device voltages within 10 mV, and the comparator bench's delay went from 508 to 519 ps (tt, schematic). With the bench clock also starting at 0.35 us, once both supplies are up, a top33 run at tt takes 22 % fewer Newton iterations (153 s against 188 s, the same deck run by hand before and after, two runs side by side).
+
 ## Core overshoots
 
 **Unloaded kit load inverters (review finding A6).** The kit inverter before each bridge input drove nothing, so every input edge kicked its output over VDD: 2.13 V at ff_cold with the clock buffer's 50-70 ps edges. A load alone helps little (2.11 V with a kit inverter behind it), because the kick comes from the input edge. Fix: the logic's first gate (a kit inverter) and a 5 fF wire estimate behind each load inverter, and a smaller final clock buffer in the top level (1.5/0.75 um), which gives 140-270 ps clock edges. In a test deck of the same chain at ff_cold both inverters then peak at 2.01-2.03 V, and in the whole circuit at ff_hot the load inverters and their new loads at 1.98-2.04 V (top33 under gear, schematic). Still over by up to 40 mV (open).
