@@ -88,7 +88,7 @@ The maps were fitted by `python3 -m pislew.codemap` from these counts and the st
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted). Slew and bit errors hold everywhere. The 3.3 V duty cycle holds at low VDDIO at every corner (45.2-48.6 %) and misses at high VDDIO at ss_hot, ss_cold and ff_cold (up to 59.1 %); the 1.8 V mode misses at high VDDIO at four corners (up to 62.0 % at ss_cold). The peak device voltage misses at every corner of both crossings (2.08-2.43 V). These tables were made before the level shifter, replica rail and pre-driver changes of the last sign-off run, which moved the high-VDDIO duty at ss_cold to 55.1 % (3.3 V) and 58.8 % (1.8 V). The project keeps rows at tt and at each failing figure's worst corner.
+`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-23 on this tree, 20 runs in 10 minutes on eight cores). Slew and bit errors hold everywhere. The 3.3 V duty cycle misses at high VDDIO only at ff_cold (58.4 %) and at low VDDIO only at ss_hot (43.6 %). The 1.8 V mode misses at high VDDIO at ss_cold (58.9 %) and ff_cold (57.0 %) and at low VDDIO at ss_cold (43.7 %). The peak device voltage misses at every corner of both crossings (2.06-2.36 V, the worst at ss_hot with high VDDIO). At both crossings the detectors move their codes the right way but recover only part of the change in drive, so the rise and the fall part by up to 0.3 V/ns. The project keeps rows at tt and at each failing duty figure's worst corner, and judges the peak voltage on the same runs.
 
 ## Commands
 
@@ -102,11 +102,11 @@ Pass the tests (this is what `.ci/run` calls; it builds the logic and the layout
 
 `.ci/run` installs the Python packages in `requirements.txt`, checks that the tools are there, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own time. The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
-Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (40 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables). `make layout` draws the output stage (`build/gds/output_stage.gds`, not committed), has `signoff extract` write Magic's netlist of it (through `signoff/parts/extract_stage.toml`) and merges that netlist's parallel fingers into `build/extracted/output_stage_merged.spice` (`pislew/parallel.py`), which the sign-off simulates.
+Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (20 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables). `make layout` draws the output stage (`build/gds/output_stage.gds`, not committed), has `signoff extract` write Magic's netlist of it (through `signoff/parts/extract_stage.toml`) and merges that netlist's parallel fingers into `build/extracted/output_stage_merged.spice` (`pislew/parallel.py`), which the sign-off simulates.
 
 | configuration | what it judges |
 |---|---|
-| `signoff/pislew.toml` | the locked limits and the project's rows: whole circuit in both modes at five corners and ten mismatch samples, the crossings at tt, VMID start-up and ripple, power-up in both orders, VREF missing, the logic bench |
+| `signoff/pislew.toml` | the locked limits and the project's rows: whole circuit in both modes at five corners and ten mismatch samples, the crossings at tt and at their worst corners, VMID start-up and ripple, power-up in both orders, VREF missing, the logic bench |
 | `signoff/schematic.toml` | the peak device voltage on the schematic at the five corners, and slew and duty of both modes at sf and fs at both temperature ends with VDD 1.62 V |
 | `signoff/output_stage.toml` | the drawn stage: DRC, LVS, the stage's own peak device voltage and the quiet-stage bench, extracted, and the planted layout fault |
 
