@@ -17,7 +17,7 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-23 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`), before the devices that hold a disabled leg's gate in the pre-drivers were widened; that last change was run afterwards in top33 at ff_cold, ff_hot and ss_cold, and the peak device voltage row gives those figures. In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-23 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
@@ -26,13 +26,13 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.05-1.06 | 0.766 | ss_hot | met |
 | duty, 3.3 V mode | 44-56 % | 48.1-48.6 | 53.1 | ss_cold | met |
 | duty, 1.8 V mode | 44-56 % | 49.6-49.7 | 52.3 | ss_cold | met |
-| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 53.8 / 53.6 | sf_cold | met |
-| slew and duty, 3.3 V mode, mismatch run | as above | | 1.068 V/ns, 45.9 % | samples 3, 2 | met |
-| slew and duty, 1.8 V mode, mismatch run | as above | | 0.926 V/ns, 51.5 % | samples 6, 7 | met |
+| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 53.2 / 53.6 | sf_cold | met |
+| slew and duty, 3.3 V mode, mismatch run | as above | | 1.063 V/ns, 45.7 % | sample 10 | met |
+| slew and duty, 1.8 V mode, mismatch run | as above | | 0.930 V/ns, 51.4 % | sample 6 | met |
 | peak device voltage, 3.3 V mode | at most 2.0 V | 2.01 | 2.18 | ss_cold | missed, pending |
-| peak device voltage, mismatch run | at most 2.0 V | | 2.14 (1.95 at best) | sample 7 | missed, pending |
+| peak device voltage, mismatch run | at most 2.0 V | | 2.16 (1.95 at best) | sample 10 | missed, pending |
 | RESETn release to READY, 3.3 V / 1.8 V mode | at most 2 us | 0.87 / 0.87 | 1.32 / 1.30 | ss_hot | met |
-| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.90 / 0.91 | sample 3 | met |
+| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.90 / 0.91 | samples 2, 3 | met |
 | power, 3.3 V mode | at most 30 mW | 17.7 | | tt only | met |
 | bit errors, both modes, every corner | 0 | 0 | 0 | | met |
 | VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.13 | 0 / 0.23 | ss_hot | met |
@@ -45,12 +45,13 @@ Project rows, from the same run:
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.057 | ss_hot | met |
-| duty, VDD 1.98 V with VDDIO 2.97 V | 44-56 % | 46.2-49.0 | | tt only | met |
-| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 54.8-54.9 | 58.4 | ff_cold | missed, pending |
-| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 55.8 | 58.8 | ss_cold | missed, pending |
-| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | | tt only | missed, pending |
-| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.11 | 2.36 | ss_hot | missed, pending |
+| cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.065 | ss_hot | met |
+| duty, VDD 1.98 V with VDDIO 2.97 V, 3.3 V mode | 44-56 % | 45.4-48.2 | 43.6 | ss_hot | missed, pending |
+| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 54.7-54.9 | 58.4 | ff_cold | missed, pending |
+| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 55.5-55.6 | 58.9 | ss_cold | missed, pending |
+| duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 46.1 | 43.7 | ss_cold | missed, pending |
+| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | 2.16 | tt (ss_hot 2.13) | missed, pending |
+| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.11 | 2.12 | ff_cold (2.36 at ss_hot in `make crossings`) | missed, pending |
 | VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
 | VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.5 | 21.9 | ss_cold | met |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.99 | ff_cold | met |
@@ -58,15 +59,15 @@ Project rows, from the same run:
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
 | power-up, VDD first: peak device voltage | at most 2.0 V | 2.08 | 2.20 | ss_hot | missed, pending |
 | power-up, VDD first: VMID window | at most 0 V | -0.18 | -0.007 | ff_cold | met |
-| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.12 | 2.56 | ss_cold | missed, pending |
+| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.12 | 2.55 | ss_cold | missed, pending |
 | power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.004 | ff_hot | met |
 | PAD current with VDD absent | at most 10 uA | 1.7 | 3.0 | ff_cold | met |
 
-The high-VDDIO crossing rows were judged at all five corners in that run; `signoff/pislew.toml` now judges them at tt and at their worst corner (`doc/crossings.md` has every corner). With the pre-drivers' hold devices widened the peak device voltage is 2.16 V at ff_cold (the detector comparators' XM7), 2.09 V at ff_hot (the non-overlap NOR) and 2.18 V at ss_cold (the stage's MN2 at the start of a fall), top33, extracted.
+The crossing rows are judged at tt and at the worst corner that `make crossings` finds (`doc/crossings.md` has every corner). The peak device voltage is 2.18 V at ss_cold and 2.13 V at ss_hot (the stage's MN2 at the start of a fall), 2.12 V at ff_cold (one of the stage's PB-dip MIM capacitors) and 2.08 V at ff_hot (the non-overlap NOR). Since the detector comparators are clocked only while GO is high, they no longer appear among the worst devices.
 
-The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 1.85-2.22 V over the five corners (1.98 V at tt) in that run; the skewed-corner rows are all met.
+The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 1.85-2.14 V over the five corners (1.94 V at tt, 2.14 V at ff_cold on a PB-dip MIM capacitor) in that run. The skewed-corner rows are all met.
 
-The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.97-2.20 V on the extracted stage (2.15 V at tt, 2.20 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 3-1146 mV against 50 mV, from MN2's and MP2's idle current into a PAD that nothing holds. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
+The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.96-2.20 V on the extracted stage (2.15 V at tt, 2.20 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 3-1146 mV against 50 mV, from MN2's and MP2's idle current into a PAD that nothing holds. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
 
 With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower bring it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (see `doc/failures.md`, "Duty with the stage extracted").
 
@@ -139,13 +140,13 @@ A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the c
 
 ![top33 at tt](doc/top33_tt.png)
 
-The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous design at tt, from the sign-off run of 2026-12-22 on the schematic; it has not been redrawn for this tree. In this tree's sign-off run at tt the logic latches an N code of 9 and a P code of 4 (7 and 3 in the 1.8 V mode), READY rises 0.83 us after RESETn release (0.84 us in the 1.8 V mode), and PAD follows every bit with edges of 1.15-1.30 V/ns (3.3 V) and 1.04-1.07 V/ns (1.8 V).
+The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous design at tt, from the sign-off run of 2026-12-22 on the schematic; it has not been redrawn for this tree. In this tree's sign-off run at tt the logic latches an N code of 10 and a P code of 4 (9 and 3 in the 1.8 V mode), READY rises 0.87 us after RESETn release in both modes, and PAD follows every bit with edges of 1.17-1.33 V/ns (3.3 V) and 1.03-1.06 V/ns (1.8 V), stage extracted.
 
 ## Datasheet notes
 
-**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, the whole P and N paths from DATA to the leg gates are matched within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1), the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. In this tree's sign-off run the 3.3 V duty cycle is 49.1-51.8 % over the corners and 46.8 % at worst over the mismatch run (schematic); the supply crossings are the open cases.
+**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, the whole P and N paths from DATA to the leg gates are matched within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1), the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. In this tree's sign-off run the 3.3 V duty cycle is 48.2-53.1 % over the corners and 45.7 % at worst over the mismatch run (stage extracted). The supply crossings are the open cases.
 
-**Slew spread.** The calibrated 3.3 V edges span 1.00-1.38 V/ns over the corners, a spread of 1.38; with the codes held at the typical values they span 0.53-2.00 V/ns, a spread of 3.78 (`doc/spread.md`, schematic).
+**Slew spread.** The calibrated 3.3 V edges span 0.96-1.40 V/ns over the corners, a spread of 1.46. With the codes held at the typical values they span 0.56-2.01 V/ns, a spread of 3.59 (`doc/spread.md`, schematic).
 
 ## Benches and measurements
 
@@ -164,7 +165,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 37 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, the high-VDDIO crossing at three corners in the 3.3 V mode and two in the 1.8 V mode, the low-VDDIO crossing at tt, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench; 13 whole-circuit runs in `signoff/schematic.toml`; and ten extracted stage runs and the layout fault in `signoff/output_stage.toml`. `.ci/run` runs `signoff/pislew.toml` on all eight cores with the other two configurations beside it on two. On a clean clone on 2026-12-23 it took 2,154 s, 36 minutes, over its 30-minute aim: the whole-circuit configuration alone took 2,139 s, and its runs add up to about 12,400 s of simulation, 200-400 s each, so with the schematic configuration's 2,600 s beside it eight fully used cores would still need about 31 minutes. In that run the ripple bench at ff_cold outran its 10-minute allowance with ten simulations sharing the eight cores; its allowance is now 20 minutes. With the stage extracted a whole-circuit run takes about 17 % longer than on the schematic, after the merge of parallel fingers, without which it took twice as long.
+The sign-off run holds 40 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, nine runs at the supply crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. On a clean clone on 2026-12-23 (eight cores) it took 2,210 s, 37 minutes, over its 30-minute aim. Its runs add up to 20,400 s, with whole-circuit runs of 170-300 s each, power-up runs of 350-650 s and ripple runs of 450-600 s, so ten at a time need at least 34 minutes. A whole-circuit run at tt takes 22 % less time since the detector comparators are clocked only during calibration and the bench clock starts once the supplies are up (153 s against 188 s, the same deck before and after, two runs side by side). The CI total did not fall (2,159 s before) because three crossing runs were added and the power-up and ripple runs started last. They now start first. A data pattern that starts a fixed number of cycles after READY, with a run that ends with it, would bring CI under its aim without dropping a corner, since the fixed start at 1.65 us leaves 0.4 us of idle clocking at tt and in every mismatch sample.
 
 ## Files
 

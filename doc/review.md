@@ -26,11 +26,11 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 
 | finding | fix as built | test or run | status |
 |---|---|---|---|
-| A1 the stage decides its own mode | mode from MODE33 through a static translator into the VMID..VDDIO domain; 1.8 V-mode levels only with MODE33 low and VMID near 0 V | row vpeak33_cross_low_io; `make crossings` at VDD 1.98 V with VDDIO 2.97 V; power-up rows | partly: the low-IO crossing peaks at 2.16 V at tt (was 2.95 V), no longer from the mode; VDDIO first 2.09-2.56 V, MP2 as VDD arrives; pending |
+| A1 the stage decides its own mode | mode from MODE33 through a static translator into the VMID..VDDIO domain; 1.8 V-mode levels only with MODE33 low and VMID near 0 V | row vpeak33_cross_low_io; `make crossings` at VDD 1.98 V with VDDIO 2.97 V; power-up rows | partly: the low-IO crossing peaks at 2.16 V at tt (was 2.95 V), no longer from the mode; VDDIO first 2.09-2.55 V, the stage as VDD arrives; pending |
 | A2 N code blind to temperature at the fast corners | maps fitted from the corner counts by `pislew.codemap` | codes of every corner in the README; row duty33_cross_high_io at tt and ff_hot | met: N codes 3 (ff_cold) and 7 (ff_hot) |
 | A3 a missing VREF is not caught | VREF monitor forcing the calibration fault; the bench's detector model trips at the ramp threshold | rows vref_missing_ready, vref_missing_bits; logic bench case "VREF missing" | met: READY stays low, codes 8/8, no bit missed |
-| A4 fixed PB dip drags X at code 0 | per-leg coupling pairs, a floor on X, a faster follower | stage33 at codes 0 and 15; vpeak33 | partly: the stage alone 1.97-2.20 V extracted, no longer on X at tt; pending |
+| A4 fixed PB dip drags X at code 0 | per-leg coupling pairs, a floor on X, a faster follower | stage33 at codes 0 and 15; vpeak33 | partly: the stage alone 1.96-2.20 V extracted, no longer on X at tt; pending |
 | A5 settled swing taken mid-edge | levels over the last 2 ns of 25 ns runs, PAD must be still | `tests/test_measure.py` (slot ends mid-edge), `tests/test_post_top.py` | met |
-| A6 integration invents stress peaks | gear in every stress deck; comparator precharge, the non-overlap NOR and the kit load inverters mended | vpeak33 under gear; the check against the default trtol in the README | met for the named devices; the level shifters under 2.0 V at the nominal supplies; comparators 2.16 V and the non-overlap NOR 2.09 V at the fast corners; pending |
-| A7 crossing rows judge only what was suspected | `make crossings`, both modes, both crossings, every corner | `doc/crossings.md`; rows at tt | run and recorded; the failing figures are listed there and in pending |
+| A6 integration invents stress peaks | gear in every stress deck; comparator precharge, the non-overlap NOR and the kit load inverters mended | vpeak33 under gear; the check against the default trtol in the README | met for the named devices; the level shifters under 2.0 V at the nominal supplies; the comparators, now clocked only during calibration, no longer among the worst devices; the non-overlap NOR 2.08 V at ff_hot; pending |
+| A7 crossing rows judge only what was suspected | `make crossings`, both modes, both crossings, every corner | `doc/crossings.md`; rows at tt and at the worst corner of each failing duty figure | run on this tree and recorded; the failing figures are listed there and in pending |
 | A8 leg range too narrow | P base plus legs 2.6x the base, N 2.2x, from the delay tables | stretch ratio; `make spread` | met: calibrated spread 1.46 (schematic) and 1.47 (extracted), uncompensated 3.59 |
