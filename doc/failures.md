@@ -150,6 +150,8 @@ Open: if the input flips the latch during the VDD ramp, the weak input device pu
 
 **Stress peaks from the integrator.** Trapezoidal integration at `xtrtol=7` gave 2.59 V on the X clamp's enable at ff_hot. Fix: stress-judging decks run under `method=gear`. Checked once at ff_hot on the landed tree: gear with `xtrtol=7` gives 2.321 V, trapezoidal with the default trtol 2.375 V, with the same worst devices (the P detector's comparator, drain to bulk); the gear run took 5.0 minutes for its three runs, the default-trtol one 7.2.
 
+**A whole-circuit run timed out in CI.** In a CI run that took 3,264 s, top18 at ff_cold was still running after its 10-minute allowance, so the 1.8 V rows had no value at that corner and the run failed. `.ci/run` had started ten runs at once whatever the machine had, and a run takes half as long again when every core is busy. Fix: the whole-circuit configuration runs on as many jobs as `nproc` reports, and both whole-circuit configurations allow twice the time-outs (`patience = 2`). The runs themselves were made shorter too (see "Comparators clocked through the whole run").
+
 ## Comparator and PVT detectors
 
 **Kickback into VREF.** The first decision was 20 mV wrong because the input pair's gate coupling disturbed VREF's 1 kohm source, which had no capacitance on it. Fix: a MOS filter capacitor on VREF inside each detector, matched to the ramp node.
