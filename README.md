@@ -140,7 +140,7 @@ A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the c
 
 ![top33 at tt](doc/top33_tt.png)
 
-The figure (and `doc/top18_tt.png`) shows the whole circuit of the previous design at tt, from the sign-off run of 2026-12-22 on the schematic; it has not been redrawn for this tree. In this tree's sign-off run at tt the logic latches an N code of 10 and a P code of 4 (9 and 3 in the 1.8 V mode), READY rises 0.87 us after RESETn release in both modes, and PAD follows every bit with edges of 1.17-1.33 V/ns (3.3 V) and 1.03-1.06 V/ns (1.8 V), stage extracted.
+The figure (and `doc/top18_tt.png`) shows the whole circuit at tt, drawn by `python3 -m pislew.plot_top` from the raw files of the clean-clone sign-off run of 2026-12-23, with the output stage extracted. In this tree's sign-off run at tt the logic latches an N code of 10 and a P code of 4 (9 and 3 in the 1.8 V mode), READY rises 0.87 us after RESETn release in both modes, and PAD follows every bit with edges of 1.17-1.33 V/ns (3.3 V) and 1.03-1.06 V/ns (1.8 V), stage extracted.
 
 ## Datasheet notes
 
