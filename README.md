@@ -165,7 +165,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 40 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, nine runs at the supply crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. On clean clones of this tree on 2026-12-23 (eight cores) it took 2,210 s and 2,491 s, 37 and 42 minutes, over its 30-minute aim, with the same figures in both. In the first its runs add up to 20,400 s, with whole-circuit runs of 170-300 s each, power-up runs of 350-650 s and ripple runs of 450-600 s, so ten at a time need at least 34 minutes. In the second the same runs took 13 % longer. A whole-circuit run at tt takes 22 % less time since the detector comparators are clocked only during calibration and the bench clock starts once the supplies are up (153 s against 188 s, the same deck before and after, two runs side by side). The CI total did not fall (2,159 s before) because three crossing runs were added and the power-up and ripple runs start last: signoff starts the runs of the locked rows first, in their order. A data pattern that starts a fixed number of cycles after READY, with a run that ends with it, would bring CI under its aim without dropping a corner, since the fixed start at 1.65 us leaves 0.4 us of idle clocking at tt and in every mismatch sample.
+The sign-off run holds 40 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, nine runs at the supply crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. Three clean-clone runs of this tree on 2026-12-23 (eight cores) took 2,210 s, 2,491 s and 1,933 s, 32 to 42 minutes, over its 30-minute aim, with the same figures in all three. The same runs added up to 20,400 s, 23,100 s and 17,900 s, so the machine's speed alone moves the total by a quarter. In the first, whole-circuit runs took 170-300 s each, power-up runs 350-650 s and ripple runs 450-600 s, so ten at a time needed at least 34 minutes. A whole-circuit run at tt takes 22 % less time since the detector comparators are clocked only during calibration and the bench clock starts once the supplies are up (153 s against 188 s, the same deck before and after, two runs side by side). The CI total did not fall (2,159 s before) because three crossing runs were added and the power-up and ripple runs start last: signoff starts the runs of the locked rows first, in their order. A data pattern that starts a fixed number of cycles after READY, with a run that ends with it, would bring CI under its aim without dropping a corner, since the fixed start at 1.65 us leaves 0.4 us of idle clocking at tt and in every mismatch sample.
 
 ## Files
 
