@@ -152,6 +152,8 @@ Open: if the input flips the latch during the VDD ramp, the weak input device pu
 
 **A whole-circuit run timed out in CI.** In a CI run that took 3,264 s, top18 at ff_cold was still running after its 10-minute allowance, so the 1.8 V rows had no value at that corner and the run failed. `.ci/run` had started ten runs at once whatever the machine had, and a run takes half as long again when every core is busy. Fix: the whole-circuit configuration runs on as many jobs as `nproc` reports, and both whole-circuit configurations allow twice the time-outs (`patience = 2`). The runs themselves were made shorter too (see "Comparators clocked through the whole run").
 
+**A pattern started by READY (not kept).** To cut the idle clocking between READY and the fixed pattern start at 1.65 us, DATA was sent by a bus-master model in d_cosim that waited 100 ns after READY, and the run stopped once the pattern was out. ngspice 45 crashed (segmentation fault) at the start of the transient with two d_cosim instances in one deck, whether both were Verilator libraries, the same library twice, or one Icarus and one Verilator, so the bus master could not sit beside the calibration logic. The gain would have been small anyway. A top33 run at tt, stopped at READY (1.27 us), at the pattern start and at the end, took 100 s, 109 s and 170 s (three hand runs side by side, stage extracted): the idle 0.38 us costs 9 s, while the 0.26 us pattern costs 62 s. The fixed start stays, and the run time is set by the data edges and the calibration.
+
 ## Comparator and PVT detectors
 
 **Kickback into VREF.** The first decision was 20 mV wrong because the input pair's gate coupling disturbed VREF's 1 kohm source, which had no capacitance on it. Fix: a MOS filter capacitor on VREF inside each detector, matched to the ramp node.
