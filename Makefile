@@ -4,6 +4,7 @@ PYTHON ?= python3
 BUILD := build
 LOGIC_SO := $(BUILD)/logic/pislew_cosim.so
 HOLD_SO := $(BUILD)/logic_hold/pislew_cosim_hold.so
+MODEL_OSDI := $(BUILD)/model/pislew_pad.osdi
 # typical corner's codes, held at every corner for the uncompensated spread
 HOLD_N ?= 10
 HOLD_P ?= 4
@@ -14,9 +15,9 @@ POWER_UP_DECKS := power_up_vdd_first power_up_vddio_first
 SAVES += $(POWER_UP_DECKS:%=$(BUILD)/stress/%_save.sp)
 BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
-.PHONY: all logic saves top crossings spread test signoff clean tables layout
+.PHONY: all logic model saves top crossings spread records test signoff clean tables layout
 
-all: logic saves layout
+all: logic model saves layout
 
 # Verilator build of the calibration logic for d_cosim
 logic: $(LOGIC_SO)
@@ -26,6 +27,14 @@ $(LOGIC_SO): rtl/pislew_cosim.v rtl/pislew_ctrl.sv
 	cp rtl/pislew_cosim.v rtl/pislew_ctrl.sv $(BUILD)/logic/
 	cd $(BUILD)/logic && ngspice -- vlnggen pislew_cosim.v pislew_ctrl.sv > vlnggen.log 2>&1
 	test -s $(LOGIC_SO) || { tail -20 $(BUILD)/logic/vlnggen.log; exit 1; }
+
+# the pad model, compiled by OpenVAF
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/pislew_pad.va
+	mkdir -p $(BUILD)/model
+	openvaf model/pislew_pad.va -o $(MODEL_OSDI) > $(BUILD)/model/openvaf.log 2>&1 || \
+	  { cat $(BUILD)/model/openvaf.log; exit 1; }
 
 # the same logic with the enables held, for characterisation only
 $(HOLD_SO): rtl/pislew_cosim_hold.v rtl/pislew_cosim.v rtl/pislew_ctrl.sv Makefile
@@ -58,6 +67,10 @@ spread: all $(HOLD_SO)
 # both supply crossings of both modes at every corner, outside CI
 crossings: all
 	$(PYTHON) -m pislew.crossings --jobs 4 --table doc/crossings.md
+
+# PRBS-7 records through the pad model at the five corners, outside CI
+records: all
+	$(PYTHON) -m pislew.records --table doc/records.md --plot doc/records_eye.png
 
 # large-signal delay tables of the stage and pre-drivers at the five corners, and the slew-table plot
 tables:

@@ -29,6 +29,8 @@ XL4 biasokq vss vss vdd vdd biasokqb sky130_fd_sc_hd__inv_1
 .tran 1n 4u
 .control
 run
+set filetype=binary
+write bias33.raw v(vddio) v(vmid) v(mode33) v(biasok)
 meas tran vmid_v find v(vmid) at=3.99u
 meas tran mode33_v find v(mode33) at=3.99u
 * HOLD and HB: VDD first, then VDDIO first with VDD absent and once it is up

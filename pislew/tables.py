@@ -38,6 +38,12 @@ T_FALL = 55e-9
 T_END = 70e-9
 DEAD = 0.2e-9
 
+# code sweep: every slot sets the codes, then one rise and one fall; 17 ns settle the slowest rise
+SWEEP_SETTLE = 40e-9
+SWEEP_SLOT = 40e-9
+SWEEP_RISE = 5e-9
+SWEEP_FALL = 22e-9
+
 # pre-driver loads (pF) on PG1 and NG1, kit MIM capacitors
 LOADS_PF = (0.1, 0.2, 0.4, 0.8, 1.6)
 T_PRE_RISE = 12e-9
@@ -242,6 +248,11 @@ def _vmid_network(mode):
     )
 
 
+def p_swing(mode):
+    """DP's and the P enables' swing above VMID: VDDIO - VMID, VMID being mid-rail at 3.3 V and 0 at 1.8 V."""
+    return "{vio/2}" if mode == "33" else "{vio}"
+
+
 def stage_deck(header, netlists, mode, code_p, code_n):
     """One rise and one fall of the stage behind its pre-drivers, at fixed codes."""
     if mode not in MODES:
@@ -251,6 +262,7 @@ def stage_deck(header, netlists, mode, code_p, code_n):
     ep = ["vddio" if code_p >> k & 1 else "vmid" for k in range(4)]
     en = ["vdd" if code_n >> k & 1 else "0" for k in range(4)]
     r, f, d = T_RISE * 1e9, T_FALL * 1e9, DEAD * 1e9
+    swing = p_swing(mode)
     return (
         f"* stage slew point, {mode} mode, codes P {code_p} N {code_n}\n"
         + header + _includes(netlists)
@@ -261,7 +273,7 @@ def stage_deck(header, netlists, mode, code_p, code_n):
         + f"VMODE mode_src 0 PWL(0 0 2n {mode33})\n"
         "RMODE mode_src mode33 200\n"
         # DP and DN low = data high; N lets go before P turns on, and the reverse
-        f"VDP dp_src vmid PWL(0 0 2n {{vio}} {r + d}n {{vio}} {r + d + 0.1:.1f}n 0 {f}n 0 {f + 0.1:.1f}n {{vio}})\n"
+        f"VDP dp_src vmid PWL(0 0 2n {swing} {r + d}n {swing} {r + d + 0.1:.1f}n 0 {f}n 0 {f + 0.1:.1f}n {swing})\n"
         f"VDN dn_src 0 PWL(0 0 2n {{vdd}} {r}n {{vdd}} {r + 0.1:.1f}n 0 {f + d}n 0 {f + d + 0.1:.1f}n {{vdd}})\n"
         "RDP dp_src dp 200\n"
         "RDN dn_src dn 200\n"
@@ -280,6 +292,96 @@ def stage_deck(header, netlists, mode, code_p, code_n):
         ".endc\n"
         ".end\n"
     )
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{t * 1e9:.3f}n {v}" for t, v in points) + ")"
+
+
+def _steps(levels, starts, low, high, first=0.0):
+    """PWL points of a level stepped at each start with 100 ps edges; levels are 0 or 1."""
+    points, level = [(0.0, low if levels[0] == 0 else high)], levels[0]
+    for start, want in zip(starts, levels):
+        if want != level:
+            points += [(start + first, low if level == 0 else high), (start + first + 0.1e-9, high if want else low)]
+            level = want
+    return points
+
+
+def sweep_deck(header, netlists, mode, codes=tuple(range(16))):
+    """Codes stepped in one run: each slot sets both sides to its code, then one rise and one fall."""
+    if mode not in MODES:
+        raise TableError(f"mode {mode} is neither 33 nor 18")
+    if not codes or any(not 0 <= code <= 15 for code in codes):
+        raise TableError("codes must be 0..15")
+    vio = "vddio33" if mode == "33" else "vddio18"
+    mode33 = "{vdd}" if mode == "33" else "0"
+    swing = p_swing(mode)
+    starts = [SWEEP_SETTLE + k * SWEEP_SLOT for k in range(len(codes))]
+    end = starts[-1] + SWEEP_SLOT
+    lines = [f"* stage code sweep, {mode} mode, codes {' '.join(map(str, codes))}",
+             header.rstrip(), _includes(netlists).rstrip(),
+             f".param vio={{{vio}}}",
+             "VVDD vdd 0 PWL(0 0 2n {vdd})", "VVIO vddio 0 PWL(0 0 2n {vio})",
+             _vmid_network(mode).rstrip(),
+             f"VMODE mode_src 0 PWL(0 0 2n {mode33})", "RMODE mode_src mode33 200"]
+    # enables through 200 ohm, changed at each slot's start while PAD is low
+    for k in range(4):
+        bits = [code >> k & 1 for code in codes]
+        lines += [f"VEP{k} ep{k}_src vmid {_pwl(_steps(bits, starts, 0, swing))}", f"REP{k} ep{k}_src ep{k} 200",
+                  f"VEN{k} en{k}_src 0 {_pwl(_steps(bits, starts, 0, '{vdd}'))}", f"REN{k} en{k}_src en{k} 200"]
+    # DP and DN low = data high; N lets go before P turns on, and the reverse
+    dp, dn = [(0.0, swing)], [(0.0, "{vdd}")]
+    for start in starts:
+        rise, fall = start + SWEEP_RISE, start + SWEEP_FALL
+        dp += [(rise + DEAD, swing), (rise + DEAD + 0.1e-9, 0), (fall, 0), (fall + 0.1e-9, swing)]
+        dn += [(rise, "{vdd}"), (rise + 0.1e-9, 0), (fall + DEAD, 0), (fall + DEAD + 0.1e-9, "{vdd}")]
+    lines += [f"VDP dp_src vmid {_pwl(dp)}", f"VDN dn_src 0 {_pwl(dn)}", "RDP dp_src dp 200", "RDN dn_src dn 200",
+              "XPDP dp ep0 ep1 ep2 ep3 vmid pg1 pg2 pg3 pg4 pg5 pdat vmid vddio predriver_p",
+              "XPDN dn en0 en1 en2 en3 ng1 ng2 ng3 ng4 ng5 ndat vdd vdd 0 predriver_n",
+              "XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 vmid vmid vddio vdd 0 output_stage",
+              "RLOAD pad cap 5", "CLOAD cap 0 10p",
+              # the edges are held by the truncation error control; 50 ps caps the flat stretches
+              f".tran 10p {end * 1e9:.0f}n 0 50p",
+              ".control", "save time v(cap) v(pg1) v(ng1) v(dp) v(dn) v(vmid) v(vddio) v(vdd)", "run",
+              "set filetype=binary", "write point.raw", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_slews(t, v, slots):
+    """(rise, fall) slew of each slot of a code sweep, each over the swing settled around its edge."""
+    rows = []
+    for k in range(slots):
+        start = SWEEP_SETTLE + k * SWEEP_SLOT
+        low = settled(t, v, start + SWEEP_RISE)
+        high = settled(t, v, start + SWEEP_FALL)
+        low_end = settled(t, v, start + SWEEP_SLOT)
+        rows.append((edge_slew(t, v, low, high, start + SWEEP_RISE, True),
+                     edge_slew(t, v, low_end, high, start + SWEEP_FALL, False)))
+    return rows
+
+
+def gate_timing(t, source, gate, edge, rising, settle=8e-9):
+    """Pre-driver delay (ps) from its source's mid-swing to the leg gate's, and the gate's 20-80 % time (ps).
+
+    The edge starts at `edge`; source and gate move the same way (DP low turns the P leg on through
+    PG1 low, DN high turns the N leg on through NG1 high), and both are settled just before the edge
+    and `settle` after it.
+    """
+    levels = []
+    for wave in (source, gate):
+        before, after = settled(t, wave, edge), settled(t, wave, edge + settle)
+        if (after > before) != rising:
+            raise TableError(f"the edge at {edge * 1e9:.2f} ns moves the other way")
+        levels.append((min(before, after), max(before, after)))
+    (src_low, src_high), (low, high) = levels
+    t_in = crossing(t, source, 0.5 * (src_low + src_high), edge, rising)
+    t_out = crossing(t, gate, 0.5 * (low + high), t_in, rising)
+    v20, v80 = low + 0.2 * (high - low), low + 0.8 * (high - low)
+    first, second = (v20, v80) if rising else (v80, v20)
+    t_first = crossing(t, gate, first, edge, rising)
+    t_second = crossing(t, gate, second, t_first, rising)
+    return (t_out - t_in) * 1e12, (t_second - t_first) * 1e12
 
 
 def predriver_deck(header, netlists, loads_pf=LOADS_PF):
@@ -304,11 +406,11 @@ def predriver_deck(header, netlists, loads_pf=LOADS_PF):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(text, folder):
-    """Run one deck in its own folder with one thread and return its raw data."""
+def run_deck(text, folder, init=()):
+    """Run one deck in its own folder with one thread and return its raw data; init adds .spiceinit lines."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("\n".join(["set num_threads=1", "set ngbehavior=hsa", *init]) + "\n")
     (folder / "point.sp").write_text(text)
     raw = folder / "point.raw"
     if raw.exists():

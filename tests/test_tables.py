@@ -111,3 +111,72 @@ def test_corners_and_header(tmp_path):
     broken.write_text('[[corner]]\nname = "tt"\n')
     with pytest.raises(tables.TableError):
         tables.load_corners(broken)
+
+
+# code sweep
+def sweep_wave(rises_ns, falls_ns, high=3.3):
+    """Load capacitor of a code sweep: in each slot one linear rise and one linear fall."""
+    end = tables.SWEEP_SETTLE + len(rises_ns) * tables.SWEEP_SLOT
+    times, values = [0.0], [0.0]
+    for k, (rise, fall) in enumerate(zip(rises_ns, falls_ns)):
+        start = tables.SWEEP_SETTLE + k * tables.SWEEP_SLOT
+        r, f = start + tables.SWEEP_RISE, start + tables.SWEEP_FALL
+        times += [r, r + rise * 1e-9, f, f + fall * 1e-9]
+        values += [0.0, high, high, 0.0]
+    times.append(end)
+    values.append(0.0)
+    t = np.arange(0, end + 1e-9, 2e-12)
+    return t, np.interp(t, times, values)
+
+
+def test_sweep_slews_known_answer_per_slot():
+    t, v = sweep_wave([2.0, 4.0, 1.5], [4.0, 2.0, 3.0])
+    rows = tables.sweep_slews(t, v, 3)
+    expected = [(1.65, 0.825), (0.825, 1.65), (2.2, 1.1)]
+    for got, want in zip(rows, expected):
+        assert got == pytest.approx(want, rel=0.01)
+
+
+def test_sweep_with_a_slot_missing_fails():
+    t, v = sweep_wave([2.0, 2.0], [2.0, 2.0])
+    with pytest.raises(tables.TableError):
+        tables.sweep_slews(t, v, 3)
+
+
+def test_sweep_deck_steps_the_enables():
+    deck = tables.sweep_deck("* header", ["stage.sp"], "33", codes=(0, 5))
+    # code 5 sets bits 0 and 2 at the second slot's start, P above VMID by half of VDDIO
+    second = (tables.SWEEP_SETTLE + tables.SWEEP_SLOT) * 1e9
+    ep0 = next(line for line in deck.splitlines() if line.startswith("VEP0 "))
+    assert f"{second:.3f}n 0 {second + 0.1:.3f}n {{vio/2}}" in ep0
+    en1 = next(line for line in deck.splitlines() if line.startswith("VEN1 "))
+    assert "{vdd}" not in en1
+    with pytest.raises(tables.TableError):
+        tables.sweep_deck("* header", ["stage.sp"], "25", codes=(0,))
+
+
+# pre-driver timing on a leg gate
+def gate_wave(delay_ps, edge_ps, rising, high=1.8):
+    """Source step at 10 ns, the gate a linear edge of 20-80 % time edge_ps, mid-swing delay_ps later."""
+    t = np.arange(0, 30e-9, 1e-12)
+    src = np.interp(t, [0, 10e-9, 10.1e-9, 1], [0, 0, high, high])
+    full = edge_ps / 0.6 * 1e-12
+    mid = 10.05e-9 + delay_ps * 1e-12
+    gate = np.interp(t, [0, mid - full / 2, mid + full / 2, 1], [0, 0, high, high])
+    if not rising:
+        src, gate = high - src, high - gate
+    return t, src, gate
+
+
+def test_gate_timing_known_answer_both_ways():
+    for rising in (True, False):
+        t, src, gate = gate_wave(350, 200, rising)
+        delay, edge = tables.gate_timing(t, src, gate, 10e-9, rising)
+        assert delay == pytest.approx(350, abs=3)
+        assert edge == pytest.approx(200, abs=3)
+
+
+def test_gate_timing_wrong_way_fails():
+    t, src, gate = gate_wave(350, 200, True)
+    with pytest.raises(tables.TableError):
+        tables.gate_timing(t, src, gate, 10e-9, False)
