@@ -15,7 +15,7 @@ POWER_UP_DECKS := power_up_vdd_first power_up_vddio_first
 SAVES += $(POWER_UP_DECKS:%=$(BUILD)/stress/%_save.sp)
 BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
-.PHONY: all logic model saves top crossings spread records test signoff clean tables layout
+.PHONY: all logic model saves top crossings spread records datasheet test signoff clean tables layout
 
 all: logic model saves layout
 
@@ -71,6 +71,15 @@ crossings: all
 # PRBS-7 records through the pad model at the five corners, outside CI
 records: all
 	$(PYTHON) -m pislew.records --table doc/records.md --plot doc/records_eye.png
+
+# datasheet curves from the last sign-off run in build/signoff/pislew, make spread's table,
+# make records' model runs and the VDDIO detector's start-up at the five corners
+datasheet: all
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do \
+	  signoff sim signoff/pislew.toml bias33 --corner $$corner --out $(BUILD)/datasheet/$$corner > /dev/null || exit 1; \
+	done
+	$(PYTHON) -m pislew.datasheet_plots --signoff $(BUILD)/signoff/pislew/spec --spread doc/spread.md \
+	  --models $(BUILD)/records --bias $(BUILD)/datasheet --out doc
 
 # large-signal delay tables of the stage and pre-drivers at the five corners, and the slew-table plot
 tables:

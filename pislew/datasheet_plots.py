@@ -160,7 +160,7 @@ def plot_bias(raws, path):
         _, data = rawfile.read_raw(raws[corner])
         t = data["time"] * 1e6
         line, = axis.plot(t, data["v(vmid)"], lw=1, label=corner)
-    axis.plot(t, data["v(vddio)"], color="0.5", lw=0.8, ls="--", label="VDDIO")
+    axis.plot(t, data["v(vddio)"], color="0.5", lw=0.8, ls="--", label=f"VDDIO, {CORNERS[-1]}")
     axis.set_xlabel("us")
     axis.set_ylabel("VMID, V")
     axis.set_xlim(0, 2.5)
