@@ -1,6 +1,6 @@
 # Pislew
 
-Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the memory and sensor bus of an automotive microcontroller. It drives a 3.3 V or 1.8 V edge into 5 ohm and 10 pF at 200 Mb/s with 1.8 V thin-oxide devices only, stacked between VDDIO and a mid-rail bias VMID. After reset two PVT detectors time a ramp charged by a replica of one N leg and one P leg, and the calibration logic turns the two counts into 4-bit codes that switch binary-weighted compensation legs on beside each side's base leg. The technique follows the PVT-detector compensation of "A 2.5-GHz 2xVDD 16-nm FinFET digital output buffer with slew rate and duty cycle self-adjustment" (Lee, Su, Tolentino and Wang). There is no duty-cycle corrector (see the datasheet notes below).
+Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the memory and sensor bus of an automotive microcontroller. It drives a 3.3 V or 1.8 V edge into 5 ohm and 10 pF at 200 Mb/s with 1.8 V thin-oxide devices only, stacked between VDDIO and a mid-rail bias VMID. After reset two PVT detectors time a ramp charged by a replica of one N leg and one P leg, and the calibration logic turns the two counts into 4-bit codes that switch binary-weighted compensation legs on beside each side's base leg. The technique follows the PVT-detector compensation of "A 2.5-GHz 2xVDD 16-nm FinFET digital output buffer with slew rate and duty cycle self-adjustment" (Lee, Su, Tolentino and Wang). There is no duty-cycle corrector; the datasheet, `doc/datasheet.md`, explains why and gives the IP's pins, operating conditions, results and curves.
 
 ```
  DATA -> input buffer -> nonoverlap -+- DP0 -> level_shifter -------> predriver_p -> PG1..5, PDAT -+
@@ -24,8 +24,8 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.19 / 1.33 | 0.955 / 0.947 | ss_cold / ss_hot | met |
 | slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.875 | sf_cold | met |
 | slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.05-1.06 | 0.766 | ss_hot | met |
-| duty, 3.3 V mode | 44-56 % | 48.1-48.6 | 53.1 | ss_cold | met |
-| duty, 1.8 V mode | 44-56 % | 49.6-49.7 | 52.3 | ss_cold | met |
+| duty, 3.3 V mode | 44-56 % | 48.2-48.6 | 53.1 | ss_cold | met |
+| duty, 1.8 V mode | 44-56 % | 49.7 | 52.3 | ss_cold | met |
 | duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 53.2 / 53.6 | sf_cold | met |
 | slew and duty, 3.3 V mode, mismatch run | as above | | 1.063 V/ns, 45.7 % | sample 10 | met |
 | slew and duty, 1.8 V mode, mismatch run | as above | | 0.930 V/ns, 51.4 % | sample 6 | met |
@@ -36,7 +36,7 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | power, 3.3 V mode | at most 30 mW | 17.7 | | tt only | met |
 | bit errors, both modes, every corner | 0 | 0 | 0 | | met |
 | VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.13 | 0 / 0.23 | ss_hot | met |
-| model against transistors | at most 10 % | | | | not built, pending |
+| model against transistors, every code (model bench runs of 2026-12-24) | at most 10 % | 1.8 | 7.7 | ss_cold | met |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
 | flow: route violations, setup and hold slack | 0, at least 0 | | | | not built, pending |
 | stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.47 | | met (printed, gates nothing) |
@@ -71,7 +71,7 @@ The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC er
 
 With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower bring it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (see `doc/failures.md`, "Duty with the stage extracted").
 
-Every failing item is on `signoff/pending` with its figure and cause, together with the parts not built yet (the model, the logic's flow, the planted circuit and logic faults). The verdict is SIGNOFF OPEN.
+Every failing item is on `signoff/pending` with its figure and cause. The verdict is SIGNOFF OPEN.
 
 ### Calibration over the corners
 
@@ -101,13 +101,13 @@ Pass the tests (this is what `.ci/run` calls; it builds the logic and the layout
 
     make test
 
-`.ci/run` installs the Python packages in `requirements.txt`, checks that the tools are there, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own time. The project needs ngspice 45 with XSPICE and `vlnggen`, Verilator, Icarus Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
+`.ci/run` installs the Python packages in `requirements.txt`, checks that the tools are there, runs `make test` and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` and its own time. The project needs ngspice 45 with XSPICE, OSDI and `vlnggen`, Verilator, Icarus Verilog, OpenVAF, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, pytest, matplotlib and gdstk, and the sign-off command `signoff`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
 
-Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (20 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables). `make layout` draws the output stage (`build/gds/output_stage.gds`, not committed), has `signoff extract` write Magic's netlist of it (through `signoff/parts/extract_stage.toml`) and merges that netlist's parallel fingers into `build/extracted/output_stage_merged.spice` (`pislew/parallel.py`), which the sign-off simulates.
+Longer runs are make targets outside CI, with their results recorded in `doc/`: `make crossings` (20 whole-circuit runs), `make spread` (10 runs), `make tables` (the delay tables), `make records` (the model bench and a PRBS-7 record at each corner) and `make datasheet` (the datasheet's curves, from the last sign-off run in `build/signoff/pislew`, `doc/spread.md`, the runs of `make records` and five runs of the bias33 bench). `make layout` draws the output stage (`build/gds/output_stage.gds`, not committed), has `signoff extract` write Magic's netlist of it (through `signoff/parts/extract_stage.toml`) and merges that netlist's parallel fingers into `build/extracted/output_stage_merged.spice` (`pislew/parallel.py`), which the sign-off simulates.
 
 | configuration | what it judges |
 |---|---|
-| `signoff/pislew.toml` | the locked limits and the project's rows: whole circuit in both modes at five corners and ten mismatch samples, the crossings at tt and at their worst corners, VMID start-up and ripple, power-up in both orders, VREF missing, the logic bench |
+| `signoff/pislew.toml` | the locked limits and the project's rows: whole circuit in both modes at five corners and ten mismatch samples, the crossings at tt and at their worst corners, VMID start-up and ripple, power-up in both orders, VREF missing, the model bench at five corners, the logic bench, and three planted faults |
 | `signoff/schematic.toml` | the peak device voltage on the schematic at the five corners, and slew and duty of both modes at sf and fs at both temperature ends with VDD 1.62 V |
 | `signoff/output_stage.toml` | the drawn stage: DRC, LVS, the stage's own peak device voltage and the quiet-stage bench, extracted, and the planted layout fault |
 
@@ -142,11 +142,11 @@ A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the c
 
 The figure (and `doc/top18_tt.png`) shows the whole circuit at tt, drawn by `python3 -m pislew.plot_top` from the raw files of the clean-clone sign-off run of 2026-12-23, with the output stage extracted. In this tree's sign-off run at tt the logic latches an N code of 10 and a P code of 4 (9 and 3 in the 1.8 V mode), READY rises 0.87 us after RESETn release in both modes, and PAD follows every bit with edges of 1.17-1.33 V/ns (3.3 V) and 1.03-1.06 V/ns (1.8 V), stage extracted.
 
-## Datasheet notes
+## Model, long records and planted faults
 
-**No duty-cycle corrector.** At 200 Mb/s the 44-56% window allows 0.6 ns of difference between the rise and fall propagation delays, and the design spends it by matching rather than correcting: the N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, the whole P and N paths from DATA to the leg gates are matched within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1), the non-overlap dead time is equal on both edges within 40 ps at the five corners (`benches/predriver.sp` and `benches/nonoverlap.sp`, schematic, run while designing those blocks), and the binary legs step the drive by 8% or less, so the P and N codes can leave the edges apart by at most half a step. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. In this tree's sign-off run the 3.3 V duty cycle is 48.2-53.1 % over the corners and 45.7 % at worst over the mismatch run (stage extracted). The supply crossings are the open cases.
+`model/pislew_pad.va` (compiled by OpenVAF in `make model`) drives PAD as a current that the enabled legs set, through a lag chain for the pre-driver and the stage's output characteristic. The command bench `model` (`pislew/model_bench.py`) runs at every corner of the sign-off. It sweeps the stage, extracted and behind its pre-drivers, through every code of both sides in both modes in one run per mode (`pislew/tables.py`, `sweep_deck`), takes the model's parameters from that run and a DC sweep of PAD, and prints the largest slew difference over the 64 edges. In the model bench runs that `make records` made on 2026-12-24 it was 1.8 % at tt and 1.1-7.7 % over the corners, and a corner takes 40-120 s on two threads. `make records` then carries a 1,016-bit PRBS-7 stream through the model at each corner's calibrated codes (`doc/records.md`, `doc/records_eye.png`): no bit is missed, and the eye is at least 4.62 ns wide.
 
-**Slew spread.** The calibrated 3.3 V edges span 0.96-1.40 V/ns over the corners, a spread of 1.46. With the codes held at the typical values they span 0.56-2.01 V/ns, a spread of 3.59 (`doc/spread.md`, schematic).
+Three planted faults sit beside the layout fault, each a patch under `tests/faults/` that signoff applies to a copy: the N pre-driver's 1x and 8x leg enables crossed (`model_slew` reads 45-51 %), the lower resistor of the VDDIO/2 reference drawn 12 um instead of 15 um (`vmid_error33` reads -118 to -170 mV, and BIAS_OK never rises at ff_hot), and a timed-out N ramp taking code 0 instead of every leg (`logic_bench` counts one failure). Those figures come from `signoff run signoff/pislew.toml --only faults` on this tree.
 
 ## Benches and measurements
 
@@ -172,9 +172,10 @@ The sign-off run holds 40 whole-circuit runs in `signoff/pislew.toml` (both mode
 | folder | contents |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE; `pislew.sp` is the top level |
+| `model/` | the Verilog-A pad model |
 | `rtl/` | calibration logic, its d_cosim wrappers and its bench |
 | `benches/` | ngspice decks |
-| `pislew/` | measurement code, delay tables, code-map fitting, crossings and spread runs |
+| `pislew/` | measurement code, delay tables, the model bench, code-map fitting, crossings, spread and record runs, datasheet plots |
 | `layout/` | the gdstk script of the output stage |
 | `signoff/` | the configurations, the locked limits, `pending` |
 | `tests/` | pytest tests, `cases/` with inputs written here, `faults/` with the planted faults |
