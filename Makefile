@@ -14,7 +14,7 @@ POWER_UP_DECKS := power_up_vdd_first power_up_vddio_first
 SAVES += $(POWER_UP_DECKS:%=$(BUILD)/stress/%_save.sp)
 BENCH_NODES := pad pad_c data data_src resetn clk vref ready vdd vddio 'i(vvdd)' 'i(vvddio)'
 
-.PHONY: all logic saves top crossings spread test signoff clean tables layout
+.PHONY: all logic saves top crossings spread test signoff clean tables layout flow
 
 all: logic saves layout
 
@@ -70,6 +70,10 @@ layout:
 	signoff extract signoff/parts/extract_stage.toml output_stage > $(BUILD)/gds/extract.log 2>&1 || \
 	  { tail -20 $(BUILD)/gds/extract.log; exit 1; }
 	$(PYTHON) -m pislew.parallel $(BUILD)/extracted/output_stage.spice --out $(BUILD)/extracted/output_stage_merged.spice
+
+# the logic through the stock OpenROAD flow on sky130_fd_sc_hd, into build/flow
+flow:
+	bash flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests
