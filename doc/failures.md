@@ -311,3 +311,9 @@ Attempt 4: the pre-drivers' devices that hold a disabled leg's gate (0.42 um) we
 **1.8 V mode too fast at ff_cold, 3.3 V duty low at ss_cold.** The first sign-off run gave a 1.8 V fall slew of 1.59 V/ns at ff_cold (base leg alone) and a 3.3 V duty cycle of 43.5% at ss_cold, where every P leg was on and the rise was still slow. Fix: the N base leg from 23 to 21 units and the P compensation unit from 5 to 6.5 um; the fall is now 1.40 V/ns and the duty 46.5%.
 
 **Codes misread by the measurement.** The first whole-circuit figures gave both codes as 15 at tt: the post script summed every enable bit's weight whether the bit was high or not. Fix: only high bits count, and a test on a synthetic run with codes 5 and 10 now covers it. The enables themselves were right (N 4, P 2).
+
+## Logic flow
+
+**Detailed routing took 21 passes.** One metal spacing violation, between the `en_n[0]` pin and a power via at the right edge of the core, kept the router iterating for 157 s, with only 1.2 um between the core and the die edge. Fix: `CORE_MARGIN = 4`, after which routing is clean in four passes and about 60 s (`flow/run.sh`).
+
+**The hot slow corner hid a setup failure.** With ss_100C_1v60 as the slow corner the setup slack read +0.70 ns, but on the same layout ss_n40C_1v60 gave -0.395 ns, since at 1.60 V this kit's cells are slower cold than hot. Fix: the cold library is the slow corner and `SETUP_SLACK_MARGIN = 0.3`, so the flow repairs the count-to-code arithmetic (`count_p` to `en_p`, about 9 ns at the slow corner) to +0.692 ns.
