@@ -53,6 +53,7 @@ Every figure below names its run and says whether it comes from the model, the s
 | VMID ripple with PAD toggling | at most 60 mV | 37.0 mV | up to 51.5 mV | sign-off run, extracted stage |
 | model slew against transistors, every code | at most 10 % | 1.8 % | 1.1-7.7 % | model bench runs of 2026-12-24, extracted stage |
 | bit errors, every corner and both modes | 0 | 0 | 0 | sign-off run, extracted stage |
+| logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.692 / 0.143 ns | flow run of 2026-12-24 |
 | PRBS-7 eye width, 1,016 bits, 3.3 V mode | | 5.00 ns | 4.62-5.00 ns | `make records`, model |
 
 The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle also misses (43.6-58.9 %, `doc/crossings.md`). These items stand open in `signoff/pending` with their causes.
@@ -93,7 +94,7 @@ VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds ev
 
 ## Area and power
 
-The output stage is drawn and takes 44,864 um2. The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.7 mW (sign-off run). The VDDIO detector draws 0.46-0.99 mA from VDDIO at rest.
+The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,913 um2 of cells on a 118 x 118 um block, with no routing violation and 0.692 ns of setup and 0.143 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (flow run of 2026-12-24). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.7 mW (sign-off run). The VDDIO detector draws 0.46-0.99 mA from VDDIO at rest.
 
 ## Duty cycle and why there is no corrector
 
@@ -114,4 +115,5 @@ In the PRBS-7 records (`doc/records.md`) the eye is 2.93-3.61 V high and 4.62-5.
 - Noise is not simulated, and the comparator offsets are untrimmed and judged only through the ten mismatch samples.
 - The model is compared on slew only. Its duty cycle and delay are not compared with the whole circuit.
 - Mismatch is judged at tt only, on ten fixed-seed samples.
+- The logic is timed with the kit's libraries, which stop at 100 C and at 1.60 V (slow) and 1.95 V (fast), so not at 125 C or at VDD 1.98 V.
 - Aging, ESD and latch-up are outside this IP (ESD clamps belong to the pad ring).
