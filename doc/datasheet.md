@@ -72,7 +72,7 @@ Slew against code, stage and pre-drivers from the model bench's code sweep (poin
 
 ![slew against code](slew_code_model.png)
 
-VMID start-up on a 1 us VDDIO ramp into the 3.3 V mode with VDD up first (bias33 bench at the five corners, `make datasheet`, schematic). VMID follows VDDIO/2 through the ramp and stays inside [VDDIO - 1.9, 1.9] V.
+VMID start-up on a 1 us VDDIO ramp into the 3.3 V mode with VDD up first (bias33 bench at the five corners, `make datasheet`, schematic). VMID rises with VDDIO, stays inside [VDDIO - 1.9, 1.9] V along the ramp (row vmid_window33) and is settled when the ramp ends.
 
 ![VMID start-up](vmid_startup.png)
 
