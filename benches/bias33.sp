@@ -7,7 +7,7 @@ VDD vdd 0 pwl(0 0 100n {vdd})
 VIO vddio 0 pwl(0 0 200n 0 1200n {vddio33})
 VIQ vddioq 0 pwl(0 0 200n 0 1200n {vddio33})
 VSS vss 0 0
-XDUT vddio vdd vss vmid mode33 biasok hold vddio_detector
+XDUT vddio vdd vss vmid mode33 biasok hold low iosw vddio_detector
 * HOLD drives a VMID..VDDIO inverter, about the hold-off gates of predriver_p and the stage together
 XHP holdb hold vddio vddio sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XHN holdb hold vmid vmid sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -18,12 +18,12 @@ XL2 biasok vss vss vdd vdd biasokb sky130_fd_sc_hd__inv_1
 * VDDIO first: a second detector sees VDD only from 2.5 us, with the same HOLD load
 VDDL vddl 0 pwl(0 0 2.5u 0 2.6u {vdd})
 VIOL vddiol 0 pwl(0 0 200n 0 1200n {vddio33})
-XLATE vddiol vddl vss vmidl mode33l biasokl holdl vddio_detector
+XLATE vddiol vddl vss vmidl mode33l biasokl holdl lowl ioswl vddio_detector
 XHPL holdbl holdl vddiol vddiol sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XHNL holdbl holdl vmidl vmidl sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XL5 mode33l vss vss vddl vddl mode33lb sky130_fd_sc_hd__inv_1
 XL6 biasokl vss vss vddl vddl biasoklb sky130_fd_sc_hd__inv_1
-XIQ vddioq vdd vss vmidq mode33q biasokq holdq vddio_detector
+XIQ vddioq vdd vss vmidq mode33q biasokq holdq lowq ioswq vddio_detector
 XL3 mode33q vss vss vdd vdd mode33qb sky130_fd_sc_hd__inv_1
 XL4 biasokq vss vss vdd vdd biasokqb sky130_fd_sc_hd__inv_1
 .tran 1n 4u

@@ -14,7 +14,8 @@ XCD2 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 p
 XCD3 0 VMID 0 0 sky130_fd_pr__nfet_01v8 w=200 l=20 nf=4 as=14.5 ad=14.5 ps=201 pd=201
 VMODE MODE_SRC 0 PWL(0 0 1n {vdd})
 RMODE MODE_SRC MODE33 200
-XRAIL VREP MODE33 VMID VDD 0 replica_rail
+* 3.3 V mode: LOW low, the VDDIO switch held off
+XRAIL VREP MODE33 0 VDDIO VMID VDD VDDIO 0 replica_rail
 .ic v(vmid)={vddio33/2} v(vrep)={vddio33/2}
 VIN INS 0 PULSE(0 {vdd} 3n 100p 100p 4.9n 10n)
 RIN INS IN 200

@@ -26,7 +26,8 @@ VIN INS 0 PULSE(0 {vdd} 4n 100p 100p 4.9n 10n)
 RIN1 INS IN1 200
 RIN2 INS IN2 200
 XLS IN1 DP VMID VDDIO VDD 0 level_shifter
-XRAIL VREP MODE33 VMID VDD 0 replica_rail
+* 3.3 V mode: LOW low, the VDDIO switch held off
+XRAIL VREP MODE33 0 VDDIO VMID VDD VDDIO 0 replica_rail
 XREP IN2 DN 0 VREP VDD 0 level_shifter
 XPP DP VDDIO VMID VDDIO VDDIO VMID PG1 PG2 PG3 PG4 PG5 PDAT VMID VDDIO predriver_p
 XPN DN VDD 0 VDD VDD NG1 NG2 NG3 NG4 NG5 NDAT VREP VDD 0 predriver_n

@@ -7,7 +7,7 @@ pvt_detector: N and P ramp times in the 3.3 V mode
 VDD vdd 0 pwl(0 0 100n {vdd})
 VIO vddio 0 pwl(0 0 200n 0 1200n {vddio33})
 VSS vss 0 0
-XBIAS vddio vdd vss vmid mode33 biasok hold vddio_detector
+XBIAS vddio vdd vss vmid mode33 biasok hold low iosw vddio_detector
 XRL vddio vmid vmid sky130_fd_pr__res_high_po_0p35 l=1.9
 XLB1 mode33 vss vss vdd vdd mode33b sky130_fd_sc_hd__inv_1
 XLB2 biasok vss vss vdd vdd biasokb sky130_fd_sc_hd__inv_1

@@ -32,11 +32,11 @@ XLSE2 en_p2 ep4 VMID VDDIO VDD VSS level_shifter
 XLSE3 en_p3 ep5 VMID VDDIO VDD VSS level_shifter
 
 * bias and detectors
-XBIAS VDDIO VDD VSS VMID mode33 bias_ok hold vddio_detector
+XBIAS VDDIO VDD VSS VMID mode33 bias_ok hold low iosw vddio_detector
 XDETN go clk_i VREF ntrip VDD VSS pvt_detector_n
 XDETP go clk_i VREF ptrip VDDIO VMID VDD VSS pvt_detector_p
 XVMON VREF vref_ok VDD VSS vref_monitor
-XREP vrep mode33 VMID VDD VSS replica_rail
+XREP vrep mode33 low iosw VMID VDD VDDIO VSS replica_rail
 
 * wire estimates: long routes from the pre-drivers to the stage, and PAD
 Cwpg1 pg1 VSS 60f $ wire estimate, 300 um of met2

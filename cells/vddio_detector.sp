@@ -1,5 +1,5 @@
 * vddio_detector: mid-rail bias VMID, mode and bias-ready flags, and the P-side hold-off
-.subckt vddio_detector VDDIO VDD VSS VMID MODE33 BIAS_OK HOLD
+.subckt vddio_detector VDDIO VDD VSS VMID MODE33 BIAS_OK HOLD LOW IOSW
 * Junction areas: as=ad=0.29*w, ps=pd=2*(w+0.29*nf), w the total width.
 * In the 3.3 V mode every device sits between VDDIO and VMID (or M), between VMID and VSS, or
 * in 0..VDD; n-wells and isolated p-wells of the upper devices follow their source.
@@ -149,8 +149,24 @@ XRHH HB VMID VMID sky130_fd_pr__res_high_po_0p35 l=89        ; 100 kohm: bleeder
 XMHI1 HOLD HB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; HOLD inverter, drives the P pre-driver gate
 XMHI2 HOLD HB VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      ; isolated p-well at VMID
 
+* IOSW: LOW as a current into the VDDIO domain, a copy of the HOLD translator. It sits at VDDIO
+* unless the 1.8 V mode is decided, so the replica rail's VDDIO switch is off in the 3.3 V
+* mode, while VDDIO ramps and while VDD is absent
+XMWQ WL LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; as XMHQ
+XRWL WL VSS VSS sky130_fd_pr__res_high_po_0p35 l=890         ; as XRHL
+XMWC WM GH WL WL sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; as XMHC
+XMWP WM VP WP WP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; as XMHP
+XMWN WP GH WM WM sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; as XMHN, the path that carries it in the 1.8 V mode
+XMWD WP WP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58       ; as XMHD
+XMWO WB WP VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58       ; as XMHO
+XRWH WB VMID VMID sky130_fd_pr__res_high_po_0p35 l=89        ; as XRHH
+XMWI1 IOSW WB VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   ; drives the VDDIO switch's gate
+XMWI2 IOSW WB VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58      ; isolated p-well at VMID
+
 Cw1 M VSS 20f     ; wire estimate
 Cw2 VN VSS 20f    ; wire estimate
 Cw3 VP VSS 20f    ; wire estimate
 Cw4 HOLD VSS 20f  ; wire estimate
+Cw5 LOW VSS 20f   ; wire estimate, to the replica rail
+Cw6 IOSW VSS 20f  ; wire estimate, to the replica rail
 .ends vddio_detector

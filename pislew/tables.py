@@ -248,6 +248,11 @@ def _vmid_network(mode):
     )
 
 
+def n_rail(mode):
+    """VREP, the N pre-driver's early stages' rail: VMID in the 3.3 V mode, VDDIO in the 1.8 V mode."""
+    return "vmid" if mode == "33" else "vddio"
+
+
 def p_swing(mode):
     """DP's and the P enables' swing above VMID: VDDIO - VMID, VMID being mid-rail at 3.3 V and 0 at 1.8 V."""
     return "{vio/2}" if mode == "33" else "{vio}"
@@ -278,7 +283,7 @@ def stage_deck(header, netlists, mode, code_p, code_n):
         "RDP dp_src dp 200\n"
         "RDN dn_src dn 200\n"
         f"XPDP dp {' '.join(ep)} vmid pg1 pg2 pg3 pg4 pg5 pdat vmid vddio predriver_p\n"
-        f"XPDN dn {' '.join(en)} ng1 ng2 ng3 ng4 ng5 ndat vdd vdd 0 predriver_n\n"
+        f"XPDN dn {' '.join(en)} ng1 ng2 ng3 ng4 ng5 ndat {n_rail(mode)} vdd 0 predriver_n\n"
         "XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 vmid vmid vddio vdd 0 output_stage\n"
         "RLOAD pad cap 5\n"
         "CLOAD cap 0 10p\n"
@@ -338,7 +343,7 @@ def sweep_deck(header, netlists, mode, codes=tuple(range(16))):
         dn += [(rise, "{vdd}"), (rise + 0.1e-9, 0), (fall + DEAD, 0), (fall + DEAD + 0.1e-9, "{vdd}")]
     lines += [f"VDP dp_src vmid {_pwl(dp)}", f"VDN dn_src 0 {_pwl(dn)}", "RDP dp_src dp 200", "RDN dn_src dn 200",
               "XPDP dp ep0 ep1 ep2 ep3 vmid pg1 pg2 pg3 pg4 pg5 pdat vmid vddio predriver_p",
-              "XPDN dn en0 en1 en2 en3 ng1 ng2 ng3 ng4 ng5 ndat vdd vdd 0 predriver_n",
+              f"XPDN dn en0 en1 en2 en3 ng1 ng2 ng3 ng4 ng5 ndat {n_rail(mode)} vdd 0 predriver_n",
               "XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat mode33 vmid vmid vddio vdd 0 output_stage",
               "RLOAD pad cap 5", "CLOAD cap 0 10p",
               # the edges are held by the truncation error control; 50 ps caps the flat stretches
@@ -396,7 +401,7 @@ def predriver_deck(header, netlists, loads_pf=LOADS_PF):
         lines += [
             f"RP{k} pin_src dp{k} 200", f"RN{k} in_src dn{k} 200",
             f"XPP{k} dp{k} vddio vddio vddio vddio vmid pg1_{k} pg2_{k} pg3_{k} pg4_{k} pg5_{k} pdat{k} vmid vddio predriver_p",
-            f"XPN{k} dn{k} vdd vdd vdd vdd ng1_{k} ng2_{k} ng3_{k} ng4_{k} ng5_{k} ndat{k} vdd vdd 0 predriver_n",
+            f"XPN{k} dn{k} vdd vdd vdd vdd ng1_{k} ng2_{k} ng3_{k} ng4_{k} ng5_{k} ndat{k} vmid vdd 0 predriver_n",
             _mim(f"XCP{k}", "vddio", f"pg1_{k}", load * 1e-12),
             _mim(f"XCN{k}", f"ng1_{k}", "0", load * 1e-12),
         ]
