@@ -149,7 +149,7 @@ def iv_deck(header, netlists, mode, side):
               f"XPDP {dp} vddio vddio vddio vddio vmid pg1 pg2 pg3 pg4 pg5 pdat vmid vddio predriver_p",
               f"XPDN {dn} vdd vdd vdd vdd ng1 ng2 ng3 ng4 ng5 ndat {tables.n_rail(mode)} vdd 0 predriver_n",
               f"XOUT pad pg1 pg2 pg3 pg4 pg5 ng1 ng2 ng3 ng4 ng5 pdat ndat {mode33} vmid vmid vddio vdd 0 output_stage",
-              ".dc VPAD 0 {vio} 0.1",
+              ".dc VPAD 0 {vio} 0.2",
               ".control", "save v(pad) i(vpad) v(vddio)", "run", "set filetype=binary", "write point.raw",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -48,8 +48,8 @@ Project rows, from the same run:
 | cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.065 | ss_hot | met |
 | duty, VDD 1.98 V with VDDIO 2.97 V, 3.3 V mode | 44-56 % | 45.4-48.2 | 43.6 | ss_hot | missed, pending |
 | duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 54.7-54.9 | 58.4 | ff_cold | missed, pending |
-| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 55.5-55.6 | 58.9 | ss_cold | missed, pending |
-| duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 46.1 | 43.7 | ss_cold | missed, pending |
+| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 54.1 | 55.7 | ss_cold | met |
+| duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 47.9 | 46.9 | ss_cold | met |
 | peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | 2.16 | tt (ss_hot 2.13) | missed, pending |
 | peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.11 | 2.12 | ff_cold (2.36 at ss_hot in `make crossings`) | missed, pending |
 | VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
@@ -89,7 +89,7 @@ The maps were fitted by `python3 -m pislew.codemap` from these counts and the st
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-23 on this tree, 20 runs in 10 minutes on eight cores). Slew and bit errors hold everywhere. The 3.3 V duty cycle misses at high VDDIO only at ff_cold (58.4 %) and at low VDDIO only at ss_hot (43.6 %). The 1.8 V mode misses at high VDDIO at ss_cold (58.9 %) and ff_cold (57.0 %) and at low VDDIO at ss_cold (43.7 %). The peak device voltage misses at every corner of both crossings (2.06-2.36 V, the worst at ss_hot with high VDDIO). At both crossings the detectors move their codes the right way but recover only part of the change in drive, so the rise and the fall part by up to 0.3 V/ns. The project keeps rows at tt and at each failing duty figure's worst corner, and judges the peak voltage on the same runs.
+`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-24 on this tree, 20 runs in 8 minutes on eight cores). Slew and bit errors hold everywhere. The 1.8 V mode now holds its duty cycle at every corner of both crossings (46.3-55.7 %), since its replica rail moves to VDDIO once the mode is decided. The 3.3 V duty cycle misses at high VDDIO only at ff_cold (58.4 %) and at low VDDIO only at ss_hot (43.6 %). The peak device voltage misses at every corner of both crossings (2.06-2.36 V, the worst at ss_hot with high VDDIO). In the 3.3 V mode the two paths match up to the input of each pre-driver's last stage within 100 ps at tt, ss_hot and ff_cold. At low VDDIO the N last stage on VDD 1.98 V then reaches NG1's mid-swing about 0.4 ns ahead of the P last stage on 1.49 V (ss_hot), and at high VDDIO the detectors move their codes the right way but recover only part of the change in drive, so the fall lags the rise by 0.5-0.8 ns at VDDIO/2 (raw files of that run, alternating stretch). The project keeps rows at tt and at each failing duty figure's worst corner, and judges the peak voltage on the same runs.
 
 ## Commands
 
@@ -127,7 +127,7 @@ Longer runs are make targets outside CI, with their results recorded in `doc/`: 
 
 ## How it works
 
-DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID, and the P pre-driver runs on VDDIO - VMID. The N request passes an identical shifter and the early stages of the N pre-driver on a rail VREP (`cells/replica_rail.sp`), which is VMID in the 3.3 V mode and so equal to VDDIO - VMID within twice VMID's error, and VDD in the 1.8 V mode. Both paths' delays then follow the same supply at the crossings of VDD and VDDIO. The N pre-driver's last stage stays on VDD, so the N legs' gate level, which the N detector calibrates, does not change. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
+DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID, and the P pre-driver runs on VDDIO - VMID. The N request passes an identical shifter and the early stages of the N pre-driver on a rail VREP (`cells/replica_rail.sp`), which is VMID in the 3.3 V mode and so equal to VDDIO - VMID within twice VMID's error, and VDDIO once the VDDIO detector has decided the 1.8 V mode (VDD until a mode is decided). Both paths' delays then follow the same supply at the crossings of VDD and VDDIO. The N pre-driver's last stage stays on VDD, so the N legs' gate level, which the N detector calibrates, does not change. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
 
 The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all feeding one cascode a side (MP2 on the P side, MN2 on the N side). The P base is 80 um against a unit of 8.4 um (base plus every leg is 2.6 times the base), the N base 20 um against 1.6 um (2.2 times), sized from the delay tables so that the fast corners calibrate near codes 0-6 and the slow ones near 11-15. Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and is driven toward a replica level by a source follower whenever PAD is low; each P leg's own gate edge dips PB further through a pair of kit MIM capacitors in series sized with that leg, so the dip follows the enabled drive. An NMOS from VDDIO holds X up to about VMID - 0.1 V at rest. NB mirrors all of this from the VMID..VDDIO domain while PAD is high. The stage takes its mode from MODE33 through a small static translator into the VMID..VDDIO domain, and the 1.8 V-mode levels (PB at 0, NB at VDDIO) are taken only while MODE33 is low and VMID is near 0 V, so no mode that is still undecided can put VDDIO on MN2's gate. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
 

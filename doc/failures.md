@@ -298,6 +298,8 @@ The "before" columns come from top33 on the previous cells at tt and from `make 
 
 VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). GX, the well and gate-off level of the VDD switch, floats while VDD and VREP are within a threshold of each other, and VREP's steps kicked it through the switch's well to 1.999 V (XMGN drain to source, ff_hot). Fix: 0.85 pF from GX to VSS. The cell's worst pair is now 1.985 V, the Miller bump of its mode inverter, and duty and slews did not move (top33, ff_hot, schematic).
 
+**Duty at the 1.8 V supply crossings.** In the 1.8 V mode VREP was VDD, so the N path's early stages ran on VDD while the P path ran on VDDIO. From DATA to the input of each pre-driver's last stage, the N path took 153 and 318 ps longer than the P path at VDD 1.62 V with VDDIO 1.98 V (tt, ss_cold) and 232 and 400 ps less at VDD 1.98 V with VDDIO 1.62 V, and the duty cycle was 55.6 and 58.9 % and 46.1 and 43.7 % (the raw files of `make crossings` of 2026-12-23, alternating stretch, stage extracted). Fix: once the VDDIO detector has decided the 1.8 V mode (LOW), VREP is VDDIO, which in that mode is VDDIO - VMID just as VMID is in the 3.3 V mode. A copy of the HOLD translator turns LOW into IOSW in the VDDIO domain, so the VDDIO switch is off in the 3.3 V mode, while VDDIO ramps and while VDD is absent, and the VDD switch now holds VREP only until a mode is decided. The first version had one PMOS from VDDIO to VREP, and it saw 2.19 V from drain to source as VDD arrived after VDDIO (power_up_vddio_first, ss_cold, stage extracted); a second PMOS in series with its gate on VMID keeps the middle node a threshold over VMID. Both 1.8 V crossing rows are now met at the five corners, at 52.4-55.7 % (VDD 1.62 V with VDDIO 1.98 V) and 46.3-48.8 % (VDD 1.98 V with VDDIO 1.62 V), while the nominal 1.8 V duty, the 3.3 V figures at tt and both power-up peaks moved by under 5 mV or 0.1 points (top18 at the five corners, top33 at tt, power-up at their worst corners, runs of 2026-12-24, stage extracted).
+
 **Peak device voltage in operation (open).** vpeak33 is judged from RESETn release on, over every device, with the stage extracted. Its history in the sign-off runs of this tree: 2.02-2.50 V over the corners (2.13 V at tt) with the stage first extracted, where the stage's PAD-high sense (ss_cold), the P level shifter's stack race (tt and ff_cold, 2.36 V) and core gates led.
 Attempt 1: the level shifter's MNC as a diode ("Stack collapse under a high latch node", attempt 1). It removed the race, but broke the replica and 1.8 V instances, and was reverted.
 Attempt 2: the stage's PAD-high sense inverter on an lvt PMOS ("Duty with the stage extracted", attempt 1), 2.50 to 2.20 V at ss_cold (top33, extracted).
