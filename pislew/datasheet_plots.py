@@ -76,15 +76,25 @@ def read_model_log(path):
     return table
 
 
-def _figure(width=4.2, height=2.8):
+def _figure(width=4.2, height=2.8, columns=1):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    return plt, plt.subplots(figsize=(width, height))
+    fig, axes = plt.subplots(1, columns, figsize=(width, height))
+    return plt, fig, axes
+
+
+def _save(plt, fig, path, legend_axis, **legend):
+    legend_axis.legend(**legend)
+    for axis in fig.axes:
+        axis.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
 
 
 def plot_spread(spread, path):
-    plt, (fig, axis) = _figure()
+    plt, fig, axis = _figure()
     x = np.arange(len(CORNERS))
     for k, (label, marker, colour) in enumerate((("calibrated", "o", "tab:blue"), ("codes held at tt", "s", "tab:red"))):
         lows = [min(spread[c][2 * k][0], spread[c][2 * k + 1][0]) for c in CORNERS]
@@ -94,11 +104,7 @@ def plot_spread(spread, path):
     axis.axhspan(0.8, 2.4, color="0.92", zorder=0)
     axis.set_xticks(x, CORNERS, fontsize=8)
     axis.set_ylabel("3.3 V edges, V/ns")
-    axis.legend(fontsize=7, loc="upper left")
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    _save(plt, fig, path, axis, fontsize=7, loc="upper left")
 
 
 def read_codes(folder, bench):
@@ -115,7 +121,7 @@ def read_codes(folder, bench):
 
 
 def plot_codes(codes33, codes18, path):
-    plt, (fig, axis) = _figure()
+    plt, fig, axis = _figure()
     x = np.arange(len(CORNERS))
     for codes, mode, style in ((codes33, "3.3 V", "-"), (codes18, "1.8 V", ":")):
         for k, (side, marker) in enumerate((("N", "v"), ("P", "^"))):
@@ -123,17 +129,11 @@ def plot_codes(codes33, codes18, path):
     axis.set_xticks(x, CORNERS, fontsize=8)
     axis.set_ylim(-0.5, 15.5)
     axis.set_ylabel("latched code")
-    axis.legend(fontsize=6, ncol=2)
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    _save(plt, fig, path, axis, fontsize=6, ncol=2)
 
 
 def plot_model(logs, path):
-    plt, (fig, _) = _figure()
-    plt.close(fig)
-    fig, axes = plt.subplots(1, 2, figsize=(8, 3.0))
+    plt, fig, axes = _figure(8, 3.0, columns=2)
     codes = np.arange(16)
     for axis, mode in zip(axes, ("33", "18")):
         for corner in CORNERS:
@@ -146,16 +146,12 @@ def plot_model(logs, path):
             axis.plot(codes, [table[(mode, c)][3] for c in codes], "--", lw=0.8, color=line.get_color())
         axis.set_title(f"{'3.3' if mode == '33' else '1.8'} V mode", fontsize=9)
         axis.set_xlabel("code (both sides)")
-        axis.grid(alpha=0.3)
     axes[0].set_ylabel("V/ns: rise o, fall v; model lines")
-    axes[0].legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    _save(plt, fig, path, axes[0], fontsize=6, ncol=2)
 
 
 def plot_bias(raws, path):
-    plt, (fig, axis) = _figure()
+    plt, fig, axis = _figure()
     for corner in CORNERS:
         _, data = rawfile.read_raw(raws[corner])
         t = data["time"] * 1e6
@@ -164,16 +160,12 @@ def plot_bias(raws, path):
     axis.set_xlabel("us")
     axis.set_ylabel("VMID, V")
     axis.set_xlim(0, 2.5)
-    axis.legend(fontsize=6, ncol=2)
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    _save(plt, fig, path, axis, fontsize=6, ncol=2)
 
 
 def plot_duty(values, path):
-    plt, (fig, axis) = _figure()
-    for row, marker in (("duty33_mc", "o"), ("duty18_mc", "s")):
+    plt, fig, axis = _figure()
+    for row in ("duty33_mc", "duty18_mc"):
         if row not in values:
             raise PlotError(f"no {row} rows")
         samples = {}
@@ -189,11 +181,7 @@ def plot_duty(values, path):
     axis.axhspan(44, 56, color="0.92", zorder=0)
     axis.set_xlabel("mismatch sample, tt")
     axis.set_ylabel("duty cycle, %")
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(path, dpi=80)
-    plt.close(fig)
+    _save(plt, fig, path, axis, fontsize=7)
 
 
 def main(argv=None):
