@@ -96,7 +96,7 @@ def _save(plt, fig, path, legend_axis, **legend):
 def plot_spread(spread, path):
     plt, fig, axis = _figure()
     x = np.arange(len(CORNERS))
-    for k, (label, marker, colour) in enumerate((("calibrated", "o", "tab:blue"), ("codes held at tt", "s", "tab:red"))):
+    for k, (label, colour) in enumerate((("calibrated", "tab:blue"), ("codes held at tt", "tab:red"))):
         lows = [min(spread[c][2 * k][0], spread[c][2 * k + 1][0]) for c in CORNERS]
         highs = [max(spread[c][2 * k][1], spread[c][2 * k + 1][1]) for c in CORNERS]
         offset = -0.1 if k == 0 else 0.1
