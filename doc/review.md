@@ -7,7 +7,7 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 | finding | fix as built | test or run | status |
 |---|---|---|---|
 | R1 cascode overstress on every edge | PB and NB follow PAD's level through followers, dipped and lifted by per-leg coupling pairs | rows vpeak33, vpeak33_schematic, stage_vpeak33 (stage33 prints the peak per device) | open: the stage alone 1.97-2.20 V (extracted); the whole circuit 2.01-2.18 V, where the stage leads only at ss_cold (2.18 V); pending |
-| R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID | rows duty33_cross_low_io and duty33_cross_high_io; `make crossings` | partly: at tt 46.2-49.0 % (low VDDIO) and 54.8-54.9 % (high VDDIO), met; high VDDIO misses at ff_cold (58.4 %) and in the 1.8 V mode at ss_cold (58.8 %); pending |
+| R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID | rows duty33_cross_low_io, duty33_cross_high_io, duty18_cross_low_io, duty18_cross_high_io; `make crossings` | partly: the 1.8 V mode holds 46.3-55.7 % at every corner of both crossings; the 3.3 V mode misses at high VDDIO at ff_cold (58.4 %) and at low VDDIO at ss_hot (43.6 %); pending |
 | R3 duty budget | legs 1:2:4:8, pre-drivers matched, a replica shifter in the N path | rows duty33, duty18 and their mismatch rows | met: 48.1-53.1 % (3.3 V) and 49.6-52.3 % (1.8 V) over the corners, 45.9-52.8 % and 49.3-51.5 % over the mismatch run, extracted |
 | R4 data-gated clamps drive PAD | clamps engaged by PAD's level, off in 1.8 V mode | `benches/quiet_stage.sp`: every leg off while PDAT and NDAT toggle | open: PAD moves 3-1146 mV against 50 mV (414 mV at tt), MN2's and MP2's idle current into a PAD that nothing holds; two attempts recorded; pending |
 | R5 VMID margin | 126 pF split to both rails, class-AB followers from one reference | rows vmid_error33, vmid_ripple_mv | met: error -9 to +22 mV, ripple 26-51 mV |
@@ -16,7 +16,7 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 | R8 calibration error paths | fault below 16 counts or with VREF missing, all legs on a timeout, recalibration on a MODE33 change | rows logic_bench, logic_reset, vref_missing_ready, vref_missing_bits | met |
 | R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: 36 minutes on a clean clone (2,154 s), with the crossing rows at two or three corners and the whole circuit on every core; the runs add up to about 15,000 s of simulation (see the README's run time) |
 | S1 slew and stress judged only on the schematic | the output stage drawn, clean and matched | `signoff/output_stage.toml`; the whole-circuit rows with the stage extracted | met as a run: every whole-circuit row is judged with the stage extracted; its figures are in the README |
-| S2 paths on independent supplies | not changed yet | crossing rows; `make crossings` | partly: N path on VREP, a copy of VDDIO - VMID in the 3.3 V mode; see R2 |
+| S2 paths on independent supplies | the N path's early stages on VREP, VMID in the 3.3 V mode and VDDIO once the 1.8 V mode is decided, both a copy of VDDIO - VMID | crossing rows; `make crossings` | partly: the early stages match within 100 ps at the 3.3 V crossings; the N pre-driver's last stage stays on VDD; see R2 |
 | S3 forward-biased cascode wells | one cascode a side, its well on X (Y) | row well_fwd33 | met: 0.057 V at worst |
 | S4 no skewed corner | sf and fs at both temperatures, VDD 1.62 V | `signoff/schematic.toml` | met: slew 0.859 V/ns at worst, duty 47.9-53.8 % (3.3 V) and 48.9-53.6 % (1.8 V) |
 | S5 MODE33 change during a ramp | READY low until the next RESETn | logic bench case "MODE33 change drops READY" | met |
