@@ -45,8 +45,8 @@ XMML3NB M18L VMHI VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.5
 XMML4P M33L M18L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26                 ; minimum inverter
 XMML4N M33L M18L VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                 ; minimum inverter
 * static translator for the mode: VMID's presence as a current, mirrored into VMID..VDDIO against a weak pull-down
-XMTI MTS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                         ; input on VMID, not M33L: on whenever VMID sits near VDDIO/2, so the 3.3 V side holds while VDD ramps
-XMTC MTD VMID MTS MTS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                       ; cascode, gate VMID: MTS stays under VMID - Vt; isolated p-well on MTS; off in the 1.8 V mode
+XMTI MTS VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26                       ; input on VMID, not M33L: on whenever VMID sits near VDDIO/2, so the 3.3 V side holds while VDD ramps; 4x the l=1 input, so that on a VDDIO ramp it wins by VMID 0.8 V at ss_hot
+XMTC MTD VMID MTS MTS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 nf=1 as=0.244 ad=0.244 ps=2.26 pd=2.26                       ; as wide as the input; cascode, gate VMID: MTS stays under VMID - Vt; isolated p-well on MTS; off in the 1.8 V mode
 XMTD MTD MTD VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                         ; mirror diode, wide so Vsg stays under 1.6 V at ff_cold
 XMTB MTD VDDIO VMID VMID sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 as=0.122 ad=0.122 ps=1.42 pd=1.42                      ; ~5 uA bleed: holds MTD a diode drop under VDDIO while the input is off, else MTC sees VDDIO - MTS
 XMTM MTH MTD VDDIO VDDIO sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58                         ; mirror 1:1

@@ -6,10 +6,22 @@
 .subckt pislew DATA RESETn CLK VREF PAD READY VDD VDDIO VSS
 
 * input buffer for DATA
+* DATA passes once BIAS_OK is high, so PAD is held low until VMID and the mode have settled. The gate
+* is a latch that is transparent only while DATA is low: it opens and closes on a low bit, so the
+* first and last pulses at PAD are whole bits, never a runt that the cascode bias cannot follow.
 XMDP1 data_b DATA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ small first stage, light load on the 200 ohm source
 XMDN1 data_b DATA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half the PMOS for a mid-rail threshold
-XMDP2 data_i data_b VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 $ 3x, drives the non-overlap input
-XMDN2 data_i data_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 $ 3x
+XMGN bias_ok data_b gate_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ latch pass, open while DATA is low
+XMGP bias_ok DATA gate_q VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ latch pass, PMOS half
+XMGIP gate_qb gate_q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ minimum inverter
+XMGIN gate_qb gate_q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ minimum inverter
+XMGKP gate_q gate_qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak keeper, the pass overrides it
+XMGKN gate_q gate_qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak keeper
+XMDP2 data_s gate_qb VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ NOR series pull-up at 2x the old 6 um inverter
+XMDP2B data_i data_b data_s VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ switching input next to the output
+XMDN2 data_i data_b VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 as=1.305 ad=1.305 ps=9.58 pd=9.58 $ 4.5 um against the series pull-up: rise and fall within 15 ps from DATA
+XMDN2B data_i gate_qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ holds data_i low while the gate is shut; static, so small
+Cwgate gate_q VSS 2f $ wire estimate
 
 * clock buffer for the detectors and the logic
 XMCP1 clk_b CLK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ light load on the 200 ohm source

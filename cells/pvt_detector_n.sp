@@ -13,7 +13,7 @@ XMN2 RD VDD NX VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 as=0.145 ad=0.145 p
 XMP3 RD RD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 as=18.56 ad=18.56 ps=132.6 pd=132.6       ; wide input: replica drain near 1 V, as a leg's mid-edge
 XMP4 RAMP RD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58          ; output 1:32, lvt at L=1 for headroom and matching
 XMR RAMP GOB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58         ; holds the ramp at 0 while GO is low
-XMC VDD RAMP VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=8 nf=8 as=13.92 ad=13.92 ps=100.6 pd=100.6   ; ramp capacitor to VDD, about 3 pF: it thins with VDD and |Vtp| and so narrows the spread
+XMC VSS RAMP VSS VSS sky130_fd_pr__nfet_01v8 w=52 l=8 nf=8 as=15.08 ad=15.08 ps=108.6 pd=108.6   ; ramp capacitor to VSS, about 3.5 pF inverted as in the P detector: a PMOS one on VDD thinned with VDD and hid half the legs' VDD dependence from the count
 XMCR VSS VREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=18 nf=4 as=4.64 ad=4.64 ps=34.32 pd=34.32       ; VREF filter: equal kickback on both inputs
 * comparator clocked only while GO is high, cleared while it is low. GO moves just after
 * a rising CLK edge, so the first gated pulse starts late and the last one is cut short;

@@ -15,17 +15,18 @@ module pislew_ctrl #(
     parameter int unsigned SETTLE     = 4,    // cycles for enables to settle
     parameter logic [3:0]  MID_CODE   = 4'd8,
     // Count-to-code maps: code = (count - offset) * gain / 16, saturated.
-    // Fitted from the corner runs by pislew.codemap (the ramp counts of the
-    // whole circuit against the slew tables of the stage). The N offsets sit
-    // two to three counts under that fit (30 -> 28 at 3.3 V, 34 -> 31 at
-    // 1.8 V): one more N code at ss_cold brings the fall in ahead of the
-    // saturated P side, for duty inside 44-56 % there with the stage extracted.
-    parameter int unsigned N33_OFFSET = 28,
+    // The P maps were fitted from the corner runs by pislew.codemap (the ramp
+    // counts of the whole circuit against the slew tables of the stage). The
+    // N maps were refitted by pislew.codemap.fit when the N ramp capacitor
+    // moved to VSS, to give each corner the N code it had before (the old
+    // fit's offsets less two to three counts, for one more N code at ss_cold,
+    // where the P side saturates), with counts from the detector bench.
+    parameter int unsigned N33_OFFSET = 20,
     parameter int unsigned N33_GAIN   = 7,
     parameter int unsigned P33_OFFSET = 34,
     parameter int unsigned P33_GAIN   = 5,
-    parameter int unsigned N18_OFFSET = 31,
-    parameter int unsigned N18_GAIN   = 7,
+    parameter int unsigned N18_OFFSET = 18,
+    parameter int unsigned N18_GAIN   = 5,
     parameter int unsigned P18_OFFSET = 36,
     parameter int unsigned P18_GAIN   = 5
 ) (

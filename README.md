@@ -85,7 +85,7 @@ With the codes held at the typical values (N 10, P 4) the 3.3 V edges span 0.56-
 | ff_cold | 35 | 3 | 36 | 1 |
 | ff_hot | 43 | 7 | 35 | 0 |
 
-The maps were fitted by `python3 -m pislew.codemap` from these counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N offsets were then set two to three counts lower (28 instead of 30 at 3.3 V, 31 instead of 34 at 1.8 V), one N code more at most corners, because at ss_cold the P code saturates at 15 and the fall must come in to hold the duty cycle. The N code follows temperature at the fast corners (3 at ff_cold, 7 at ff_hot).
+The maps were fitted by `python3 -m pislew.codemap` from these counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N offsets were then set two to three counts lower, one N code more at most corners, because at ss_cold the P code saturates at 15 and the fall must come in to hold the duty cycle. The N ramp capacitor later moved from a PMOS capacitor on VDD to an NMOS capacitor on VSS, so that the N count follows VDD as the N legs do, and the N maps were refitted by `pislew.codemap.fit` to give every corner the N code that it had (see `doc/failures.md`, "Duty at the supply crossings", attempt 3). The N code follows temperature at the fast corners (3 at ff_cold, 7 at ff_hot).
 
 ### Supply crossings
 
@@ -127,11 +127,11 @@ Longer runs are make targets outside CI, with their results recorded in `doc/`: 
 
 ## How it works
 
-DATA is buffered and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID, and the P pre-driver runs on VDDIO - VMID. The N request passes an identical shifter and the early stages of the N pre-driver on a rail VREP (`cells/replica_rail.sp`), which is VMID in the 3.3 V mode and so equal to VDDIO - VMID within twice VMID's error, and VDDIO once the VDDIO detector has decided the 1.8 V mode (VDD until a mode is decided). Both paths' delays then follow the same supply at the crossings of VDD and VDDIO. The N pre-driver's last stage stays on VDD, so the N legs' gate level, which the N detector calibrates, does not change. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
+DATA is buffered, held low until BIAS_OK by a latch that opens only during a low bit (so the first pulse at PAD is a whole bit), and split by a transistor break-before-make stage into a P and an N request, with 171-395 ps of dead time over the corners and both supply crossings (`benches/nonoverlap.sp`, schematic). The P request is shifted into the VMID..VDDIO domain by a cross-coupled shifter referenced to VMID, and the P pre-driver runs on VDDIO - VMID. The N request passes an identical shifter and the early stages of the N pre-driver on a rail VREP (`cells/replica_rail.sp`), which is VMID in the 3.3 V mode and so equal to VDDIO - VMID within twice VMID's error, and VDDIO once the VDDIO detector has decided the 1.8 V mode (VDD until a mode is decided). Both paths' delays then follow the same supply at the crossings of VDD and VDDIO. The N pre-driver's last stage stays on VDD, so the N legs' gate level, which the N detector calibrates, does not change. Each pre-driver is a tapered inverter chain whose last stage gates the four compensation legs with their enables.
 
 The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side, all feeding one cascode a side (MP2 on the P side, MN2 on the N side). The P base is 80 um against a unit of 8.4 um (base plus every leg is 2.6 times the base), the N base 20 um against 1.6 um (2.2 times), sized from the delay tables so that the fast corners calibrate near codes 0-6 and the slow ones near 11-15. Every terminal pair must stay at or under 2.0 V at VDDIO = 3.63 V, so the cascode gates are not fixed. PB, MP2's gate, rests at VMID and is driven toward a replica level by a source follower whenever PAD is low; each P leg's own gate edge dips PB further through a pair of kit MIM capacitors in series sized with that leg, so the dip follows the enabled drive. An NMOS from VDDIO holds X up to about VMID - 0.1 V at rest. NB mirrors all of this from the VMID..VDDIO domain while PAD is high. The stage takes its mode from MODE33 through a small static translator into the VMID..VDDIO domain, and the 1.8 V-mode levels (PB at 0, NB at VDDIO) are taken only while MODE33 is low and VMID is near 0 V, so no mode that is still undecided can put VDDIO on MN2's gate. In 1.8 V mode VMID is near 0, the clamps are off and the cascodes are fully on.
 
-Each PVT detector mirrors a replica of one leg's current into a MOS ramp capacitor while GO is high, and a StrongARM comparator (`cells/comparator.sp`) compares the ramp with VREF on each rising CLK edge. The logic counts the cycles from GO to each trip. The comparators are clocked through a NAND gate only while GO is high, and GO low clears their output latches, so once the codes are latched they neither kick VREF nor draw switching current.
+Each PVT detector mirrors a replica of one leg's current into an NMOS ramp capacitor to VSS while GO is high, and a StrongARM comparator (`cells/comparator.sp`) compares the ramp with VREF on each rising CLK edge. The logic counts the cycles from GO to each trip. The comparators are clocked through a NAND gate only while GO is high, and GO low clears their output latches, so once the codes are latched they neither kick VREF nor draw switching current.
 
 The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a class-AB source-follower pair (open loop) and two 63 pF MOS capacitors, one to each rail, so a VDDIO ramp moves VMID by half. MODE33 compares VDDIO with VDD, never with VREF. The 1.8 V mode (VMID under 0.2 V) is taken only once VDDIO has stopped rising, which a comparator of a VDDIO tap against a 100 ns delayed copy tells, and BIAS_OK waits for the same. HOLD, made from VDDIO alone, sits at VDDIO while VDD is absent and forces every P gate high in the P pre-driver.
 

@@ -90,7 +90,7 @@ The drawn output stage (44,864 um2; zero DRC errors in KLayout and Magic and an 
 
 ## Start-up
 
-VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds every P leg off while VDD is absent, and PAD then sources at most 3.0 uA (sign-off run, power-up benches, extracted stage). The VDDIO detector sets MODE33 from VDDIO against VDD, and it raises BIAS_OK once VDDIO has stopped rising. In the bias bench BIAS_OK rose 1.08-1.26 us after the start of a 1 us VDDIO ramp (schematic). RESETn may be released once both supplies are in range. The logic then waits for BIAS_OK, raises GO, counts CLK cycles until each detector trips, maps the counts to codes and raises READY four cycles after the enables are set. READY came 0.87 us after RESETn release at tt and 1.32 us at ss_hot, against a 2 us limit (sign-off run). Until READY, PAD follows DATA on the base legs alone. A ramp that does not trip within 128 cycles takes every leg of that side, a count under 16 or a missing VREF is a calibration fault that takes code 8 and keeps READY low, and a change of MODE33 after calibration drops READY until the next reset.
+VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds every P leg off while VDD is absent, and PAD then sources at most 3.0 uA (sign-off run, power-up benches, extracted stage). The VDDIO detector sets MODE33 from VDDIO against VDD, and it raises BIAS_OK once VDDIO has stopped rising. In the bias bench BIAS_OK rose 1.08-1.26 us after the start of a 1 us VDDIO ramp (schematic). RESETn may be released once both supplies are in range. The logic then waits for BIAS_OK, raises GO, counts CLK cycles until each detector trips, maps the counts to codes and raises READY four cycles after the enables are set. READY came 0.87 us after RESETn release at tt and 1.32 us at ss_hot, against a 2 us limit (sign-off run). PAD is held low until BIAS_OK. DATA's gate then opens during the next low bit, and until READY PAD follows DATA on the base legs alone. A ramp that does not trip within 128 cycles takes every leg of that side, a count under 16 or a missing VREF is a calibration fault that takes code 8 and keeps READY low, and a change of MODE33 after calibration drops READY until the next reset.
 
 ## Area and power
 

@@ -51,6 +51,7 @@ Each entry is a failure met while designing, with its cause and the fix taken. F
 **PAD drifts with every leg off (open).** In the quiet-stage bench (every PG and NG off while PDAT and NDAT toggle) PAD moves 226 mV while high and 413 mV while low over 40 ns, against 50 mV (quiet_stage, tt, extracted). The clamps no longer follow the data, and the charge into VMID is 0.4-1.3 pC a cycle against about 10 pC before. What moves PAD now is the cascodes' idle current. NB rests at NBH, a replica's Vgs at about 0.3 uA/um above VMID, while the Y clamp holds Y at VMID, so MN2 carries about 60 uA from a floating PAD into VMID. PB and the X clamp do the same on the other side at about 100 uA. In operation the enabled base leg supplies this current, so it shows only as quiescent current. Holding PAD with every leg off needs that idle density cut by about ten times, which takes about 80 mV of gate drive from MP2 and MN2 at the start of each edge and must be paid back by the dip and lift couplings, or a Y clamp that conducts only above VMID.
 Attempt 1: the replicas MNBR and MPBR from 120 to 480 um, for a quarter of the idle density. PAD still moved 391 mV at tt and 1192 mV at ff_hot, against 425 and 1156 mV before (quiet_stage, schematic). With ammeters in series with MN2 and MP2 (a scratch copy of the cell, quiet_stage, ff_hot, schematic), MN2 carried 112-133 uA from PAD into Y while PAD was high, with NB 0.40 V above Y, and MP2 16 uA. NBH fell by 70 mV, but NB did not move (2.32 V): the pull-down mirror MND, a copy of MNBR, now took a quarter of the current, so the follower MNF ran at a quarter of its replica's current and its smaller Vgs gave the 70 mV back.
 Attempt 2: MND widened with MNBR (480 um each), so the follower keeps its replica's current. NB then sits 70 mV lower (2.25 V), MN2 carries 72-80 uA and PAD moves 254 mV while high at ff_hot (same scratch run). At ff_hot MN2 runs above threshold with about 1.5 V across it, so each 70 mV of pre-bias buys less than a factor of two; holding PAD within 50 mV needs NB about 0.2 V lower still, which is the pre-bias that starts each fall. Not kept, since the lift coupling would have to be resized against that loss at every corner. The row stays open at 33-1146 mV.
+Attempt 3: both middle-node clamps made one-directional, each with a follower in series gated by its own cascode's gate, so that the Y clamp only lifts Y to about VMID and the X clamp only pulls X down to about VMID, and neither carries the idle current. With PAD high, PAD then moved 2.3 mV at tt and 13.8 mV at ff_hot, against 181 and 405 mV in the same run on the old cell (quiet_stage, schematic). But with nothing sinking MN2's idle current, Y rests 0.29-0.31 V above VMID (2.12 V at ff_hot, over 2.0 V across the off N legs), and the old two-way clamp had also been what absorbed NB's enable kick: stage33 went from 1.94-2.15 V to 2.29-2.42 V at tt, ff_cold and ff_hot, the N switches MN11 worst everywhere (schematic). With PAD low, PAD still moved 275 and 909 mV at tt and ff_hot, because the X floor XMFX feeds MP2 from VDDIO. A 1 um bleed from Y (gate PBL) brought Y to 2.05 V at ff_hot while PAD already moved 47 mV, and the stage stayed at 2.18-2.31 V (tt, ff_hot). Not kept. Holding PAD within 50 mV needs MN2 under about 12 uA, so Y at least about VMID + 0.13 V at ff_hot, and the 2.0 V limit of the N legs at VDDIO 3.63 V allows Y at most about VMID + 0.19 V; no clamp can absorb the enable kick and stay that weak across a 60 mV window. The rest levels of NB and PB set the cascodes' idle current, and the row stays open at 33-1146 mV (extracted).
 
 **Data-timed lift moved PAD with every leg off (review finding R4).** With the base lift taken from NDAT, the bench with every leg off moved PAD by 552 mV while PAD was high (quiet_stage, tt, schematic): each NDAT edge lifted NB and MN2 drained PAD into Y. Fix: the base leg lifts NB from its own gate NG1, so PDAT and NDAT reach no cascode gate; PAD then moves 240 mV (high) and 353 mV (low) over the 40 ns window. What remains is the cascodes' designed idle leakage (about 60 uA into 10 pF) with nothing holding PAD, not the toggling (open, 50 mV limit). The X floor adds to it with PAD low, where PAD now moves 403 mV (high 246 mV, quiet_stage, tt).
 
@@ -298,6 +299,8 @@ The "before" columns come from top33 on the previous cells at tt and from `make 
 
 VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). GX, the well and gate-off level of the VDD switch, floats while VDD and VREP are within a threshold of each other, and VREP's steps kicked it through the switch's well to 1.999 V (XMGN drain to source, ff_hot). Fix: 0.85 pF from GX to VSS. The cell's worst pair is now 1.985 V, the Miller bump of its mode inverter, and duty and slews did not move (top33, ff_hot, schematic).
 
+Attempt 3 (kept): the N detector's ramp capacitor. It was a PMOS capacitor to VDD, chosen because it thins with |Vtp| and so narrows the count spread over process, but it also thins with VDD. In the detector bench at tt the N count moved by only +5 and -5 of 51 for VDD 1.62 and 1.98 V, about 10 %, while the N legs' drive moves by about 18 % with their gate level, so the N code moved by two where four were wanted. The capacitor is now an NMOS capacitor to VSS of the P detector's size (52/8 um), and the count moves by +12 and -7 of 43 (detector bench, tt). At 62 um the count at ss_hot reached 94 and READY came 1.44 us after RESETn, after the top benches' alternating stretch had started, so the capacitor was cut to 52 um (80 counts at ss_hot). The N maps were refitted by `pislew.codemap.fit` on the detector-bench counts of the five corners to give every corner the N code it had before, and the fit (offset 20, gain 7 at 3.3 V; offset 18, gain 5 at 1.8 V) holds those codes for a count one either side, except at ss_cold (15 against 14 at 3.3 V) and in the 1.8 V mode at tt, ss_cold, ff_cold and ff_hot (8, 13, 3 and 6 against 9, 12, 2 and 5). At the crossings the N code now moves from 3 to 9 at ff_cold with high VDDIO (5 before) and from 15 to 14 at ss_hot with low VDDIO. The 3.3 V duty cycle there is 54.7-54.9 % (58.4 % before) and 45.4-46.2 % (43.6 % before), and at ss_hot with high VDDIO, where the N code stays at 15, 55.6-55.8 % (top33 at those points, stage extracted). The input buffer's data gate (see "Peak device voltage through power-up") had moved that last figure from 55.8 to 56.0 %, because its NOR delayed data_i's fall 25 ps more than its rise; its pull-down went from 3 to 4.5 um, which leaves 11-14 ps (ss_hot and tt).
+
 **Duty at the 1.8 V supply crossings.** In the 1.8 V mode VREP was VDD, so the N path's early stages ran on VDD while the P path ran on VDDIO. From DATA to the input of each pre-driver's last stage, the N path took 153 and 318 ps longer than the P path at VDD 1.62 V with VDDIO 1.98 V (tt, ss_cold) and 232 and 400 ps less at VDD 1.98 V with VDDIO 1.62 V, and the duty cycle was 55.6 and 58.9 % and 46.1 and 43.7 % (the raw files of `make crossings` of 2026-12-23, alternating stretch, stage extracted). Fix: once the VDDIO detector has decided the 1.8 V mode (LOW), VREP is VDDIO, which in that mode is VDDIO - VMID just as VMID is in the 3.3 V mode. A copy of the HOLD translator turns LOW into IOSW in the VDDIO domain, so the VDDIO switch is off in the 3.3 V mode, while VDDIO ramps and while VDD is absent, and the VDD switch now holds VREP only until a mode is decided. The first version had one PMOS from VDDIO to VREP, and it saw 2.19 V from drain to source as VDD arrived after VDDIO (power_up_vddio_first, ss_cold, stage extracted); a second PMOS in series with its gate on VMID keeps the middle node a threshold over VMID. Both 1.8 V crossing rows are now met at the five corners, at 52.4-55.7 % (VDD 1.62 V with VDDIO 1.98 V) and 46.3-48.8 % (VDD 1.98 V with VDDIO 1.62 V), while the nominal 1.8 V duty, the 3.3 V figures at tt and both power-up peaks moved by under 5 mV or 0.1 points (top18 at the five corners, top33 at tt, power-up at their worst corners, runs of 2026-12-24, stage extracted).
 
 **Peak device voltage in operation (open).** vpeak33 is judged from RESETn release on, over every device, with the stage extracted. Its history in the sign-off runs of this tree: 2.02-2.50 V over the corners (2.13 V at tt) with the stage first extracted, where the stage's PAD-high sense (ss_cold), the P level shifter's stack race (tt and ff_cold, 2.36 V) and core gates led.
@@ -305,6 +308,11 @@ Attempt 1: the level shifter's MNC as a diode ("Stack collapse under a high latc
 Attempt 2: the stage's PAD-high sense inverter on an lvt PMOS ("Duty with the stage extracted", attempt 1), 2.50 to 2.20 V at ss_cold (top33, extracted).
 Attempt 3: the level shifter's diode cascode with a low-mode pull path and a sensed finish ("Stack collapse", attempt 6), which takes the shifters under 2.0 V at the nominal supplies. With it vpeak33 is 2.01 V at tt and 2.18 V at ss_cold (sign-off run in CI on a clean clone, extracted). The worst devices are then the stage's MN2 at the start of a fall at ss_cold, the detector comparators' XM7 at ff_cold (2.16 V) and the non-overlap NOR at ff_hot (2.09 V).
 Attempt 4: the pre-drivers' devices that hold a disabled leg's gate (0.42 um) were widened to their data devices. Y and NB kick a disabled N gate at every edge, and the weak hold let NG5 fall 0.24 V under VSS at ff_cold (XMP65B 2.22 V drain to bulk, top33 on the schematic). The N pre-driver no longer appears among the worst devices (top33, ff_cold, ff_hot and ss_cold, extracted); vpeak33 is 2.16 V at ff_cold and 2.09 V at ff_hot, from the comparator and the non-overlap stage. What remains is the 20 mV of headroom that VDD 1.98 V leaves a core gate (see "Miller bumps of ordinary gates") and the stage at the slow corners, so the row stays open at 2.01-2.18 V.
+
+**Peak device voltage through power-up (open).** The power-up benches judge every device from time zero in both supply orders, with DATA alternating from the moment VDD is up. Before the attempts below they gave 1.94-2.20 V with VDD first (ss_hot, MN2 as VDDIO ramps) and 2.09-2.55 V with VDDIO first (ss_cold, the stage at 808 ns as VDD arrives, where the first data edges met PB still at VMID), stage extracted.
+Attempt 1 (kept): DATA gated by BIAS_OK in the input buffer, a NAND in place of its first inverter, so that the N base leg holds PAD low until VMID and the mode have settled. With that alone the VDD-first run at ss_hot went from 2.20 to 2.08 V, now MN2's gate-source at 443 ns: with VDDIO at 2.1 V the stage's mode translator still read VMID (1.0 V) as absent, so the high domain took the 1.8 V side and held NB at VDDIO over a Y at 0. The translator's input and cascode went from 0.42/1 and 0.42/0.5 um to 0.84/0.5 um each, four and two times the current. With both changes VDD first gave 1.85-2.20 V and VDDIO first 1.86-2.12 V over the corners (1.85 V at ss_hot and 1.92 V at ss_cold, against 2.20 and 2.55 V; power-up benches at the five corners, stage extracted). The 2.20 V at ff_hot came at 801 ns, because BIAS_OK rose while DATA was high: PAD's first pulse lasted 3.5 ns, and its fall began before NB had been lifted.
+Attempt 2 (kept): the gate became a latch that is transparent only while DATA is low, so that it opens and closes on a low bit and PAD's first pulse is a whole bit. VDD first at ff_hot went from 2.20 to 2.09 V, now the non-overlap stage's core overshoot at VDD 1.98 V (power_up_vdd_first, ff_hot, stage extracted). Over the five corners VDD first then gave 1.85-2.17 V and VDDIO first 1.86-2.13 V (power-up benches, stage extracted). The 2.17 V came with VDD first at ff_cold at 133 ns, before VDDIO had started: the stack node CLS of the stage's Y-clamp NAND sat at -0.19 V, because with PAD low and MODE33 low both its NMOS are off, and the VDD ramp had coupled it under VSS.
+Attempt 3: a minimum NMOS from CLS to VSS, gated by PADLOL, to hold the stack node at 0 whenever PAD is low, which is when it floats; with PAD high its gate is low, so it draws nothing. VDD first at ff_cold went from 2.17 to 2.12 V, the non-overlap stage at 1,230 ns (power_up_vdd_first, ff_cold, stage extracted). But the drawn stage placed the new device away from the sense chain, and PADLOL, the PAD-low sense that starts PB's descent, gained 9 fF of wire (23 to 32 fF, extracted). The rise after a low bit then started later, and the 3.3 V duty cycle with VDD 1.98 V and VDDIO 2.97 V fell from 46.2-48.9 to 43.4-46.5 % at tt and from 45.4-46.2 to 43.9-45.4 % at ss_hot (`make crossings`, stage extracted). Reverted, since the row stays open at tt and the fast corners either way. What remains over 2.0 V: the Y-clamp NAND's stack node with VDD first at ff_cold (2.17 V, before VDDIO starts), and after RESETn release, in operation, the devices that vpeak33 and stage_vpeak33 judge with their own attempts: the stage at code 0 through calibration at tt (MN2 drain-source 2.09 V) and core gates at VDD 1.98 V at the fast corners (2.09-2.13 V). A stack-node keeper for CLS must take its gate from a net that no timing path shares.
 
 **No calibration at ss_cold with VDD 1.62 V and VDDIO 3.63 V.** In an exploratory run at that crossing READY never rose. Not yet traced; it is outside the locked corners but inside the specification's ranges. It no longer happens: with the VREP rail and the mended VDDIO detector READY rises 1.04 us after RESETn at that crossing, with codes N 14 and P 5, no bit missed and 56.8-57.2 % duty (top33, ss_cold, extracted). Which change cured it was not traced.
 
