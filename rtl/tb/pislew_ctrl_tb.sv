@@ -99,8 +99,8 @@ module pislew_ctrl_tb;
     check("P code", en_p == code_of(62, dut.P33_OFFSET, dut.P33_GAIN));
     check("a longer ramp gets more legs", en_p > code_of(52, dut.P33_OFFSET, dut.P33_GAIN));
 
-    // fast silicon: no compensation legs
-    restart(24, 24, 1'b1);
+    // fast silicon, ramps that end under both maps' offsets: no compensation legs
+    restart(dut.N33_OFFSET - 3, dut.N33_OFFSET - 3, 1'b1);
     wait_done(300);
     #1 check("fast corner: codes 0, READY", ready && en_n == 0 && en_p == 0);
 

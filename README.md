@@ -17,59 +17,59 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-23 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-24 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.19 / 1.33 | 0.955 / 0.947 | ss_cold / ss_hot | met |
-| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.875 | sf_cold | met |
-| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.05-1.06 | 0.766 | ss_hot | met |
-| duty, 3.3 V mode | 44-56 % | 48.2-48.6 | 53.1 | ss_cold | met |
-| duty, 1.8 V mode | 44-56 % | 49.7 | 52.3 | ss_cold | met |
-| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 53.2 / 53.6 | sf_cold | met |
-| slew and duty, 3.3 V mode, mismatch run | as above | | 1.063 V/ns, 45.7 % | sample 10 | met |
-| slew and duty, 1.8 V mode, mismatch run | as above | | 0.930 V/ns, 51.4 % | sample 6 | met |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.01 | 2.18 | ss_cold | missed, pending |
-| peak device voltage, mismatch run | at most 2.0 V | | 2.16 (1.95 at best) | sample 10 | missed, pending |
-| RESETn release to READY, 3.3 V / 1.8 V mode | at most 2 us | 0.87 / 0.87 | 1.32 / 1.30 | ss_hot | met |
-| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.90 / 0.91 | samples 2, 3 | met |
-| power, 3.3 V mode | at most 30 mW | 17.7 | | tt only | met |
+| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.957 / 0.947 | ss_cold / ss_hot | met |
+| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.871 | sf_cold | met |
+| slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.01-1.02 | 0.765 | ss_hot | met |
+| duty, 3.3 V mode | 44-56 % | 48.2-48.6 | 52.7 | ss_cold | met |
+| duty, 1.8 V mode | 44-56 % | 50.0 | 52.3 | ss_cold | met |
+| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 46.7 / 51.8 | fs_cold / sf_cold | met |
+| slew and duty, 3.3 V mode, mismatch run | as above | | 1.095 V/ns, 46.9 % | sample 4 | met |
+| slew and duty, 1.8 V mode, mismatch run | as above | | 0.958 V/ns, 49.7-50.7 % | sample 4 | met |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 | 2.18 | ss_cold | missed, pending |
+| peak device voltage, mismatch run | at most 2.0 V | | 2.10 (1.95 at best) | sample 6 | missed, pending |
+| RESETn release to READY, 3.3 V / 1.8 V mode | at most 2 us | 0.84 / 0.82 | 1.29 / 1.27 | ss_hot | met |
+| READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.88 / 0.88 | sample 10 | met |
+| power, 3.3 V mode | at most 30 mW | 17.8 | | tt only | met |
 | bit errors, both modes, every corner | 0 | 0 | 0 | | met |
 | VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.13 | 0 / 0.23 | ss_hot | met |
-| model against transistors, every code (model bench runs of 2026-12-24) | at most 10 % | 1.8 | 7.7 | ss_cold | met |
+| model against transistors, every code | at most 10 % | 2.0 | 8.1 | ss_cold | met |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
-| flow: route violations, setup and hold slack (worst of the slow and fast corner) | 0, at least 0 ns | | 0, 0.692 ns, 0.143 ns | `signoff sim` of the flow bench on 2026-12-24 | met |
+| flow: route violations, setup and hold slack (worst of the slow and fast corner) | 0, at least 0 ns | | 0, 0.621 ns, 0.141 ns | | met |
 | stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.47 | | met (printed, gates nothing) |
 
 Project rows, from the same run:
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.065 | ss_hot | met |
-| duty, VDD 1.98 V with VDDIO 2.97 V, 3.3 V mode | 44-56 % | 45.4-48.2 | 43.6 | ss_hot | missed, pending |
-| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 54.7-54.9 | 58.4 | ff_cold | missed, pending |
-| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 54.1 | 55.7 | ss_cold | met |
-| duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 47.9 | 46.9 | ss_cold | met |
-| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | 2.16 | tt (ss_hot 2.13) | missed, pending |
-| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.11 | 2.12 | ff_cold (2.36 at ss_hot in `make crossings`) | missed, pending |
-| VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
-| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.5 | 21.9 | ss_cold | met |
+| cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.004 | ss_hot | met |
+| duty, VDD 1.98 V with VDDIO 2.97 V, 3.3 V mode | 44-56 % | 46.2-48.9 | 45.4 | ss_hot | met |
+| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 52.9-53.2 | 55.8 | ss_hot | met |
+| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 54.0-54.2 | 55.7 | ss_cold | met |
+| duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 48.3 | 47.7 | ss_hot | met |
+| peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | 2.16 | tt (ss_hot 2.15) | missed, pending |
+| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.08 | 2.39 | ss_hot | missed, pending |
+| VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.078 | ff_hot | met |
+| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.8 | 22.1 | ss_cold | met |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.99 | ff_cold | met |
-| VMID ripple with PAD toggling | at most 60 mV | 37.0 | 51.5 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | 36.8 | 51.4 | ff_cold | met |
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
-| power-up, VDD first: peak device voltage | at most 2.0 V | 2.08 | 2.20 | ss_hot | missed, pending |
-| power-up, VDD first: VMID window | at most 0 V | -0.18 | -0.007 | ff_cold | met |
-| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.12 | 2.55 | ss_cold | missed, pending |
-| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.004 | ff_hot | met |
-| PAD current with VDD absent | at most 10 uA | 1.7 | 3.0 | ff_cold | met |
+| power-up, VDD first: peak device voltage | at most 2.0 V | 2.08 | 2.15 | ff_cold | missed, pending |
+| power-up, VDD first: VMID window | at most 0 V | -0.13 | -0.031 | ff_hot | met |
+| power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.09 | 2.12 | ff_cold | missed, pending |
+| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.007 | ff_hot | met |
+| PAD current with VDD absent | at most 10 uA | 1.8 | 3.1 | ff_cold | met |
 
-The crossing rows are judged at tt and at the worst corner that `make crossings` finds (`doc/crossings.md` has every corner). The peak device voltage is 2.18 V at ss_cold and 2.13 V at ss_hot (the stage's MN2 at the start of a fall), 2.12 V at ff_cold (one of the stage's PB-dip MIM capacitors) and 2.08 V at ff_hot (the non-overlap NOR). Since the detector comparators are clocked only while GO is high, they no longer appear among the worst devices.
+The crossing rows are judged at tt and at the worst corner that `make crossings` finds (`doc/crossings.md` has every corner). The peak device voltage is 2.03 V at tt (the stage's PAD sense pass MSL), 2.18 V at ss_cold and 2.13 V at ss_hot (the stage's MN2 at the start of a fall), 2.12 V at ff_cold (one of the stage's PB-dip MIM capacitors) and 2.09 V at ff_hot (the non-overlap NOR). Since the detector comparators are clocked only while GO is high, they no longer appear among the worst devices.
 
 The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 1.85-2.14 V over the five corners (1.94 V at tt, 2.14 V at ff_cold on a PB-dip MIM capacitor) in that run. The skewed-corner rows are all met.
 
-The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.96-2.20 V on the extracted stage (2.15 V at tt, 2.20 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 3-1146 mV against 50 mV, from MN2's and MP2's idle current into a PAD that nothing holds. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
+The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.96-2.20 V on the extracted stage (2.16 V at tt, 2.20 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 3-1146 mV against 50 mV, from MN2's and MP2's idle current into a PAD that nothing holds. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
 
-With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower bring it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (see `doc/failures.md`, "Duty with the stage extracted").
+With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower brought it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (52.7 % and 52.3 % in this run) (see `doc/failures.md`, "Duty with the stage extracted").
 
 Every failing item is on `signoff/pending` with its figure and cause. The verdict is SIGNOFF OPEN.
 
@@ -79,17 +79,17 @@ With the codes held at the typical values (N 10, P 4) the 3.3 V edges span 0.56-
 
 | corner | N count | N code | P count | P code |
 |---|---|---|---|---|
-| tt | 51 | 10 | 48 | 4 |
-| ss_hot | 82 | 15 | 68 | 11 |
-| ss_cold | 59 | 14 | 84 | 15 |
-| ff_cold | 35 | 3 | 36 | 1 |
-| ff_hot | 43 | 7 | 35 | 0 |
+| tt | 43 | 10 | 48 | 4 |
+| ss_hot | 79 | 15 | 68 | 11 |
+| ss_cold | 60 | 15 | 84 | 15 |
+| ff_cold | 26 | 3 | 36 | 1 |
+| ff_hot | 36 | 7 | 35 | 0 |
 
-The maps were fitted by `python3 -m pislew.codemap` from these counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N offsets were then set two to three counts lower, one N code more at most corners, because at ss_cold the P code saturates at 15 and the fall must come in to hold the duty cycle. The N ramp capacitor later moved from a PMOS capacitor on VDD to an NMOS capacitor on VSS, so that the N count follows VDD as the N legs do, and the N maps were refitted by `pislew.codemap.fit` to give every corner the N code that it had (see `doc/failures.md`, "Duty at the supply crossings", attempt 3). The N code follows temperature at the fast corners (3 at ff_cold, 7 at ff_hot).
+The maps were first fitted by `python3 -m pislew.codemap` from the corner counts and the stage's slew tables (`make tables`, `doc/slew_table.png`), aiming every corner at the slew that the fastest corner reaches at code 0 and the slowest at code 15. The N offsets were then set two to three counts lower, one N code more at most corners, because at ss_cold the P code saturates at 15 and the fall must come in to hold the duty cycle. The N ramp capacitor later moved from a PMOS capacitor on VDD to an NMOS capacitor on VSS, so that the N count follows VDD as the N legs do, and the N maps were refitted by `pislew.codemap.fit` to give every corner the N code that it had, except ss_cold, which now takes 15 instead of 14 (see `doc/failures.md`, "Duty at the supply crossings", attempt 3). The 1.8 V mode's N codes are 8, 15, 13, 3 and 6 in the order of the table. The N code follows temperature at the fast corners (3 at ff_cold, 7 at ff_hot).
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-24 on this tree, 20 runs in 8 minutes on eight cores). Slew and bit errors hold everywhere. The 1.8 V mode now holds its duty cycle at every corner of both crossings (46.3-55.7 %), since its replica rail moves to VDDIO once the mode is decided. The 3.3 V duty cycle misses at high VDDIO only at ff_cold (58.4 %) and at low VDDIO only at ss_hot (43.6 %). The peak device voltage misses at every corner of both crossings (2.06-2.36 V, the worst at ss_hot with high VDDIO). In the 3.3 V mode the two paths match up to the input of each pre-driver's last stage within 100 ps at tt, ss_hot and ff_cold. At low VDDIO the N last stage on VDD 1.98 V then reaches NG1's mid-swing about 0.4 ns ahead of the P last stage on 1.49 V (ss_hot), and at high VDDIO the detectors move their codes the right way but recover only part of the change in drive, so the fall lags the rise by 0.5-0.8 ns at VDDIO/2 (raw files of that run, alternating stretch). The project keeps rows at tt and at each failing duty figure's worst corner, and judges the peak voltage on the same runs.
+`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-24 on this tree, 20 runs in 10 minutes on six cores). Slew, duty cycle and bit errors hold everywhere: the 3.3 V duty cycle is 45.4-55.8 % and the 1.8 V one 47.7-55.7 %, the worst of each at ss_hot (3.3 V, both crossings) and ss_cold (1.8 V, high VDDIO). Two changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.8 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`.
 
 ## Commands
 

@@ -56,7 +56,7 @@ Every figure below names its run and says whether it comes from the model, the s
 | logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.692 / 0.143 ns | flow run of 2026-12-24 |
 | PRBS-7 eye width, 1,016 bits, 3.3 V mode | | 4.98 ns | 4.62-4.98 ns | `make records`, model |
 
-The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the 3.3 V supply crossings the duty cycle also misses at two corners (43.6 % at ss_hot, 58.4 % at ff_cold, `doc/crossings.md`); the 1.8 V crossings hold 46.3-55.7 %. These items stand open in `signoff/pending` with their causes.
+The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle holds 45.4-55.8 % in the 3.3 V mode and 47.7-55.7 % in the 1.8 V mode at every corner (`doc/crossings.md`). These items stand open in `signoff/pending` with their causes.
 
 ## Curves
 
@@ -98,18 +98,17 @@ The output stage is drawn and takes 44,864 um2. The calibration logic, placed an
 
 ## Duty cycle and why there is no corrector
 
-At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-53.1 % over the corners and 45.7 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. In the 1.8 V mode the N path's early stages run on VDDIO, as the P path does, and the duty cycle holds 46.3-55.7 % there. In the 3.3 V mode it misses by up to 2.4 % at two corners (`doc/crossings.md`).
+At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-53.1 % over the corners and 45.7 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, and the N detector's count follows VDD as the N legs do, so the duty cycle holds 45.4-55.8 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner, with 0.2 % left at ss_hot with high VDDIO (`doc/crossings.md`).
 
 ## The model
 
 `model/pislew_pad.va`, compiled by OpenVAF, drives PAD as a current from VDDIO while DATA is high and into VSS while it is low. Each side's current is its base current plus one unit for each enabled unit of the binary legs, shaped by the stage's output characteristic, tanh(V/Vk)(1 + lambda V). The drive turns on through a chain of six lags for the pre-driver's delay and two for its edge. The model bench (`pislew/model_bench.py`, row model_slew) takes every parameter from runs at the corner in hand: the pre-driver's delay and edge from the leg gates, Vk and lambda from a DC sweep of PAD, and the base and unit currents from the slews at codes 0 and 15. It then compares rise and fall at every code of both sides in both modes. The largest difference was 1.8 % at tt and 7.7 % at ss_hot and ss_cold, where the base leg alone is slower than the legs' steps predict (model bench runs of 2026-12-24, extracted stage). The model has one lag chain for both sides, so its duty cycle shows only the stage's own asymmetry, not the pre-drivers' or the level shifter's. Its lag chain matches the pre-driver's delay from its input to the leg gates within 21 ps.
 
-In the PRBS-7 records (`doc/records.md`) the eye is 2.93-3.61 V high and 4.62-4.98 ns wide, no bit is missed, and isolated bits keep a duty cycle of 49.7-53.8 %.
+In the PRBS-7 records (`doc/records.md`) the eye is 2.93-3.61 V high and 4.62-5.00 ns wide, no bit is missed, and isolated bits keep a duty cycle of 50.0-53.8 %.
 
 ## What is not verified
 
 - The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.36 V) and through power-up (up to 2.55 V, VDDIO first). Long-term reliability at these levels is not assessed.
-- In the 3.3 V mode the duty cycle misses at the low-VDDIO crossing at ss_hot (43.6 %) and at the high-VDDIO crossing at ff_cold (58.4 %).
 - With every leg off, PAD drifts by up to 1.15 V over 40 ns because nothing holds it (quiet-stage bench, extracted).
 - Only the output stage is drawn. Every other block is simulated from its schematic with estimated wire loads.
 - Noise is not simulated, and the comparator offsets are untrimmed and judged only through the ten mismatch samples.

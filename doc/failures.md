@@ -155,6 +155,8 @@ Open: if the input flips the latch during the VDD ramp, the weak input device pu
 
 **A pattern started by READY (not kept).** To cut the idle clocking between READY and the fixed pattern start at 1.65 us, DATA was sent by a bus-master model in d_cosim that waited 100 ns after READY, and the run stopped once the pattern was out. ngspice 45 crashed (segmentation fault) at the start of the transient with two d_cosim instances in one deck, whether both were Verilator libraries, the same library twice, or one Icarus and one Verilator, so the bus master could not sit beside the calibration logic. The gain would have been small anyway. A top33 run at tt, stopped at READY (1.27 us), at the pattern start and at the end, took 100 s, 109 s and 170 s (three hand runs side by side, stage extracted): the idle 0.38 us costs 9 s, while the 0.26 us pattern costs 62 s. The fixed start stays, and the run time is set by the data edges and the calibration.
 
+**Logic bench case tied to an old map.** The case "fast corner: codes 0" fed ramps of 24 cycles, which the old N map (offset 28) took to code 0 and the refitted one (offset 20) takes to code 3, as it should, since ff_cold now counts 26. The case failed in the sign-off run of 2026-12-24 and, with it, the planted timeout fault could not be judged. The case now feeds ramps that end three cycles under the N map's offset, under both maps' offsets, and still fails with the timeout fault applied.
+
 ## Comparator and PVT detectors
 
 **Kickback into VREF.** The first decision was 20 mV wrong because the input pair's gate coupling disturbed VREF's 1 kohm source, which had no capacitance on it. Fix: a MOS filter capacitor on VREF inside each detector, matched to the ramp node.
@@ -236,6 +238,8 @@ The second was M, which ran up to 56 mV above VDDIO/2 as the class-AB bias set u
 No device of the detector now exceeds 2.0 V in the 3.3 V mode where it stayed under 2.0 V before (bias33 at the five corners with VDD first and VDDIO first, method=gear, schematic). XMLP3 reaches 2.056 V at ff_cold, against 2.049 V before, as VDD comes up.
 
 **VMID slow to fall in the 1.8 V mode.** At fs_cold VMID came back up to 0.35 V after LOW rose and settled 0.93 us after the VDDIO ramp (bias18, fs_cold, schematic), close to the 1 us of bias_start18. Cause: XMSN1 had its gate on M, 0.73 V there, so it discharged VN and XMNO's gate only slowly against XMBN. Fix: its gate on GH, which is VDD in the 1.8 V mode and M in the 3.3 V mode. bias_start18 is now 0.06-0.23 us over the five corners, against 0.13-0.60 us before (bias18, schematic), and at most 0.17 us at sf and fs.
+
+**Quiescent current over 1 mA at ff_cold.** The IOSW translator, a copy of the HOLD translator, brought its 1 Mohm bleeder along, and the current it draws through the stack, mirrored twice into WB, took the detector from under 1 mA to 1.0005 mA at ff_cold (bias33, sign-off run of 2026-12-24, schematic). HOLD needs its bleeder, because it must hold its state while VDD is absent, but IOSW only has to rest at VDDIO while LOW is low, which WB resting on VMID gives. Fix: the bleeder removed; 0.993 mA at ff_cold (bias33, schematic), and the 1.8 V mode and the VDDIO-first power-up at ss_cold are as before.
 
 ## VREF monitor
 
