@@ -152,7 +152,8 @@ XMHI2 HOLD HB VMID VMID sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 
 * IOSW: LOW as a current into the VDDIO domain, a copy of the HOLD translator. It sits at VDDIO
 * unless the 1.8 V mode is decided, so the replica rail's VDDIO switch is off in the 3.3 V
 * mode, while VDDIO ramps and while VDD is absent
-XMWQ WL LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; as XMHQ, with no bleeder: WB rests on VMID while LOW is low
+XMWQ WL LOW VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42   ; as XMHQ
+XRWL WL VSS VSS sky130_fd_pr__res_high_po_0p35 l=2670        ; 3 Mohm bleeder: without it WL floated to 2.2 V over XMWQ; at 1 Mohm its current, mirrored into WB, took the detector over 1 mA at ff_cold
 XMWC WM GH WL WL sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58              ; as XMHC
 XMWP WM VP WP WP sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; as XMHP
 XMWN WP GH WM WM sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58             ; as XMHN, the path that carries it in the 1.8 V mode

@@ -144,9 +144,9 @@ The figure (and `doc/top18_tt.png`) shows the whole circuit at tt, drawn by `pyt
 
 ## Model, long records and planted faults
 
-`model/pislew_pad.va` (compiled by OpenVAF in `make model`) drives PAD as a current that the enabled legs set, through a lag chain for the pre-driver and the stage's output characteristic. The command bench `model` (`pislew/model_bench.py`) runs at every corner of the sign-off. It sweeps the stage, extracted and behind its pre-drivers, through every code of both sides in both modes in one run per mode (`pislew/tables.py`, `sweep_deck`), takes the model's parameters from that run and a DC sweep of PAD, and prints the largest slew difference over the 64 edges. In the model bench runs that `make records` made on 2026-12-24 it was 1.8 % at tt and 1.1-7.7 % over the corners, and a corner takes 40-120 s on two threads. `make records` then carries a 1,016-bit PRBS-7 stream through the model at each corner's calibrated codes (`doc/records.md`, `doc/records_eye.png`): no bit is missed, and the eye is at least 4.62 ns wide.
+`model/pislew_pad.va` (compiled by OpenVAF in `make model`) drives PAD as a current that the enabled legs set, through a lag chain for the pre-driver and the stage's output characteristic. The command bench `model` (`pislew/model_bench.py`) runs at every corner of the sign-off. It sweeps the stage, extracted and behind its pre-drivers, through every code of both sides in both modes in one run per mode (`pislew/tables.py`, `sweep_deck`), takes the model's parameters from that run and a DC sweep of PAD, and prints the largest slew difference over the 64 edges. In the sign-off run it was 2.0 % at tt and 1.1-8.1 % over the corners, and a corner takes 40-120 s on two threads. `make records` then carries a 1,016-bit PRBS-7 stream through the model at each corner's calibrated codes (`doc/records.md`, `doc/records_eye.png`): no bit is missed, and the eye is at least 4.62 ns wide.
 
-The calibration logic goes through the stock OpenROAD flow by one script, `flow/run.sh` (`make flow`): Yosys with `read_slang`, then sky130hd at 100 MHz with the slow corner at ss_n40C_1v60 and the fast at ff_n40C_1v95, a 5 % derate and hold and setup margins. The command bench `flow` prints the route violations and the worst setup and hold slack of the two corners from the flow's own reports (`pislew/flow_report.py`, with `flow/corner_slack.tcl` adding each corner's worst slack to the final report). In the run of 2026-12-24 routing was clean, the setup slack was 0.692 ns (slow corner) and the hold slack 0.143 ns (fast corner), with 715 cells (572 of logic, 60 of them flip-flops) in 5,913 um2 on a 118 x 118 um die, in about 2.5 minutes on two cores. The kit's libraries stop at 100 C and at 1.60 V and 1.95 V, so the logic is not timed at 125 C or at VDD 1.98 V.
+The calibration logic goes through the stock OpenROAD flow by one script, `flow/run.sh` (`make flow`): Yosys with `read_slang`, then sky130hd at 100 MHz with the slow corner at ss_n40C_1v60 and the fast at ff_n40C_1v95, a 5 % derate and hold and setup margins. The command bench `flow` prints the route violations and the worst setup and hold slack of the two corners from the flow's own reports (`pislew/flow_report.py`, with `flow/corner_slack.tcl` adding each corner's worst slack to the final report). In the sign-off run routing was clean, the setup slack was 0.621 ns (slow corner) and the hold slack 0.141 ns (fast corner). The flow run of 2026-12-24, before the N maps were refitted, placed 715 cells (572 of logic, 60 of them flip-flops) in 5,913 um2 on a 118 x 118 um die in about 2.5 minutes on two cores. The kit's libraries stop at 100 C and at 1.60 V and 1.95 V, so the logic is not timed at 125 C or at VDD 1.98 V.
 
 Three planted faults sit beside the layout fault, each a patch under `tests/faults/` that signoff applies to a copy: the N pre-driver's 1x and 8x leg enables crossed (`model_slew` reads 45-51 %), the lower resistor of the VDDIO/2 reference drawn 12 um instead of 15 um (`vmid_error33` reads -118 to -170 mV, and BIAS_OK never rises at ff_hot), and a timed-out N ramp taking code 0 instead of every leg (`logic_bench` counts one failure). Those figures come from `signoff run signoff/pislew.toml --only faults` on this tree.
 

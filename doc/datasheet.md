@@ -33,28 +33,28 @@ The slew is taken at the load capacitor between 20 and 80 % of the settled swing
 
 ## Results
 
-Every figure below names its run and says whether it comes from the model, the schematic or an extracted layout. "Sign-off run" is the run that `.ci/run` made on a clean clone on 2026-12-23 (`signoff run` on the three configurations), in which the output stage is extracted from its layout (capacitance only) and every other block is simulated from its schematic with wire estimates. Ranges are over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless marked.
+Every figure below names its run and says whether it comes from the model, the schematic or an extracted layout. "Sign-off run" is the run that `.ci/run` made on a clean clone on 2026-12-24 (`signoff run` on the three configurations), in which the output stage is extracted from its layout (capacitance only) and every other block is simulated from its schematic with wire estimates. Ranges are over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless marked.
 
 | quantity | limit | typical (tt) | range | source |
 |---|---|---|---|---|
 | slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.947-1.39 | sign-off run, extracted stage |
-| slew, 3.3 V mode, sf and fs corners | 0.8-2.4 V/ns | | from 0.875 | sign-off run, schematic |
-| slew, 1.8 V mode | 0.5-1.5 V/ns | 1.03-1.06 | 0.765-1.13 | sign-off run, extracted stage |
+| slew, 3.3 V mode, sf and fs corners | 0.8-2.4 V/ns | | from 0.871 | sign-off run, schematic |
+| slew, 1.8 V mode | 0.5-1.5 V/ns | 1.01-1.04 | 0.765-1.19 | sign-off run, extracted stage |
 | fastest over slowest 3.3 V edge, calibrated | at most 2.0 (stretch) | | 1.47 | sign-off run, extracted stage |
 | same, codes held at tt (uncompensated) | | | 3.59 | `make spread`, schematic |
-| duty cycle, 3.3 V / 1.8 V mode | 44-56 % | 48.2-48.6 / 49.7 | 48.2-53.1 / 49.7-52.3 | sign-off run, extracted stage |
-| duty cycle over the mismatch run (10 samples a mode, tt), 3.3 V / 1.8 V mode | 44-56 % | | 45.7-50.9 / 48.9-51.4 | sign-off run, extracted stage |
-| RESETn release to READY | at most 2 us | 0.87 us | 0.62-1.32 us | sign-off run, extracted stage |
-| power, 3.3 V mode, 200 Mb/s, 10 pF | at most 30 mW | 17.7 mW | tt only | sign-off run, extracted stage |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.01 V | 2.01-2.18 V (missed) | sign-off run, extracted stage |
+| duty cycle, 3.3 V / 1.8 V mode | 44-56 % | 48.2-48.6 / 50.0 | 48.2-52.7 / 50.0-52.3 | sign-off run, extracted stage |
+| duty cycle over the mismatch run (10 samples a mode, tt), 3.3 V / 1.8 V mode | 44-56 % | | 46.9-50.4 / 49.7-50.7 | sign-off run, extracted stage |
+| RESETn release to READY, 3.3 V mode | at most 2 us | 0.84 us | 0.62-1.29 us | sign-off run, extracted stage |
+| power, 3.3 V mode, 200 Mb/s, 10 pF | at most 30 mW | 17.8 mW | tt only | sign-off run, extracted stage |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 V | 2.03-2.18 V (missed) | sign-off run, extracted stage |
 | peak device voltage, 3.3 V mode | at most 2.0 V | 1.94 V | 1.85-2.14 V (missed) | sign-off run, schematic |
 | VMID - VDDIO/2, 0.5 mA load | within 30 mV | 8.5 mV | -9.0 to 21.9 mV | `make datasheet` bias runs, schematic |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 mA | 0.46-0.99 mA | `make datasheet` bias runs, schematic |
-| VMID ripple with PAD toggling | at most 60 mV | 37.0 mV | up to 51.5 mV | sign-off run, extracted stage |
-| model slew against transistors, every code | at most 10 % | 1.8 % | 1.1-7.7 % | model bench runs of 2026-12-24, extracted stage |
+| VMID ripple with PAD toggling | at most 60 mV | 36.8 mV | up to 51.4 mV | sign-off run, extracted stage |
+| model slew against transistors, every code | at most 10 % | 2.0 % | 1.1-8.1 % | sign-off run (model bench), extracted stage |
 | bit errors, every corner and both modes | 0 | 0 | 0 | sign-off run, extracted stage |
-| logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.692 / 0.143 ns | flow run of 2026-12-24 |
-| PRBS-7 eye width, 1,016 bits, 3.3 V mode | | 4.98 ns | 4.62-4.98 ns | `make records`, model |
+| logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.621 / 0.141 ns | sign-off run (flow bench) |
+| PRBS-7 eye width, 1,016 bits, 3.3 V mode | | 5.00 ns | 4.62-5.00 ns | `make records` of 2026-12-24, model |
 
 The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle holds 45.4-55.8 % in the 3.3 V mode and 47.7-55.7 % in the 1.8 V mode at every corner (`doc/crossings.md`). These items stand open in `signoff/pending` with their causes.
 
@@ -94,7 +94,7 @@ VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds ev
 
 ## Area and power
 
-The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,913 um2 of cells on a 118 x 118 um block, with no routing violation and 0.692 ns of setup and 0.143 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (flow run of 2026-12-24). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.7 mW (sign-off run). The VDDIO detector draws 0.46-0.99 mA from VDDIO at rest.
+The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,913 um2 of cells on a 118 x 118 um block, with no routing violation and 0.621 ns of setup and 0.141 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (sign-off run, flow bench; the area is from the flow run of 2026-12-24 before the N maps were refitted). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.8 mW (sign-off run). The VDDIO detector draws 0.46-0.99 mA from VDDIO at rest.
 
 ## Duty cycle and why there is no corrector
 
@@ -102,13 +102,13 @@ At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and 
 
 ## The model
 
-`model/pislew_pad.va`, compiled by OpenVAF, drives PAD as a current from VDDIO while DATA is high and into VSS while it is low. Each side's current is its base current plus one unit for each enabled unit of the binary legs, shaped by the stage's output characteristic, tanh(V/Vk)(1 + lambda V). The drive turns on through a chain of six lags for the pre-driver's delay and two for its edge. The model bench (`pislew/model_bench.py`, row model_slew) takes every parameter from runs at the corner in hand: the pre-driver's delay and edge from the leg gates, Vk and lambda from a DC sweep of PAD, and the base and unit currents from the slews at codes 0 and 15. It then compares rise and fall at every code of both sides in both modes. The largest difference was 1.8 % at tt and 7.7 % at ss_hot and ss_cold, where the base leg alone is slower than the legs' steps predict (model bench runs of 2026-12-24, extracted stage). The model has one lag chain for both sides, so its duty cycle shows only the stage's own asymmetry, not the pre-drivers' or the level shifter's. Its lag chain matches the pre-driver's delay from its input to the leg gates within 21 ps.
+`model/pislew_pad.va`, compiled by OpenVAF, drives PAD as a current from VDDIO while DATA is high and into VSS while it is low. Each side's current is its base current plus one unit for each enabled unit of the binary legs, shaped by the stage's output characteristic, tanh(V/Vk)(1 + lambda V). The drive turns on through a chain of six lags for the pre-driver's delay and two for its edge. The model bench (`pislew/model_bench.py`, row model_slew) takes every parameter from runs at the corner in hand: the pre-driver's delay and edge from the leg gates, Vk and lambda from a DC sweep of PAD, and the base and unit currents from the slews at codes 0 and 15. It then compares rise and fall at every code of both sides in both modes. The largest difference was 2.0 % at tt, 7.8 % at ss_hot and 8.1 % at ss_cold, where the base leg alone is slower than the legs' steps predict (sign-off run, extracted stage). The model has one lag chain for both sides, so its duty cycle shows only the stage's own asymmetry, not the pre-drivers' or the level shifter's. Its lag chain matches the pre-driver's delay from its input to the leg gates within 21 ps.
 
 In the PRBS-7 records (`doc/records.md`) the eye is 2.93-3.61 V high and 4.62-5.00 ns wide, no bit is missed, and isolated bits keep a duty cycle of 50.0-53.8 %.
 
 ## What is not verified
 
-- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.36 V) and through power-up (up to 2.55 V, VDDIO first). Long-term reliability at these levels is not assessed.
+- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.39 V) and through power-up (up to 2.15 V, VDD first). Long-term reliability at these levels is not assessed.
 - With every leg off, PAD drifts by up to 1.15 V over 40 ns because nothing holds it (quiet-stage bench, extracted).
 - Only the output stage is drawn. Every other block is simulated from its schematic with estimated wire loads.
 - Noise is not simulated, and the comparator offsets are untrimmed and judged only through the ten mismatch samples.

@@ -239,7 +239,7 @@ No device of the detector now exceeds 2.0 V in the 3.3 V mode where it stayed un
 
 **VMID slow to fall in the 1.8 V mode.** At fs_cold VMID came back up to 0.35 V after LOW rose and settled 0.93 us after the VDDIO ramp (bias18, fs_cold, schematic), close to the 1 us of bias_start18. Cause: XMSN1 had its gate on M, 0.73 V there, so it discharged VN and XMNO's gate only slowly against XMBN. Fix: its gate on GH, which is VDD in the 1.8 V mode and M in the 3.3 V mode. bias_start18 is now 0.06-0.23 us over the five corners, against 0.13-0.60 us before (bias18, schematic), and at most 0.17 us at sf and fs.
 
-**Quiescent current over 1 mA at ff_cold.** The IOSW translator, a copy of the HOLD translator, brought its 1 Mohm bleeder along, and the current it draws through the stack, mirrored twice into WB, took the detector from under 1 mA to 1.0005 mA at ff_cold (bias33, sign-off run of 2026-12-24, schematic). HOLD needs its bleeder, because it must hold its state while VDD is absent, but IOSW only has to rest at VDDIO while LOW is low, which WB resting on VMID gives. Fix: the bleeder removed; 0.993 mA at ff_cold (bias33, schematic), and the 1.8 V mode and the VDDIO-first power-up at ss_cold are as before.
+**Quiescent current over 1 mA at ff_cold.** The IOSW translator, a copy of the HOLD translator, brought its 1 Mohm bleeder along, and the current it draws through the stack, mirrored twice into WB, took the detector from under 1 mA to 1.0005 mA at ff_cold (bias33, sign-off run of 2026-12-24, schematic). Removing the bleeder gave 0.993 mA, but the sign-off run that followed showed why it is there: with nothing defining it, WL floated up to the cascode's gate level and put 2.16 V across XMWQ at ff_cold in top33 and 2.21 V in the VDD-first power-up (sign-off run of 2026-12-24, schematic blocks). Fix: the bleeder back at 3 Mohm (l=2670 um), a third of its current.
 
 ## VREF monitor
 
@@ -303,7 +303,7 @@ The "before" columns come from top33 on the previous cells at tt and from `make 
 
 VREP is not quiet. The replica shifter's precharge pushes charge from VDD into its latch on VREP when VDD is the higher rail, and VREP swings from 1.73 to 1.82 V around VMID's 1.76 V at ff_hot (top33, schematic). GX, the well and gate-off level of the VDD switch, floats while VDD and VREP are within a threshold of each other, and VREP's steps kicked it through the switch's well to 1.999 V (XMGN drain to source, ff_hot). Fix: 0.85 pF from GX to VSS. The cell's worst pair is now 1.985 V, the Miller bump of its mode inverter, and duty and slews did not move (top33, ff_hot, schematic).
 
-Attempt 3 (kept): the N detector's ramp capacitor. It was a PMOS capacitor to VDD, chosen because it thins with |Vtp| and so narrows the count spread over process, but it also thins with VDD. In the detector bench at tt the N count moved by only +5 and -5 of 51 for VDD 1.62 and 1.98 V, about 10 %, while the N legs' drive moves by about 18 % with their gate level, so the N code moved by two where four were wanted. The capacitor is now an NMOS capacitor to VSS of the P detector's size (52/8 um), and the count moves by +12 and -7 of 43 (detector bench, tt). At 62 um the count at ss_hot reached 94 and READY came 1.44 us after RESETn, after the top benches' alternating stretch had started, so the capacitor was cut to 52 um (80 counts at ss_hot). The N maps were refitted by `pislew.codemap.fit` on the detector-bench counts of the five corners to give every corner the N code it had before, and the fit (offset 20, gain 7 at 3.3 V; offset 18, gain 5 at 1.8 V) holds those codes for a count one either side, except at ss_cold (15 against 14 at 3.3 V) and in the 1.8 V mode at tt, ss_cold, ff_cold and ff_hot (8, 13, 3 and 6 against 9, 12, 2 and 5). At the crossings the N code now moves from 3 to 9 at ff_cold with high VDDIO (5 before) and from 15 to 14 at ss_hot with low VDDIO. The 3.3 V duty cycle there is 54.7-54.9 % (58.4 % before) and 45.4-46.2 % (43.6 % before), and at ss_hot with high VDDIO, where the N code stays at 15, 55.6-55.8 % (top33 at those points, stage extracted). The input buffer's data gate (see "Peak device voltage through power-up") had moved that last figure from 55.8 to 56.0 %, because its NOR delayed data_i's fall 25 ps more than its rise; its pull-down went from 3 to 4.5 um, which leaves 11-14 ps (ss_hot and tt).
+Attempt 3 (kept): the N detector's ramp capacitor. It was a PMOS capacitor to VDD, chosen because it thins with |Vtp| and so narrows the count spread over process, but it also thins with VDD. In the detector bench at tt the N count moved by only +5 and -5 of 51 for VDD 1.62 and 1.98 V, about 10 %, while the N legs' drive moves by about 18 % with their gate level, so the N code moved by two where four were wanted. The capacitor is now an NMOS capacitor to VSS of the P detector's size (52/8 um), and the count moves by +12 and -7 of 43 (detector bench, tt). At 62 um the count at ss_hot reached 94 and READY came 1.44 us after RESETn, after the top benches' alternating stretch had started, so the capacitor was cut to 52 um (80 counts at ss_hot). The N maps were refitted by `pislew.codemap.fit` on the detector-bench counts of the five corners to give every corner the N code it had before, and the fit (offset 20, gain 7 at 3.3 V; offset 18, gain 5 at 1.8 V) holds those codes for a count one either side, except at ss_cold (15 against 14 at 3.3 V) and in the 1.8 V mode at tt, ss_cold, ff_cold and ff_hot (8, 13, 3 and 6 against 9, 12, 2 and 5). At ff_cold with high VDDIO the N code is now 9 (5 before, 3 at the nominal supplies), and at ss_hot with low VDDIO 14 (15 before). The 3.3 V duty cycle there is 54.7-54.9 % (58.4 % before) and 45.4-46.2 % (43.6 % before), and at ss_hot with high VDDIO, where the N code stays at 15, 55.6-55.8 % (top33 at those points, stage extracted). The input buffer's data gate (see "Peak device voltage through power-up") had moved that last figure from 55.8 to 56.0 %, because its NOR delayed data_i's fall 25 ps more than its rise; its pull-down went from 3 to 4.5 um, which leaves 11-14 ps (ss_hot and tt).
 
 **Duty at the 1.8 V supply crossings.** In the 1.8 V mode VREP was VDD, so the N path's early stages ran on VDD while the P path ran on VDDIO. From DATA to the input of each pre-driver's last stage, the N path took 153 and 318 ps longer than the P path at VDD 1.62 V with VDDIO 1.98 V (tt, ss_cold) and 232 and 400 ps less at VDD 1.98 V with VDDIO 1.62 V, and the duty cycle was 55.6 and 58.9 % and 46.1 and 43.7 % (the raw files of `make crossings` of 2026-12-23, alternating stretch, stage extracted). Fix: once the VDDIO detector has decided the 1.8 V mode (LOW), VREP is VDDIO, which in that mode is VDDIO - VMID just as VMID is in the 3.3 V mode. A copy of the HOLD translator turns LOW into IOSW in the VDDIO domain, so the VDDIO switch is off in the 3.3 V mode, while VDDIO ramps and while VDD is absent, and the VDD switch now holds VREP only until a mode is decided. The first version had one PMOS from VDDIO to VREP, and it saw 2.19 V from drain to source as VDD arrived after VDDIO (power_up_vddio_first, ss_cold, stage extracted); a second PMOS in series with its gate on VMID keeps the middle node a threshold over VMID. Both 1.8 V crossing rows are now met at the five corners, at 52.4-55.7 % (VDD 1.62 V with VDDIO 1.98 V) and 46.3-48.8 % (VDD 1.98 V with VDDIO 1.62 V), while the nominal 1.8 V duty, the 3.3 V figures at tt and both power-up peaks moved by under 5 mV or 0.1 points (top18 at the five corners, top33 at tt, power-up at their worst corners, runs of 2026-12-24, stage extracted).
 
