@@ -22,12 +22,12 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
 | slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.957 / 0.947 | ss_cold / ss_hot | met |
-| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.871 | sf_cold | met |
+| slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.870 | sf_cold | met |
 | slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.01-1.02 | 0.765 | ss_hot | met |
 | duty, 3.3 V mode | 44-56 % | 48.2-48.6 | 52.7 | ss_cold | met |
 | duty, 1.8 V mode | 44-56 % | 50.0 | 52.3 | ss_cold | met |
 | duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 46.7 / 51.8 | fs_cold / sf_cold | met |
-| slew and duty, 3.3 V mode, mismatch run | as above | | 1.095 V/ns, 46.9 % | sample 4 | met |
+| slew and duty, 3.3 V mode, mismatch run | as above | | 1.096 V/ns, 46.9 % | sample 4 | met |
 | slew and duty, 1.8 V mode, mismatch run | as above | | 0.958 V/ns, 49.7-50.7 % | sample 4 | met |
 | peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 | 2.18 | ss_cold | missed, pending |
 | peak device voltage, mismatch run | at most 2.0 V | | 2.10 (1.95 at best) | sample 6 | missed, pending |
@@ -47,20 +47,20 @@ Project rows, from the same run:
 |---|---|---|---|---|---|
 | cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.004 | ss_hot | met |
 | duty, VDD 1.98 V with VDDIO 2.97 V, 3.3 V mode | 44-56 % | 46.2-48.9 | 45.4 | ss_hot | met |
-| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 52.9-53.2 | 55.8 | ss_hot | met |
-| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 54.0-54.2 | 55.7 | ss_cold | met |
+| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 52.9-53.1 | 55.7 | ss_hot | met |
+| duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 54.1-54.2 | 55.7 | ss_cold | met |
 | duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 48.3 | 47.7 | ss_hot | met |
 | peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | 2.16 | tt (ss_hot 2.15) | missed, pending |
-| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.08 | 2.39 | ss_hot | missed, pending |
-| VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.078 | ff_hot | met |
-| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.8 | 22.1 | ss_cold | met |
-| VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.99 | ff_cold | met |
-| VMID ripple with PAD toggling | at most 60 mV | 36.8 | 51.4 | ff_cold | met |
+| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.08 | 2.40 | ss_hot | missed, pending |
+| VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
+| VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.7 | 22.0 | ss_cold | met |
+| VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.997 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | 36.8 | 51.3 | ff_cold | met |
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
 | power-up, VDD first: peak device voltage | at most 2.0 V | 2.08 | 2.15 | ff_cold | missed, pending |
-| power-up, VDD first: VMID window | at most 0 V | -0.13 | -0.031 | ff_hot | met |
+| power-up, VDD first: VMID window | at most 0 V | -0.13 | -0.028 | ff_hot | met |
 | power-up, VDDIO first: peak device voltage | at most 2.0 V | 2.09 | 2.12 | ff_cold | missed, pending |
-| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.007 | ff_hot | met |
+| power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.005 | ff_hot | met |
 | PAD current with VDD absent | at most 10 uA | 1.8 | 3.1 | ff_cold | met |
 
 The crossing rows are judged at tt and at the worst corner that `make crossings` finds (`doc/crossings.md` has every corner). The peak device voltage is 2.03 V at tt (the stage's PAD sense pass MSL), 2.18 V at ss_cold and 2.13 V at ss_hot (the stage's MN2 at the start of a fall), 2.12 V at ff_cold (one of the stage's PB-dip MIM capacitors) and 2.09 V at ff_hot (the non-overlap NOR). Since the detector comparators are clocked only while GO is high, they no longer appear among the worst devices.
@@ -89,7 +89,7 @@ The maps were first fitted by `python3 -m pislew.codemap` from the corner counts
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-24 on this tree, 20 runs in 10 minutes on six cores). Slew, duty cycle and bit errors hold everywhere: the 3.3 V duty cycle is 45.4-55.8 % and the 1.8 V one 47.7-55.7 %, the worst of each at ss_hot (3.3 V, both crossings) and ss_cold (1.8 V, high VDDIO). Two changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.8 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`.
+`make crossings` runs both modes at both supply crossings at every corner and writes `doc/crossings.md` (output stage extracted, run of 2026-12-24, 20 runs in 10 minutes on six cores, on this tree before the VDDIO detector's IOSW bleeder went from 1 to 3 Mohm, a change inside the detector's 1.8 V-mode switch path that `make crossings` has not run since). Slew, duty cycle and bit errors hold everywhere: the 3.3 V duty cycle is 45.4-55.8 % and the 1.8 V one 47.7-55.7 %, the worst of each at ss_hot (3.3 V, both crossings) and ss_cold (1.8 V, high VDDIO). Two changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.8 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO; 2.40 V there in the sign-off run). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`.
 
 ## Commands
 
@@ -140,7 +140,7 @@ A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the c
 
 ![top33 at tt](doc/top33_tt.png)
 
-The figure (and `doc/top18_tt.png`) shows the whole circuit at tt, drawn by `python3 -m pislew.plot_top` from the raw files of the clean-clone sign-off run of 2026-12-23, with the output stage extracted. In this tree's sign-off run at tt the logic latches an N code of 10 and a P code of 4 (9 and 3 in the 1.8 V mode), READY rises 0.87 us after RESETn release in both modes, and PAD follows every bit with edges of 1.17-1.33 V/ns (3.3 V) and 1.03-1.06 V/ns (1.8 V), stage extracted.
+The figure (and `doc/top18_tt.png`) shows the whole circuit at tt, drawn by `python3 -m pislew.plot_top` from the raw files of the clean-clone sign-off run of 2026-12-24, with the output stage extracted. In that run at tt the logic latches an N code of 10 and a P code of 4 (8 and 3 in the 1.8 V mode), READY rises 0.84 us after RESETn release (0.82 us in the 1.8 V mode), and PAD follows every bit with edges of 1.17-1.33 V/ns (3.3 V) and 1.01-1.04 V/ns (1.8 V).
 
 ## Model, long records and planted faults
 
@@ -167,7 +167,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 40 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, nine runs at the supply crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs and the logic bench. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. Three clean-clone runs of this tree on 2026-12-23 (eight cores) took 2,210 s, 2,491 s and 1,933 s, 32 to 42 minutes, over its 30-minute aim, with the same figures in all three. The same runs added up to 20,400 s, 23,100 s and 17,900 s, so the machine's speed alone moves the total by a quarter. In the first, whole-circuit runs took 170-300 s each, power-up runs 350-650 s and ripple runs 450-600 s, so ten at a time needed at least 34 minutes. A whole-circuit run at tt takes 22 % less time since the detector comparators are clocked only during calibration and the bench clock starts once the supplies are up (153 s against 188 s, the same deck before and after, two runs side by side). The CI total did not fall (2,159 s before) because three crossing runs were added and the power-up and ripple runs start last: signoff starts the runs of the locked rows first, in their order. A data pattern that starts a fixed number of cycles after READY, with a run that ends with it, would bring CI under its aim without dropping a corner, since the fixed start at 1.65 us leaves 0.4 us of idle clocking at tt and in every mismatch sample.
+The sign-off run holds 39 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, eight runs at the supply crossings, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs, the model bench at five corners, the logic bench, the flow and the three planted faults, which reuse the rows' runs where they can. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. Clean-clone runs on eight cores took 2,083 s on 2026-12-24 once the model, the flow and the faults were in, 2,755 s and 2,384 s for two runs of this tree's design changes on the same day (the first ended on the logic bench case described in `doc/failures.md`, the second showed the overstress that the bleeder change mends), and 2,193 s (37 minutes) for the final run of this tree after its last change, to the VDDIO detector's bleeder, green, with every configuration SIGNOFF OPEN. That is over the 30-minute aim. The difference between those runs was not traced, and earlier runs of one tree differed by a quarter with the machine's speed alone. A whole-circuit run at tt alone took 132 s, of which 100 s came before READY (one top33 run at tt, profiled): the calibration, with every analog block in transistors, is most of every run, and the 0.4 us of idle clocking between READY and the fixed start of the pattern at 1.65 us costs another 9 s. A bench that started the pattern on READY would need a second d_cosim instance for its bus master, and ngspice 45 crashes with two (`doc/failures.md`, "Benches"). Bringing CI under 30 minutes would mean judging fewer corners or samples in CI, which the project has not done.
 
 ## Files
 

@@ -38,7 +38,7 @@ Every figure below names its run and says whether it comes from the model, the s
 | quantity | limit | typical (tt) | range | source |
 |---|---|---|---|---|
 | slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.947-1.39 | sign-off run, extracted stage |
-| slew, 3.3 V mode, sf and fs corners | 0.8-2.4 V/ns | | from 0.871 | sign-off run, schematic |
+| slew, 3.3 V mode, sf and fs corners | 0.8-2.4 V/ns | | from 0.870 | sign-off run, schematic |
 | slew, 1.8 V mode | 0.5-1.5 V/ns | 1.01-1.04 | 0.765-1.19 | sign-off run, extracted stage |
 | fastest over slowest 3.3 V edge, calibrated | at most 2.0 (stretch) | | 1.47 | sign-off run, extracted stage |
 | same, codes held at tt (uncompensated) | | | 3.59 | `make spread`, schematic |
@@ -48,9 +48,9 @@ Every figure below names its run and says whether it comes from the model, the s
 | power, 3.3 V mode, 200 Mb/s, 10 pF | at most 30 mW | 17.8 mW | tt only | sign-off run, extracted stage |
 | peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 V | 2.03-2.18 V (missed) | sign-off run, extracted stage |
 | peak device voltage, 3.3 V mode | at most 2.0 V | 1.94 V | 1.85-2.14 V (missed) | sign-off run, schematic |
-| VMID - VDDIO/2, 0.5 mA load | within 30 mV | 8.5 mV | -9.0 to 21.9 mV | `make datasheet` bias runs, schematic |
-| VDDIO detector quiescent current | at most 1 mA | 0.68 mA | 0.46-0.99 mA | `make datasheet` bias runs, schematic |
-| VMID ripple with PAD toggling | at most 60 mV | 36.8 mV | up to 51.4 mV | sign-off run, extracted stage |
+| VMID - VDDIO/2, 0.5 mA load | within 30 mV | 8.7 mV | -8.6 to 22.0 mV | sign-off run, schematic |
+| VDDIO detector quiescent current | at most 1 mA | 0.68 mA | 0.46-0.997 mA | sign-off run, schematic |
+| VMID ripple with PAD toggling | at most 60 mV | 36.8 mV | up to 51.3 mV | sign-off run, extracted stage |
 | model slew against transistors, every code | at most 10 % | 2.0 % | 1.1-8.1 % | sign-off run (model bench), extracted stage |
 | bit errors, every corner and both modes | 0 | 0 | 0 | sign-off run, extracted stage |
 | logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.621 / 0.141 ns | sign-off run (flow bench) |
@@ -90,15 +90,15 @@ The drawn output stage (44,864 um2; zero DRC errors in KLayout and Magic and an 
 
 ## Start-up
 
-VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds every P leg off while VDD is absent, and PAD then sources at most 3.0 uA (sign-off run, power-up benches, extracted stage). The VDDIO detector sets MODE33 from VDDIO against VDD, and it raises BIAS_OK once VDDIO has stopped rising. In the bias bench BIAS_OK rose 1.08-1.26 us after the start of a 1 us VDDIO ramp (schematic). RESETn may be released once both supplies are in range. The logic then waits for BIAS_OK, raises GO, counts CLK cycles until each detector trips, maps the counts to codes and raises READY four cycles after the enables are set. READY came 0.87 us after RESETn release at tt and 1.32 us at ss_hot, against a 2 us limit (sign-off run). PAD is held low until BIAS_OK. DATA's gate then opens during the next low bit, and until READY PAD follows DATA on the base legs alone. A ramp that does not trip within 128 cycles takes every leg of that side, a count under 16 or a missing VREF is a calibration fault that takes code 8 and keeps READY low, and a change of MODE33 after calibration drops READY until the next reset.
+VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds every P leg off while VDD is absent, and PAD then sources at most 3.1 uA (sign-off run, power-up benches, extracted stage). The VDDIO detector sets MODE33 from VDDIO against VDD, and it raises BIAS_OK once VDDIO has stopped rising. In the bias bench BIAS_OK rose 1.08-1.26 us after the start of a 1 us VDDIO ramp (schematic). RESETn may be released once both supplies are in range. The logic then waits for BIAS_OK, raises GO, counts CLK cycles until each detector trips, maps the counts to codes and raises READY four cycles after the enables are set. READY came 0.84 us after RESETn release at tt and 1.29 us at ss_hot, against a 2 us limit (sign-off run). PAD is held low until BIAS_OK. DATA's gate then opens during the next low bit, and until READY PAD follows DATA on the base legs alone. A ramp that does not trip within 128 cycles takes every leg of that side, a count under 16 or a missing VREF is a calibration fault that takes code 8 and keeps READY low, and a change of MODE33 after calibration drops READY until the next reset.
 
 ## Area and power
 
-The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,913 um2 of cells on a 118 x 118 um block, with no routing violation and 0.621 ns of setup and 0.141 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (sign-off run, flow bench; the area is from the flow run of 2026-12-24 before the N maps were refitted). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.8 mW (sign-off run). The VDDIO detector draws 0.46-0.99 mA from VDDIO at rest.
+The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,913 um2 of cells on a 118 x 118 um block, with no routing violation and 0.621 ns of setup and 0.141 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (sign-off run, flow bench; the area is from the flow run of 2026-12-24 before the N maps were refitted). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.8 mW (sign-off run). The VDDIO detector draws 0.46-0.997 mA from VDDIO at rest (sign-off run, schematic).
 
 ## Duty cycle and why there is no corrector
 
-At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-53.1 % over the corners and 45.7 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, and the N detector's count follows VDD as the N legs do, so the duty cycle holds 45.4-55.8 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner, with 0.2 % left at ss_hot with high VDDIO (`doc/crossings.md`).
+At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-52.7 % over the corners and 46.9 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, and the N detector's count follows VDD as the N legs do, so the duty cycle holds 45.4-55.8 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner, with 0.2 % left at ss_hot with high VDDIO (`doc/crossings.md`).
 
 ## The model
 
@@ -108,7 +108,7 @@ In the PRBS-7 records (`doc/records.md`) the eye is 2.93-3.61 V high and 4.62-5.
 
 ## What is not verified
 
-- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.39 V) and through power-up (up to 2.15 V, VDD first). Long-term reliability at these levels is not assessed.
+- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.40 V) and through power-up (up to 2.15 V, VDD first). Long-term reliability at these levels is not assessed.
 - With every leg off, PAD drifts by up to 1.15 V over 40 ns because nothing holds it (quiet-stage bench, extracted).
 - Only the output stage is drawn. Every other block is simulated from its schematic with estimated wire loads.
 - Noise is not simulated, and the comparator offsets are untrimmed and judged only through the ten mismatch samples.

@@ -10,15 +10,15 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 | R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID; the N ramp capacitor on VSS, so the N count follows VDD as the N legs do | rows duty33_cross_low_io, duty33_cross_high_io, duty18_cross_low_io, duty18_cross_high_io; `make crossings` | met: 45.4-55.8 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner of both crossings |
 | R3 duty budget | legs 1:2:4:8, pre-drivers matched, a replica shifter in the N path | rows duty33, duty18 and their mismatch rows | met: 48.2-52.7 % (3.3 V) and 50.0-52.3 % (1.8 V) over the corners, 46.9-50.4 % and 49.7-50.7 % over the mismatch run, extracted |
 | R4 data-gated clamps drive PAD | clamps engaged by PAD's level, off in 1.8 V mode | `benches/quiet_stage.sp`: every leg off while PDAT and NDAT toggle | open: PAD moves 3-1146 mV against 50 mV (414 mV at tt), MN2's and MP2's idle current into a PAD that nothing holds; three attempts recorded; pending |
-| R5 VMID margin | 126 pF split to both rails, class-AB followers from one reference | rows vmid_error33, vmid_ripple_mv | met: error -7 to +22 mV, ripple 26-51 mV |
-| R6 VMID step on the VDDIO ramp | MODE33 from VDDIO against VDD; the 1.8 V mode only once VDDIO is still | row vmid_window33; power-up rows in both orders | met: bias bench -0.40 to -0.078 V, power-up -0.031 V (VDD first) and -0.007 V (VDDIO first) at worst, both at ff_hot |
-| R7 N stack resting on VDD | NB and the Y clamp rest at VMID-domain levels | row vpeak33_cross_high_io | open: 2.08 V at tt and 2.39 V at ss_hot, from the stage and the P shifter's first-edge race; pending |
+| R5 VMID margin | 126 pF split to both rails, class-AB followers from one reference | rows vmid_error33, vmid_ripple_mv | met: error -9 to +22 mV, ripple 26-51 mV |
+| R6 VMID step on the VDDIO ramp | MODE33 from VDDIO against VDD; the 1.8 V mode only once VDDIO is still | row vmid_window33; power-up rows in both orders | met: bias bench -0.40 to -0.076 V, power-up -0.028 V (VDD first) and -0.005 V (VDDIO first) at worst, both at ff_hot |
+| R7 N stack resting on VDD | NB and the Y clamp rest at VMID-domain levels | row vpeak33_cross_high_io | open: 2.08 V at tt and 2.40 V at ss_hot, from the stage and the P shifter's first-edge race; pending |
 | R8 calibration error paths | fault below 16 counts or with VREF missing, all legs on a timeout, recalibration on a MODE33 change | rows logic_bench, logic_reset, vref_missing_ready, vref_missing_bits | met |
-| R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: 36 minutes on a clean clone (2,154 s), with the crossing rows at two or three corners and the whole circuit on every core; the runs add up to about 15,000 s of simulation (see the README's run time) |
+| R9 CI time | one configuration of kind models for the whole circuit | `.ci/run` prints its time | open: 37 minutes on a clean clone (2,193 s on 2026-12-24), over the 30-minute aim, with every corner and mismatch sample kept; most of each whole-circuit run is the calibration itself (see the README's run time) |
 | S1 slew and stress judged only on the schematic | the output stage drawn, clean and matched | `signoff/output_stage.toml`; the whole-circuit rows with the stage extracted | met as a run: every whole-circuit row is judged with the stage extracted; its figures are in the README |
 | S2 paths on independent supplies | the N path's early stages on VREP, VMID in the 3.3 V mode and VDDIO once the 1.8 V mode is decided, both a copy of VDDIO - VMID | crossing rows; `make crossings` | met for the duty cycle (see R2); the N pre-driver's last stage stays on VDD, whose change the N code now follows |
 | S3 forward-biased cascode wells | one cascode a side, its well on X (Y) | row well_fwd33 | met: 0.004 V at worst |
-| S4 no skewed corner | sf and fs at both temperatures, VDD 1.62 V | `signoff/schematic.toml` | met: slew 0.871 V/ns at worst, duty 46.7-50.4 % (3.3 V) and 48.9-51.8 % (1.8 V) |
+| S4 no skewed corner | sf and fs at both temperatures, VDD 1.62 V | `signoff/schematic.toml` | met: slew 0.870 V/ns at worst, duty 46.7-51.3 % (3.3 V) and 48.9-51.8 % (1.8 V) |
 | S5 MODE33 change during a ramp | READY low until the next RESETn | logic bench case "MODE33 change drops READY" | met |
 | S6 nothing holds the P legs off without VDD | HOLD from the VDDIO detector, made without VDD, forces every P gate high | row power_up_pad_ua | met: 0.5-3.1 uA over the corners |
 
