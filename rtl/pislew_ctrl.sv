@@ -18,9 +18,10 @@ module pislew_ctrl #(
     // The P maps were fitted from the corner runs by pislew.codemap (the ramp
     // counts of the whole circuit against the slew tables of the stage). The
     // N maps were refitted by pislew.codemap.fit when the N ramp capacitor
-    // moved to VSS, to give each corner the N code it had before (the old
-    // fit's offsets less two to three counts, for one more N code at ss_cold,
-    // where the P side saturates), with counts from the detector bench.
+    // moved to VSS, to give each corner within one code the N code it had
+    // before (the old fit's offsets less two to three counts, for one more N
+    // code at ss_cold, where the P side saturates), with counts from the
+    // detector bench.
     parameter int unsigned N33_OFFSET = 20,
     parameter int unsigned N33_GAIN   = 7,
     parameter int unsigned P33_OFFSET = 34,
