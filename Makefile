@@ -47,7 +47,7 @@ $(HOLD_SO): rtl/pislew_cosim_hold.v rtl/pislew_cosim.v rtl/pislew_ctrl.sv Makefi
 # .save lists of the whole-circuit benches: every device terminal of the IP
 saves: $(SAVES)
 
-$(BUILD)/stress/%_save.sp: benches/%.sp benches/top_body.sp cells/*.sp pislew/netlist.py pislew/savelist.py
+$(BUILD)/stress/%_save.sp: benches/%.sp benches/top_body.sp benches/top_core.sp cells/*.sp pislew/netlist.py pislew/savelist.py
 	$(PYTHON) -m pislew.savelist $< --instance xdut --out $@ --extra $(BENCH_NODES)
 
 # the whole circuit at typical, both modes, every figure printed; a missed row

@@ -106,3 +106,21 @@ Second review
      - high
      - A hold-off input to predriver_p in the VMID..VDDIO domain, driven by the VDDIO detector without VDD. Not built yet.
      - Power-up with VDDIO first (not built yet).
+
+Cases found in operation
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - DATA toggling through calibration adds a P step; at ss_hot, VDD 1.62 V with VDDIO 3.63 V, the duty cycle reaches 56.7 %.
+     - low
+     - P steps traded for N counts past full N drive.
+     - Row ``duty33_busy_cross_high_io``.

@@ -2,7 +2,7 @@
 
 The locked corners move VDD and VDDIO together; the crossings pull them apart
 (VDD at its bottom with VDDIO at its top, and the reverse). Each run is one
-`signoff sim` of top33 or top18 in its own folder, and the figures are read
+`signoff sim` of top33, top18 or top33_busy in its own folder, and the figures are read
 back from the run's logs into a Markdown table (`make crossings`).
 
 """
@@ -19,9 +19,13 @@ CROSSINGS = {
     "high_io": {"vdd": 1.62, "vddio33": 3.63, "vddio18": 1.98},
     "low_io": {"vdd": 1.98, "vddio33": 2.97, "vddio18": 1.62},
 }
+# top33_busy sends DATA from RESETn release on, so it runs where a P code more costs most
+BENCH_CROSSINGS = {"top33": ["high_io", "low_io"], "top18": ["high_io", "low_io"], "top33_busy": ["high_io"]}
 LIMITS = {
     "top33": {"rise_vns": (0.8, 2.4), "fall_vns": (0.8, 2.4), "duty_pct": (44, 56),
               "vpeak_v": (None, 2.0), "ready_us": (None, 2.0), "bit_errors": (None, 0)},
+    "top33_busy": {"rise_vns": (0.8, 2.4), "fall_vns": (0.8, 2.4), "duty_pct": (44, 56),
+                   "ready_us": (None, 2.0), "bit_errors": (None, 0)},
     "top18": {"rise_vns": (0.5, 1.5), "fall_vns": (0.5, 1.5), "duty_pct": (44, 56),
               "ready_us": (None, 2.0), "bit_errors": (None, 0)},
 }
@@ -47,7 +51,7 @@ def verdict(bench, values):
 
 def run_one(bench, corner, crossing, out_root):
     supplies = CROSSINGS[crossing]
-    param = "vddio33" if bench == "top33" else "vddio18"
+    param = "vddio18" if bench == "top18" else "vddio33"
     at = {"vdd": supplies["vdd"], param: supplies[param]}
     out = os.path.join(out_root, f"{bench}_{corner}_{crossing}")
     values, failed = sweep.run("signoff/pislew.toml", bench, corner, out, at)
@@ -72,10 +76,12 @@ def table(results, when):
         "from its layout and the other blocks from their schematics with wire estimates, made by",
         f"`make crossings` ({when}). High IO is VDD 1.62 V with VDDIO at its top",
         "(3.63 V or 1.98 V); low IO is VDD 1.98 V with VDDIO at its bottom (2.97 V or 1.62 V).",
-        "A figure outside the specification's limit is listed under missed.",
+        "A figure outside the specification's limit is listed under missed. The top33 and top18",
+        "decks hold DATA low until 1.65 us, after READY; top33_busy sends it at 200 Mb/s from just",
+        "after RESETn release, so the detectors calibrate while PAD toggles on the base legs.",
         "",
     ]
-    for bench in ("top33", "top18"):
+    for bench in BENCH_CROSSINGS:
         rows = [r for r in results if r["bench"] == bench]
         if not rows:
             continue
@@ -92,7 +98,7 @@ def table(results, when):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--benches", nargs="+", default=["top33", "top18"])
+    parser.add_argument("--benches", nargs="+", default=list(BENCH_CROSSINGS), choices=list(BENCH_CROSSINGS))
     parser.add_argument("--corners", nargs="+")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/crossings")
@@ -100,7 +106,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     corners = args.corners or sweep.corners("signoff/pislew.limits.toml")
-    jobs = [(b, c, x) for b in args.benches for c in corners for x in CROSSINGS]
+    jobs = [(b, c, x) for b in args.benches for c in corners for x in BENCH_CROSSINGS[b]]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run_one(*job, args.out), jobs))
 

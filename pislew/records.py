@@ -25,9 +25,10 @@ PERIOD = 5e-9
 BITS = 8 * 127
 SKIP = 20  # bits before the eye is judged, while the model's lags settle
 
-# 3.3 V codes (N, P) of the whole circuit at each corner, from top33 runs of 2026-12-24 at the
-# five corners (output stage extracted)
-CODES = {"tt": (10, 4), "ss_hot": (15, 11), "ss_cold": (15, 15), "ff_cold": (3, 1), "ff_hot": (7, 0)}
+# 3.3 V codes (N, P) of the whole circuit at each corner, from top33 runs at the five corners
+# (output stage extracted): the sign-off run of 2026-12-24, and runs of 2026-12-25 at ss_hot and
+# ss_cold, where the logic now trades P steps for the saturated N side
+CODES = {"tt": (10, 4), "ss_hot": (15, 8), "ss_cold": (15, 14), "ff_cold": (3, 1), "ff_hot": (7, 0)}
 
 
 class RecordError(ValueError):

@@ -21,16 +21,18 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def _deck_texts(deck, out):
+def _deck_texts(deck, out, seen=None):
+    """The deck's text after the texts it includes, nested includes first."""
+    seen = set() if seen is None else seen
+    seen.add(os.path.abspath(deck))
     texts = []
     with open(deck) as handle:
         text = handle.read()
     for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.M | re.I):
-        path = match.group(1).strip("'\"").replace("$ROOT", ROOT)
-        if os.path.abspath(path) == os.path.abspath(out):
+        path = os.path.abspath(match.group(1).strip("'\"").replace("$ROOT", ROOT))
+        if path == os.path.abspath(out) or path in seen:
             continue
-        with open(path) as handle:
-            texts.append(handle.read())
+        texts += _deck_texts(path, out, seen)
     texts.append(text)
     return texts
 

@@ -3,7 +3,9 @@
 // After RESETn is released and BIAS_OK is seen, GO starts both PVT detector
 // ramps and we count CLK cycles until each trip output rises. Each count is
 // mapped with MODE33 to a 4-bit leg code (a long ramp means weak silicon, so
-// more legs), and READY rises once the enables have settled. Until then the
+// more legs), and READY rises once the enables have settled. In the 3.3 V mode
+// an N ramp that runs well past full N drive also takes P legs off, so that the
+// rise slows with a fall that cannot reach its aim. Until then the
 // compensation legs are off and PAD follows DATA on the base legs. A ramp with
 // VREF missing (VREF_OK low) or a count too short to be real is a calibration
 // fault: the middle code is used and READY stays low.
@@ -29,7 +31,14 @@ module pislew_ctrl #(
     parameter int unsigned N18_OFFSET = 18,
     parameter int unsigned N18_GAIN   = 5,
     parameter int unsigned P18_OFFSET = 36,
-    parameter int unsigned P18_GAIN   = 5
+    parameter int unsigned P18_GAIN   = 5,
+    // P steps given up in the 3.3 V mode: the N count mapped with
+    // TRADE33_OFFSET and TRADE33_GAIN, one step for every eight counts past
+    // the 54 at which every N leg is on (ss_cold counts 60, ss_hot 79). There
+    // the fall stays slow whatever VDDIO does, and at high VDDIO the rise ran
+    // ahead of it. Set from runs with the codes held at ss_hot.
+    parameter int unsigned TRADE33_OFFSET = 54,
+    parameter int unsigned TRADE33_GAIN   = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -87,14 +96,19 @@ module pislew_ctrl #(
 
   // count to code
   // A count under MIN_COUNT (comparator stuck high, VREF missing) is a fault:
-  // middle code, READY low. A side that never trips keeps all legs.
-  function automatic logic [3:0] map_code(input logic [COUNT_BITS-1:0] count,
-                                          input int unsigned offset,
-                                          input int unsigned gain);
-    int unsigned wide, scaled;
-    wide = 32'(count);
-    if (wide <= offset) return 4'd0;
-    scaled = ((wide - offset) * gain + 8) / 16;
+  // middle code, READY low. A side that never trips keeps all legs. The map,
+  // ((count - offset) * gain + 8) / 16 held to 0..15, takes two steps: the
+  // count past the offset, then its scaling.
+  function automatic logic [COUNT_BITS-1:0] past(input logic [COUNT_BITS-1:0] count,
+                                                 input int unsigned offset);
+    if (32'(count) <= offset) return '0;
+    return COUNT_BITS'(32'(count) - offset);
+  endfunction
+
+  function automatic logic [3:0] scale(input logic [COUNT_BITS-1:0] over,
+                                       input int unsigned gain);
+    int unsigned scaled;
+    scaled = (32'(over) * gain + 8) / 16;
     if (scaled > 15) return 4'd15;
     return 4'(scaled);
   endfunction
@@ -109,22 +123,47 @@ module pislew_ctrl #(
 
   wire timed_out = (count >= COUNT_BITS'(TIMEOUT));
 
-  logic [3:0] code_n, code_p;
+  logic [COUNT_BITS-1:0] past_n_q, past_p_q, past_t_q;
+  logic [3:0] map_n_q, map_p_q, trade_q;
+  logic [3:0] code_n, code_p, trade;
   logic       fault_n, fault_p;
+
+  // The maps run in two register stages ahead of the fault and timeout
+  // choices and the P trade, since the whole of it in one clock period missed
+  // setup at the slow corner. They lag the counts by two cycles, so SETTLE's
+  // first load can be stale; it loads on each of its cycles.
+  always_ff @(posedge clk or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      past_n_q <= '0;
+      past_p_q <= '0;
+      past_t_q <= '0;
+      map_n_q  <= '0;
+      map_p_q  <= '0;
+      trade_q  <= '0;
+    end else begin
+      past_n_q <= mode_cal ? past(count_n, N33_OFFSET) : past(count_n, N18_OFFSET);
+      past_p_q <= mode_cal ? past(count_p, P33_OFFSET) : past(count_p, P18_OFFSET);
+      past_t_q <= mode_cal ? past(count_n, TRADE33_OFFSET) : '0;
+      map_n_q  <= mode_cal ? scale(past_n_q, N33_GAIN) : scale(past_n_q, N18_GAIN);
+      map_p_q  <= mode_cal ? scale(past_p_q, P33_GAIN) : scale(past_p_q, P18_GAIN);
+      trade_q  <= scale(past_t_q, TRADE33_GAIN);
+    end
+  end
 
   always_comb begin
     fault_n = vref_lost || (done_n && (count_n < COUNT_BITS'(MIN_COUNT)));
     fault_p = vref_lost || (done_p && (count_p < COUNT_BITS'(MIN_COUNT)));
 
+    // P steps traded for a saturated N side
+    trade = (done_n && !fault_n) ? trade_q : 4'd0;
+
     if (fault_n)      code_n = MID_CODE;
     else if (!done_n) code_n = 4'hf;
-    else if (mode_cal) code_n = map_code(count_n, N33_OFFSET, N33_GAIN);
-    else               code_n = map_code(count_n, N18_OFFSET, N18_GAIN);
+    else              code_n = map_n_q;
 
     if (fault_p)      code_p = MID_CODE;
     else if (!done_p) code_p = 4'hf;
-    else if (mode_cal) code_p = map_code(count_p, P33_OFFSET, P33_GAIN);
-    else               code_p = map_code(count_p, P18_OFFSET, P18_GAIN);
+    else              code_p = (map_p_q > trade) ? map_p_q - trade : 4'd0;
   end
 
   always_ff @(posedge clk or negedge rst_core_n) begin

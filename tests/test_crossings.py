@@ -53,3 +53,18 @@ def test_spread_takes_fastest_over_slowest_in_any_order():
         pass
     else:
         raise AssertionError("a zero slew must fail")
+
+
+def test_busy_bench_is_judged_without_stress_at_high_io_only():
+    got = sweep.figures(LOG)
+    del got["vpeak_v"]
+    assert crossings.verdict("top33_busy", got) == ["fall_vns", "duty_pct"]
+    assert crossings.BENCH_CROSSINGS["top33_busy"] == ["high_io"]
+    rows = [{"bench": "top33_busy", "corner": "ss_hot", "crossing": "high_io", "values": got, "failed": None},
+            {"bench": "top33", "corner": "ss_hot", "crossing": "high_io", "values": sweep.figures(LOG),
+             "failed": None}]
+    text = crossings.table(rows, "today")
+    busy = text[text.index("## top33_busy"):]
+    assert "vpeak_v" not in busy
+    assert "| ss_hot | high_io |" in busy and "fall_vns, duty_pct |" in busy
+    assert text.index("## top33\n") < text.index("## top33_busy")

@@ -99,6 +99,20 @@ module pislew_ctrl_tb;
     check("P code", en_p == code_of(62, dut.P33_OFFSET, dut.P33_GAIN));
     check("a longer ramp gets more legs", en_p > code_of(52, dut.P33_OFFSET, dut.P33_GAIN));
 
+    // N ramp far past full N drive: the P code gives up steps, down to none
+    restart(77, 46, 1'b1);
+    wait_done(300);
+    #1 check("saturated N: P code traded",
+             ready && en_n == 15 && en_p == code_of(48, dut.P33_OFFSET, dut.P33_GAIN)
+                                            - code_of(79, dut.TRADE33_OFFSET, dut.TRADE33_GAIN));
+    check("saturated N: P steps taken off", en_p < code_of(48, dut.P33_OFFSET, dut.P33_GAIN));
+    restart(110, 40, 1'b1);
+    wait_done(300);
+    #1 check("saturated N: P code held at 0", ready && en_p == 0);
+    restart(77, 46, 1'b0);
+    wait_done(300);
+    #1 check("saturated N, 1.8 V mode: no trade", ready && en_p == code_of(48, dut.P18_OFFSET, dut.P18_GAIN));
+
     // fast silicon, ramps that end under both maps' offsets: no compensation legs
     restart(dut.N33_OFFSET - 3, dut.N33_OFFSET - 3, 1'b1);
     wait_done(300);

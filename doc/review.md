@@ -7,7 +7,7 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 | finding | fix as built | test or run | status |
 |---|---|---|---|
 | R1 cascode overstress on every edge | PB and NB follow PAD's level through followers, dipped and lifted by per-leg coupling pairs | rows vpeak33, vpeak33_schematic, stage_vpeak33 (stage33 prints the peak per device) | open: the stage alone 1.96-2.20 V (extracted); the whole circuit 2.03-2.18 V, where the stage leads at every corner but ff_hot; pending |
-| R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID; the N ramp capacitor on VSS, so the N count follows VDD as the N legs do | rows duty33_cross_low_io, duty33_cross_high_io, duty18_cross_low_io, duty18_cross_high_io; `make crossings` | met: 45.4-55.8 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner of both crossings |
+| R2 P detector blind to VDDIO - VMID | P replica leg between VDDIO and VMID; the N ramp capacitor on VSS, so the N count follows VDD as the N legs do; P steps traded for N counts past full N drive | rows duty33_cross_low_io, duty33_cross_high_io, duty18_cross_low_io, duty18_cross_high_io; `make crossings` | met: 45.4-54.7 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner of both crossings, 51.9-54.7 % (3.3 V) at high VDDIO with DATA toggling through calibration (`make crossings`) |
 | R3 duty budget | legs 1:2:4:8, pre-drivers matched, a replica shifter in the N path | rows duty33, duty18 and their mismatch rows | met: 48.2-52.7 % (3.3 V) and 50.0-52.3 % (1.8 V) over the corners, 46.9-50.4 % and 49.7-50.7 % over the mismatch run, extracted |
 | R4 data-gated clamps drive PAD | clamps engaged by PAD's level, off in 1.8 V mode | `benches/quiet_stage.sp`: every leg off while PDAT and NDAT toggle | open: PAD moves 3-1146 mV against 50 mV (414 mV at tt), MN2's and MP2's idle current into a PAD that nothing holds; three attempts recorded; pending |
 | R5 VMID margin | 126 pF split to both rails, class-AB followers from one reference | rows vmid_error33, vmid_ripple_mv | met: error -9 to +22 mV, ripple 26-51 mV |
@@ -27,10 +27,10 @@ Each finding of the reviews of the plan (R1-R9, S1-S6) and of the first whole ci
 | finding | fix as built | test or run | status |
 |---|---|---|---|
 | A1 the stage decides its own mode | mode from MODE33 through a static translator into the VMID..VDDIO domain; 1.8 V-mode levels only with MODE33 low and VMID near 0 V; DATA held low until BIAS_OK | row vpeak33_cross_low_io; `make crossings` at VDD 1.98 V with VDDIO 2.97 V; power-up rows | partly: the low-IO crossing peaks at 2.16 V at tt (was 2.95 V), no longer from the mode; power-up 1.85-2.15 V (VDD first) and 1.86-2.12 V (VDDIO first), met at the slow corners, the rest from the devices of vpeak33; pending |
-| A2 N code blind to temperature at the fast corners | maps fitted from the corner counts by `pislew.codemap` | codes of every corner in the README; row duty33_cross_high_io at tt and ss_hot | met: N codes 3 (ff_cold) and 7 (ff_hot) |
+| A2 N code blind to temperature at the fast corners | maps fitted from the corner counts by `pislew.codemap` | codes of every corner in the README; row duty33_cross_high_io at tt, ss_hot and ff_cold | met: N codes 3 (ff_cold) and 7 (ff_hot) |
 | A3 a missing VREF is not caught | VREF monitor forcing the calibration fault; the bench's detector model trips at the ramp threshold | rows vref_missing_ready, vref_missing_bits; logic bench case "VREF missing" | met: READY stays low, codes 8/8, no bit missed |
 | A4 fixed PB dip drags X at code 0 | per-leg coupling pairs, a floor on X, a faster follower | stage33 at codes 0 and 15; vpeak33 | partly: the stage alone 1.96-2.20 V extracted, no longer on X at tt; pending |
 | A5 settled swing taken mid-edge | levels over the last 2 ns of 25 ns runs, PAD must be still | `tests/test_measure.py` (slot ends mid-edge), `tests/test_post_top.py` | met |
 | A6 integration invents stress peaks | gear in every stress deck; comparator precharge, the non-overlap NOR and the kit load inverters mended | vpeak33 under gear; the check against the default trtol in the README | met for the named devices; the level shifters under 2.0 V at the nominal supplies; the comparators, now clocked only during calibration, no longer among the worst devices; the non-overlap NOR 2.09 V at ff_hot; pending |
 | A7 crossing rows judge only what was suspected | `make crossings`, both modes, both crossings, every corner | `doc/crossings.md`; duty and peak rows at tt and at each crossing's worst corner | met for the duty cycle at every corner; the peak voltage misses at every corner and is pending |
-| A8 leg range too narrow | P base plus legs 2.6x the base, N 2.2x, from the delay tables | stretch ratio; `make spread` | met: calibrated spread 1.46 (schematic) and 1.47 (extracted), uncompensated 3.59 |
+| A8 leg range too narrow | P base plus legs 2.6x the base, N 2.2x, from the delay tables | stretch ratio; `make spread` | met: calibrated spread 1.46 (schematic) and 1.47 (extracted), uncompensated 3.53 |
