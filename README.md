@@ -91,7 +91,7 @@ In the 3.3 V mode the logic also trades P steps for a saturated N side. Every N 
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner, and the 3.3 V mode once more at the high-VDDIO crossing with DATA sent from just after RESETn release (`benches/top33_busy.sp`), and writes `doc/crossings.md` (output stage extracted, run of 2026-12-25, 25 runs in about 30 minutes on four workers). Slew, duty cycle and bit errors hold everywhere: the 3.3 V duty cycle is 45.4-54.7 % (51.9-54.7 % with DATA toggling through calibration) and the 1.8 V one 47.7-55.7 %, the worst at ss_hot with low VDDIO and ff_cold with high VDDIO (3.3 V) and at ss_cold with high VDDIO (1.8 V). Three changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.7 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). And the P steps traded for a saturated N side keep the slow corners off the window's top when DATA toggles through calibration, which can lengthen the P ramp by a clock period and add a P step: at ss_hot with high VDDIO the duty cycle is 50.3-50.7 % (52.3 % with DATA toggling), where it was 55.6-55.8 % (56.7 %). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO; 2.40 V there in the sign-off run). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`, and the high-VDDIO duty cycle, with DATA quiet and with DATA toggling through calibration, also at ss_hot.
+`make crossings` runs both modes at both supply crossings at every corner, and the 3.3 V mode once more at the high-VDDIO crossing with DATA sent from just after RESETn release (`benches/top33_busy.sp`), and writes `doc/crossings.md` (output stage extracted, run of 2026-12-25, 25 runs in about 30 minutes on four workers). Slew, duty cycle and bit errors hold at the tt, ss and ff corners, and at sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. At tt, ss and ff the 3.3 V duty cycle is 45.4-54.7 % (51.9-54.7 % with DATA toggling through calibration) and the 1.8 V one 47.7-55.7 %, the worst at ss_hot with low VDDIO and ff_cold with high VDDIO (3.3 V) and at ss_cold with high VDDIO (1.8 V). Three changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.7 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). And the P steps traded for a saturated N side keep the slow corners off the window's top when DATA toggles through calibration, which can lengthen the P ramp by a clock period and add a P step: at ss_hot with high VDDIO the duty cycle is 50.3-50.7 % (52.3 % with DATA toggling), where it was 55.6-55.8 % (56.7 %). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO; 2.40 V there in the sign-off run). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`, and the high-VDDIO duty cycle, with DATA quiet and with DATA toggling through calibration, also at ss_hot.
 
 ## Commands
 
@@ -135,7 +135,7 @@ The output stage has one base leg and four legs of 1, 2, 4 and 8 units per side,
 
 Each PVT detector mirrors a replica of one leg's current into an NMOS ramp capacitor to VSS while GO is high, and a StrongARM comparator (`cells/comparator.sp`) compares the ramp with VREF on each rising CLK edge. The logic counts the cycles from GO to each trip. The comparators are clocked through a NAND gate only while GO is high, and GO low clears their output latches, so once the codes are latched they neither kick VREF nor draw switching current.
 
-The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a class-AB source-follower pair (open loop) and two 63 pF MOS capacitors, one to each rail, so a VDDIO ramp moves VMID by half. MODE33 compares VDDIO with VDD, never with VREF. The 1.8 V mode (VMID under 0.2 V) is taken only once VDDIO has stopped rising, which a comparator of a VDDIO tap against a 100 ns delayed copy tells, and BIAS_OK waits for the same. HOLD, made from VDDIO alone, sits at VDDIO while VDD is absent and forces every P gate high in the P pre-driver.
+The VDDIO detector sets VMID to VDDIO/2 with a resistor divider buffered by a class-AB source-follower pair (open loop) and two 63 pF MOS capacitors, one to each rail, so a VDDIO ramp moves VMID by half. MODE33 compares VDDIO with VDD, never with VREF. The 1.8 V mode (VMID under 0.2 V) is taken only once VDDIO has stopped rising, which a comparator of a VDDIO tap against a 100 ns delayed copy tells, and BIAS_OK waits for the same. This holds for VDDIO ramps as fast as those of the benches (1 us in the bias benches, 200 ns in the power-up and whole-circuit benches). A slower ramp (one of 50 us fails) reads as still, so the 1.8 V mode is taken for part of the ramp, with VMID at 0 V and VREP on VDDIO, and BIAS_OK can rise before VDDIO is in range. The mode and bias still end right. HOLD, made from VDDIO alone, sits at VDDIO while VDD is absent and forces every P gate high in the P pre-driver.
 
 A VREF monitor (`cells/vref_monitor.sp`) flags VREF under 0.46-0.58 V over the corners; the logic takes a ramp run without VREF as a calibration fault.
 ### The whole circuit at typical

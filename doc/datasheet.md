@@ -26,6 +26,8 @@ Pislew is a slew-controlled output driver for the external memory and sensor bus
 | junction temperature | -40 to 125 C |
 | load | 10 pF through 5 ohm |
 | data rate | up to 200 Mb/s |
+| calibration | once after RESETn, held until the next reset |
+| VDDIO ramp | 1 us in the bias benches, 200 ns in the power-up and whole-circuit benches (see Start-up) |
 | DATA, RESETn, CLK | from the core at VDD, through 200 ohm with 100 ps edges in every bench |
 | process corners judged | tt, ss and ff at both temperature ends; sf and fs on the schematic |
 
@@ -56,7 +58,7 @@ Every figure below names its run and says whether it comes from the model, the s
 | logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.621 / 0.141 ns | sign-off run (flow bench) |
 | PRBS-7 eye width, 1,016 bits, 3.3 V mode | | 5.00 ns | 4.79-5.00 ns | `make records` of 2026-12-25, model |
 
-The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle holds 45.4-54.7 % in the 3.3 V mode, also with DATA toggling through calibration, and 47.7-55.7 % in the 1.8 V mode at every corner (`doc/crossings.md`). These items stand open in `signoff/pending` with their causes.
+The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle holds 45.4-54.7 % in the 3.3 V mode, also with DATA toggling through calibration, and 47.7-55.7 % in the 1.8 V mode at the tt, ss and ff corners (`doc/crossings.md`). At sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. These items stand open in `signoff/pending` with their causes.
 
 ## Curves
 
@@ -90,7 +92,7 @@ The drawn output stage (44,864 um2; zero DRC errors in KLayout and Magic and an 
 
 ## Start-up
 
-VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds every P leg off while VDD is absent, and PAD then sources at most 3.1 uA (sign-off run, power-up benches, extracted stage). The VDDIO detector sets MODE33 from VDDIO against VDD, and it raises BIAS_OK once VDDIO has stopped rising. In the bias bench BIAS_OK rose 1.08-1.26 us after the start of a 1 us VDDIO ramp (schematic). RESETn may be released once both supplies are in range. The logic then waits for BIAS_OK, raises GO, counts CLK cycles until each detector trips, maps the counts to codes and raises READY four cycles after the enables are set. Every N leg is on from an N count of 54, which the slow corners pass at VDD 1.62 V. The fall then cannot reach its aim, so in the 3.3 V mode the P code gives up one step for every eight counts past 54 (one step at ss_cold, three at ss_hot), and the rise does not run ahead of the fall at high VDDIO. READY came 0.84 us after RESETn release at tt and 1.29 us at ss_hot, against a 2 us limit (sign-off run). PAD is held low until BIAS_OK. DATA's gate then opens during the next low bit, and until READY PAD follows DATA on the base legs alone. A ramp that does not trip within 128 cycles takes every leg of that side, a count under 16 or a missing VREF is a calibration fault that takes code 8 and keeps READY low, and a change of MODE33 after calibration drops READY until the next reset.
+VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds every P leg off while VDD is absent, and PAD then sources at most 3.1 uA (sign-off run, power-up benches, extracted stage). The VDDIO detector sets MODE33 from VDDIO against VDD, and it raises BIAS_OK once VDDIO has stopped rising. This holds for VDDIO ramps as fast as those of the benches (1 us in the bias benches, 200 ns in the power-up and whole-circuit benches). A slower ramp (one of 50 us fails) reads as still, so the 1.8 V mode is taken for part of the ramp, with VMID at 0 V and VREP on VDDIO, and BIAS_OK can rise before VDDIO is in range. The mode and bias still end right. In the bias bench BIAS_OK rose 1.08-1.26 us after the start of a 1 us VDDIO ramp (schematic). RESETn may be released once both supplies are in range. The logic then waits for BIAS_OK, raises GO, counts CLK cycles until each detector trips, maps the counts to codes and raises READY four cycles after the enables are set. Every N leg is on from an N count of 54, which the slow corners pass at VDD 1.62 V. The fall then cannot reach its aim, so in the 3.3 V mode the P code gives up one step for every eight counts past 54 (one step at ss_cold, three at ss_hot), and the rise does not run ahead of the fall at high VDDIO. READY came 0.84 us after RESETn release at tt and 1.29 us at ss_hot, against a 2 us limit (sign-off run). PAD is held low until BIAS_OK. DATA's gate then opens during the next low bit, and until READY only the base legs drive PAD, which can lose bits at 200 Mb/s (they do at sf and -40 C), so data is valid from READY on. A ramp that does not trip within 128 cycles takes every leg of that side, a count under 16 or a missing VREF is a calibration fault that takes code 8 and keeps READY low, and a change of MODE33 after calibration drops READY until the next reset. The codes are held until the next RESETn, so the slew and duty rows hold at the temperature and supplies at which the part calibrated. Codes taken at 125 C fail the duty window at -40 C. Codes taken with both supplies at the top of their ranges fail the duty window and the slew limit with both at the bottom. Pulse RESETn to recalibrate after such a change.
 
 ## Area and power
 
@@ -98,7 +100,7 @@ The output stage is drawn and takes 44,864 um2. The calibration logic, placed an
 
 ## Duty cycle and why there is no corrector
 
-At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-52.7 % over the corners and 46.9 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, the N detector's count follows VDD as the N legs do, and where the N legs run out at VDD 1.62 V the P code gives up steps with them. So the duty cycle holds 45.4-54.7 % (3.3 V) and 47.7-55.7 % (1.8 V) at every corner (`doc/crossings.md`). At high VDDIO the 3.3 V duty cycle stays within 51.9-54.7 % when DATA toggles through calibration, which can move the P code by a step.
+At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-52.7 % over the corners and 46.9 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, the N detector's count follows VDD as the N legs do, and where the N legs run out at VDD 1.62 V the P code gives up steps with them. So the duty cycle holds 45.4-54.7 % (3.3 V) and 47.7-55.7 % (1.8 V) at the tt, ss and ff corners (`doc/crossings.md`). At sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. At high VDDIO the 3.3 V duty cycle stays within 51.9-54.7 % when DATA toggles through calibration, which can move the P code by a step.
 
 ## The model
 
@@ -108,11 +110,11 @@ In the PRBS-7 records (`doc/records.md`) the eye is 2.92-3.61 V high and 4.79-5.
 
 ## What is not verified
 
-- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.40 V) and through power-up (up to 2.15 V, VDD first). Long-term reliability at these levels is not assessed.
+- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.40 V) and through power-up (up to 2.15 V, VDD first, with a 200 ns VDDIO ramp). A slower VDDIO ramp overstresses the replica rail and the P side further. Long-term reliability at these levels is not assessed.
 - With every leg off, PAD drifts by up to 1.15 V over 40 ns because nothing holds it (quiet-stage bench, extracted).
 - Only the output stage is drawn. Every other block is simulated from its schematic with estimated wire loads.
 - Noise is not simulated, and the comparator offsets are untrimmed and judged only through the ten mismatch samples.
 - The model is compared on slew only. Its duty cycle and delay are not compared with the whole circuit.
-- Mismatch is judged at tt only, on ten fixed-seed samples.
+- Mismatch is judged at tt only, on ten fixed-seed samples. At ss_hot with VDD 1.62 V and VDDIO 3.63 V ten fixed-seed samples were run once outside sign-off (top33, stage extracted, run of 2026-12-25): nine held the 3.3 V duty cycle at 48.6-52.8 %, and in the tenth READY came 1.43 us after RESETn release, after that deck's alternating stretch had begun, so its duty cycle was not measured.
 - The logic is timed with the kit's libraries, which stop at 100 C and at 1.60 V (slow) and 1.95 V (fast), so not at 125 C or at VDD 1.98 V.
 - Aging, ESD and latch-up are outside this IP (ESD clamps belong to the pad ring).
