@@ -17,19 +17,19 @@ Pislew is a self-calibrating, slew-controlled output driver on SKY130 for the me
 
 ## Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-24 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of this tree on 2026-12-25 (`signoff run` on `signoff/pislew.toml`, `signoff/schematic.toml` and `signoff/output_stage.toml`). In `signoff/pislew.toml` the output stage is extracted from its layout (capacitance only, Magic's netlist with the parallel fingers merged) and every other block is simulated from its schematic with wire estimates. "Worst" is over the five locked corners (or the ten mismatch samples), and "where" names it.
 
 | row | limit | tt | worst | where | status |
 |---|---|---|---|---|---|
-| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.957 / 0.947 | ss_cold / ss_hot | met |
+| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.922 / 0.947 | ss_cold / ss_hot | met |
 | slew, 3.3 V mode, skewed corners (sf, fs), schematic | 0.8-2.4 V/ns | | 0.870 | sf_cold | met |
 | slew, 1.8 V mode, rise / fall | 0.5-1.5 V/ns | 1.03-1.04 / 1.01-1.02 | 0.765 | ss_hot | met |
-| duty, 3.3 V mode | 44-56 % | 48.2-48.6 | 52.7 | ss_cold | met |
+| duty, 3.3 V mode | 44-56 % | 48.2-48.6 | 52.3 | ss_cold | met |
 | duty, 1.8 V mode | 44-56 % | 50.0 | 52.3 | ss_cold | met |
-| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 46.7 / 51.8 | fs_cold / sf_cold | met |
+| duty, skewed corners, 3.3 V / 1.8 V mode, schematic | 44-56 % | | 46.2 / 51.8 | fs_hot / sf_cold | met |
 | slew and duty, 3.3 V mode, mismatch run | as above | | 1.096 V/ns, 46.9 % | sample 4 | met |
 | slew and duty, 1.8 V mode, mismatch run | as above | | 0.958 V/ns, 49.7-50.7 % | sample 4 | met |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 | 2.18 | ss_cold | missed, pending |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 | 2.17 | ss_cold | missed, pending |
 | peak device voltage, mismatch run | at most 2.0 V | | 2.10 (1.95 at best) | sample 6 | missed, pending |
 | RESETn release to READY, 3.3 V / 1.8 V mode | at most 2 us | 0.84 / 0.82 | 1.29 / 1.27 | ss_hot | met |
 | READY over the mismatch run, 3.3 V / 1.8 V mode | at most 2 us | | 0.88 / 0.88 | sample 10 | met |
@@ -38,8 +38,8 @@ The figures below come from the sign-off run that `.ci/run` made on a clean clon
 | VMID start-up, 3.3 V / 1.8 V mode | at most 1 us | 0 / 0.13 | 0 / 0.23 | ss_hot | met |
 | model against transistors, every code | at most 10 % | 2.0 | 8.1 | ss_cold | met |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | met |
-| flow: route violations, setup and hold slack (worst of the slow and fast corner) | 0, at least 0 ns | | 0, 0.621 ns, 0.141 ns | | met |
-| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.47 | | met (printed, gates nothing) |
+| flow: route violations, setup and hold slack (worst of the slow and fast corner) | 0, at least 0 ns | | 0, 1.054 ns, 0.121 ns | | met |
+| stretch: fastest over slowest 3.3 V edge | at most 2.0 | | 1.51 | | met (printed, gates nothing) |
 
 Project rows, from the same run:
 
@@ -47,15 +47,16 @@ Project rows, from the same run:
 |---|---|---|---|---|---|
 | cascode drain junction forward bias | at most 0.4 V | 0.000 | 0.004 | ss_hot | met |
 | duty, VDD 1.98 V with VDDIO 2.97 V, 3.3 V mode | 44-56 % | 46.2-48.9 | 45.4 | ss_hot | met |
-| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 52.9-53.1 | 55.7 | ss_hot | met |
+| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode | 44-56 % | 52.9-53.1 | 54.7 | ff_cold (ss_hot 50.7) | met |
+| duty, VDD 1.62 V with VDDIO 3.63 V, 3.3 V mode, DATA toggling through calibration | 44-56 % | 52.7-53.1 | 54.7 | ff_cold (ss_hot 52.3) | met |
 | duty, VDD 1.62 V with VDDIO 1.98 V, 1.8 V mode | 44-56 % | 54.1-54.2 | 55.7 | ss_cold | met |
 | duty, VDD 1.98 V with VDDIO 1.62 V, 1.8 V mode | 44-56 % | 48.3 | 47.7 | ss_hot | met |
 | peak device voltage, VDD 1.98 V with VDDIO 2.97 V | at most 2.0 V | 2.16 | 2.16 | tt (ss_hot 2.15) | missed, pending |
-| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.08 | 2.40 | ss_hot | missed, pending |
+| peak device voltage, VDD 1.62 V with VDDIO 3.63 V | at most 2.0 V | 2.08 | 2.39 | ss_hot | missed, pending |
 | VMID outside [VDDIO - 1.9, 1.9] V on the ramp | at most 0 V | -0.24 | -0.076 | ff_hot | met |
 | VMID - VDDIO/2, loaded by 0.5 mA | within 30 mV | 8.7 | 22.0 | ss_cold | met |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 | 0.997 | ff_cold | met |
-| VMID ripple with PAD toggling | at most 60 mV | 36.8 | 51.3 | ff_cold | met |
+| VMID ripple with PAD toggling | at most 60 mV | 36.7 | 51.3 | ff_cold | met |
 | VREF missing: READY rises, bits missed | 0, 0 | 0, 0 | | tt only | met |
 | power-up, VDD first: peak device voltage | at most 2.0 V | 2.08 | 2.15 | ff_cold | missed, pending |
 | power-up, VDD first: VMID window | at most 0 V | -0.13 | -0.028 | ff_hot | met |
@@ -63,19 +64,19 @@ Project rows, from the same run:
 | power-up, VDDIO first: VMID window | at most 0 V | -0.16 | -0.005 | ff_hot | met |
 | PAD current with VDD absent | at most 10 uA | 1.8 | 3.1 | ff_cold | met |
 
-The crossing rows are judged at tt and at the worst corner that `make crossings` finds, the high-VDDIO duty cycle also at ss_hot (`doc/crossings.md` has every corner). The peak device voltage is 2.03 V at tt (the stage's PAD sense pass MSL), 2.18 V at ss_cold and 2.13 V at ss_hot (the stage's MN2 at the start of a fall), 2.12 V at ff_cold (one of the stage's PB-dip MIM capacitors) and 2.09 V at ff_hot (the non-overlap NOR). Since the detector comparators are clocked only while GO is high, they no longer appear among the worst devices.
+The crossing rows are judged at tt and at the worst corner that `make crossings` finds, the high-VDDIO duty cycle also at ss_hot (`doc/crossings.md` has every corner). The peak device voltage is 2.03 V at tt (the stage's PAD sense pass MSL), 2.17 V at ss_cold and 2.09 V at ss_hot (the stage's MN2 at the start of a fall), 2.12 V at ff_cold (one of the stage's PB-dip MIM capacitors) and 2.09 V at ff_hot (the non-overlap NOR). Since the detector comparators are clocked only while GO is high, they no longer appear among the worst devices.
 
 The whole circuit's peak device voltage on the schematic (`signoff/schematic.toml`) is 1.85-2.14 V over the five corners (1.94 V at tt, 2.14 V at ff_cold on a PB-dip MIM capacitor) in that run. The skewed-corner rows are all met.
 
 The drawn output stage (`signoff run signoff/output_stage.toml`) has zero DRC errors in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen; its area is 44,864 um2. Its own row, the peak device voltage of the stage alone at codes 0 and 15 (`stage33`), gives 1.96-2.20 V on the extracted stage (2.16 V at tt, 2.20 V at ss_cold), so it is pending. The quiet-stage row (every leg off while PDAT and NDAT toggle) misses: PAD moves 3-1146 mV against 50 mV, from MN2's and MP2's idle current into a PAD that nothing holds. A planted layout fault (`tests/faults/layout_resistor_pitch.patch`, the bias resistors packed 1.0 um apart) is caught by DRC. The merged extracted netlist gives the same stage33 figures as Magic's own within 2 mV at tt.
 
-With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower brought it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (52.7 % and 52.3 % in this run) (see `doc/failures.md`, "Duty with the stage extracted").
+With the stage first extracted the 3.3 V duty cycle at ss_cold was 60.5 %. A slow PAD-high sense, mended with an lvt PMOS, and N code maps moved two to three counts lower brought it to 53.1 %, and the 1.8 V mode from 56.1 to 52.3 % (52.3 % in both modes in this run, where the 3.3 V mode's P code at ss_cold is one step lower, see Calibration over the corners) (see `doc/failures.md`, "Duty with the stage extracted").
 
 Every failing item is on `signoff/pending` with its figure and cause. The verdict is SIGNOFF OPEN.
 
 ### Calibration over the corners
 
-With the codes held at the typical values (N 10, P 4) the 3.3 V edges span 0.57-2.01 V/ns over the corners, a spread of 3.53. Calibrated, they span 0.96-1.40 V/ns, a spread of 1.46 (`make spread` of 2026-12-25, schematic, recorded in `doc/spread.md`); in the sign-off run with the stage extracted the calibrated spread is 1.47. The counts (each ramp time in whole clock periods, plus the two synchroniser flops) and codes of the 3.3 V runs of the sign-off run are:
+With the codes held at the typical values (N 10, P 4) the 3.3 V edges span 0.57-2.01 V/ns over the corners, a spread of 3.53. Calibrated, they span 0.96-1.40 V/ns, a spread of 1.46 (`make spread` of 2026-12-25, schematic, recorded in `doc/spread.md`); in the sign-off run with the stage extracted the calibrated spread is 1.51, its slowest edge the rise at ss_cold, where the P code gives up a step. The counts (each ramp time in whole clock periods, plus the two synchroniser flops) and codes of the 3.3 V runs of the sign-off run are:
 
 | corner | N count | N code | P count | P code |
 |---|---|---|---|---|
@@ -91,7 +92,7 @@ In the 3.3 V mode the logic also trades P steps for a saturated N side. Every N 
 
 ### Supply crossings
 
-`make crossings` runs both modes at both supply crossings at every corner, and the 3.3 V mode once more at the high-VDDIO crossing with DATA sent from just after RESETn release (`benches/top33_busy.sp`), and writes `doc/crossings.md` (output stage extracted, run of 2026-12-25, 25 runs in about 30 minutes on four workers). Slew, duty cycle and bit errors hold at the tt, ss and ff corners, and at sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. At tt, ss and ff the 3.3 V duty cycle is 45.4-54.7 % (51.9-54.7 % with DATA toggling through calibration) and the 1.8 V one 47.7-55.7 %, the worst at ss_hot with low VDDIO and ff_cold with high VDDIO (3.3 V) and at ss_cold with high VDDIO (1.8 V). Three changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.7 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). And the P steps traded for a saturated N side keep the slow corners off the window's top when DATA toggles through calibration, which can lengthen the P ramp by a clock period and add a P step: at ss_hot with high VDDIO the duty cycle is 50.3-50.7 % (52.3 % with DATA toggling), where it was 55.6-55.8 % (56.7 %). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO; 2.40 V there in the sign-off run). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`, and the high-VDDIO duty cycle, with DATA quiet and with DATA toggling through calibration, also at ss_hot.
+`make crossings` runs both modes at both supply crossings at every corner, and the 3.3 V mode once more at the high-VDDIO crossing with DATA sent from just after RESETn release (`benches/top33_busy.sp`), and writes `doc/crossings.md` (output stage extracted, run of 2026-12-25, 25 runs in about 30 minutes on four workers). Slew, duty cycle and bit errors hold at the tt, ss and ff corners, and at sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. At tt, ss and ff the 3.3 V duty cycle is 45.4-54.7 % (51.9-54.7 % with DATA toggling through calibration) and the 1.8 V one 47.7-55.7 %, the worst at ss_hot with low VDDIO and ff_cold with high VDDIO (3.3 V) and at ss_cold with high VDDIO (1.8 V). Three changes closed the crossings. The replica rail moves to VDDIO once the 1.8 V mode is decided, so that in that mode too the N path's early stages follow the P path's supply. And for the 3.3 V mode the N detector's ramp capacitor, once a PMOS capacitor to VDD that thinned with VDD, is now an NMOS capacitor to VSS, so the N count follows VDD as the N legs' drive does: at ff_cold with high VDDIO the N code is 9 instead of 5, and the duty cycle 54.6-54.7 % instead of 58.4 % (`doc/failures.md`, "Duty at the supply crossings"). And the P steps traded for a saturated N side keep the slow corners off the window's top when DATA toggles through calibration, which can lengthen the P ramp by a clock period and add a P step: at ss_hot with high VDDIO the duty cycle is 50.3-50.7 % (52.3 % with DATA toggling), where it was 55.6-55.8 % (56.7 %). The peak device voltage misses at every corner of both crossings (2.05-2.39 V, the worst at ss_hot with high VDDIO; 2.39 V there in the sign-off run too). The project keeps each crossing's duty cycle and peak voltage as rows at tt and at the worst corner of `make crossings`, and the high-VDDIO duty cycle, with DATA quiet and with DATA toggling through calibration, also at ss_hot.
 
 ## Commands
 
@@ -148,7 +149,7 @@ The figure (and `doc/top18_tt.png`) shows the whole circuit at tt, drawn by `pyt
 
 `model/pislew_pad.va` (compiled by OpenVAF in `make model`) drives PAD as a current that the enabled legs set, through a lag chain for the pre-driver and the stage's output characteristic. The command bench `model` (`pislew/model_bench.py`) runs at every corner of the sign-off. It sweeps the stage, extracted and behind its pre-drivers, through every code of both sides in both modes in one run per mode (`pislew/tables.py`, `sweep_deck`), takes the model's parameters from that run and a DC sweep of PAD, and prints the largest slew difference over the 64 edges. In the sign-off run it was 2.0 % at tt and 1.1-8.1 % over the corners, and a corner takes 40-120 s on two threads. `make records` then carries a 1,016-bit PRBS-7 stream through the model at each corner's calibrated codes (`doc/records.md`, `doc/records_eye.png`): no bit is missed, and the eye is at least 4.79 ns wide (run of 2026-12-25).
 
-The calibration logic goes through the stock OpenROAD flow by one script, `flow/run.sh` (`make flow`): Yosys with `read_slang`, then sky130hd at 100 MHz with the slow corner at ss_n40C_1v60 and the fast at ff_n40C_1v95, a 5 % derate and hold and setup margins. The command bench `flow` prints the route violations and the worst setup and hold slack of the two corners from the flow's own reports (`pislew/flow_report.py`, with `flow/corner_slack.tcl` adding each corner's worst slack to the final report). In the sign-off run routing was clean, the setup slack was 0.621 ns (slow corner) and the hold slack 0.141 ns (fast corner). The flow run of 2026-12-25 placed 663 cells (495 of logic, 94 of them flip-flops) in 5,869 um2 on a 120 x 120 um die in about 2 minutes on two cores. The count-to-code maps run in two register stages ahead of the fault choices and the P trade, because in one clock period they missed setup at the slow corner by 1.3-1.5 ns. The kit's libraries stop at 100 C and at 1.60 V and 1.95 V, so the logic is not timed at 125 C or at VDD 1.98 V.
+The calibration logic goes through the stock OpenROAD flow by one script, `flow/run.sh` (`make flow`): Yosys with `read_slang`, then sky130hd at 100 MHz with the slow corner at ss_n40C_1v60 and the fast at ff_n40C_1v95, a 5 % derate and hold and setup margins. The command bench `flow` prints the route violations and the worst setup and hold slack of the two corners from the flow's own reports (`pislew/flow_report.py`, with `flow/corner_slack.tcl` adding each corner's worst slack to the final report). In the sign-off run routing was clean, the setup slack was 1.054 ns (slow corner) and the hold slack 0.121 ns (fast corner). The flow run of 2026-12-25 placed 663 cells (495 of logic, 94 of them flip-flops) in 5,869 um2 on a 120 x 120 um die in about 2 minutes on two cores. The count-to-code maps run in two register stages ahead of the fault choices and the P trade, because in one clock period they missed setup at the slow corner by 1.3-1.5 ns. The kit's libraries stop at 100 C and at 1.60 V and 1.95 V, so the logic is not timed at 125 C or at VDD 1.98 V.
 
 Three planted faults sit beside the layout fault, each a patch under `tests/faults/` that signoff applies to a copy: the N pre-driver's 1x and 8x leg enables crossed (`model_slew` reads 45-51 %), the lower resistor of the VDDIO/2 reference drawn 12 um instead of 15 um (`vmid_error33` reads -118 to -170 mV, and BIAS_OK never rises at ff_hot), and a timed-out N ramp taking code 0 instead of every leg (`logic_bench` counts one failure). Those figures come from `signoff run signoff/pislew.toml --only faults` on this tree.
 
@@ -169,7 +170,7 @@ Block benches, each loaded by its next stage: `stage33.sp` and `stage18.sp` (the
 
 ### Run time
 
-The sign-off run holds 43 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, nine runs at the supply crossings, three with DATA toggling through calibration, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs, the model bench at five corners, the logic bench, the flow and the three planted faults, which reuse the rows' runs where they can. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. Clean-clone runs on eight cores took 2,083 s on 2026-12-24 once the model, the flow and the faults were in, 2,755 s and 2,384 s for two runs of this tree's design changes on the same day (the first ended on the logic bench case described in `doc/failures.md`, the second showed the overstress that the bleeder change mends), and 2,193 s (37 minutes) for the final run of this tree after its last change, to the VDDIO detector's bleeder, green, with every configuration SIGNOFF OPEN. That is over the 30-minute aim. The difference between those runs was not traced, and earlier runs of one tree differed by a quarter with the machine's speed alone. A whole-circuit run at tt alone took 132 s, of which 100 s came before READY (one top33 run at tt, profiled): the calibration, with every analog block in transistors, is most of every run, and the 0.4 us of idle clocking between READY and the fixed start of the pattern at 1.65 us costs another 9 s. A bench that started the pattern on READY would need a second d_cosim instance for its bus master, and ngspice 45 crashes with two (`doc/failures.md`, "Benches"). Bringing CI under 30 minutes would mean judging fewer corners or samples in CI, which the project has not done.
+The sign-off run holds 43 whole-circuit runs in `signoff/pislew.toml` (both modes at five corners and ten mismatch samples, nine runs at the supply crossings, three with DATA toggling through calibration, VREF missing), 10 power-up runs, 5 ripple runs, 10 VDDIO detector runs, the model bench at five corners, the logic bench, the flow and the three planted faults, which reuse the rows' runs where they can. `signoff/schematic.toml` holds 13 whole-circuit runs, and `signoff/output_stage.toml` ten extracted stage runs and the layout fault. `.ci/run` runs `signoff/pislew.toml` on every core that `nproc` reports, with the other two configurations beside it on two. Both whole-circuit configurations allow twice the bench time-outs (`patience = 2`), because a run takes half as long again when every core is busy. Clean-clone runs on eight cores took 2,083 s on 2026-12-24 once the model, the flow and the faults were in, 2,755 s and 2,384 s for two runs of this tree's design changes on the same day (the first ended on the logic bench case described in `doc/failures.md`, the second showed the overstress that the bleeder change mends), and 2,193 s (37 minutes) for the final run after the change to the VDDIO detector's bleeder. The run of this tree on 2026-12-25, with the P trade and the four more whole-circuit runs of the crossing rows (one at ff_cold and three with DATA toggling through calibration), took 2,791 s (47 minutes), green, with every configuration SIGNOFF OPEN. That is over the 30-minute aim. The difference between those runs was not traced, and earlier runs of one tree differed by a quarter with the machine's speed alone. A whole-circuit run at tt alone took 132 s, of which 100 s came before READY (one top33 run at tt, profiled): the calibration, with every analog block in transistors, is most of every run, and the 0.4 us of idle clocking between READY and the fixed start of the pattern at 1.65 us costs another 9 s. A bench that started the pattern on READY would need a second d_cosim instance for its bus master, and ngspice 45 crashes with two (`doc/failures.md`, "Benches"). Bringing CI under 30 minutes would mean judging fewer corners or samples in CI, which the project has not done.
 
 ## Files
 

@@ -35,30 +35,30 @@ The slew is taken at the load capacitor between 20 and 80 % of the settled swing
 
 ## Results
 
-Every figure below names its run and says whether it comes from the model, the schematic or an extracted layout. "Sign-off run" is the run that `.ci/run` made on a clean clone on 2026-12-24 (`signoff run` on the three configurations), in which the output stage is extracted from its layout (capacitance only) and every other block is simulated from its schematic with wire estimates. Ranges are over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless marked.
+Every figure below names its run and says whether it comes from the model, the schematic or an extracted layout. "Sign-off run" is the run that `.ci/run` made on a clean clone on 2026-12-25 (`signoff run` on the three configurations), in which the output stage is extracted from its layout (capacitance only) and every other block is simulated from its schematic with wire estimates. Ranges are over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) unless marked.
 
 | quantity | limit | typical (tt) | range | source |
 |---|---|---|---|---|
-| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.947-1.39 | sign-off run, extracted stage |
+| slew, 3.3 V mode, rise / fall | 0.8-2.4 V/ns | 1.17-1.20 / 1.33 | 0.922-1.39 | sign-off run, extracted stage |
 | slew, 3.3 V mode, sf and fs corners | 0.8-2.4 V/ns | | from 0.870 | sign-off run, schematic |
 | slew, 1.8 V mode | 0.5-1.5 V/ns | 1.01-1.04 | 0.765-1.19 | sign-off run, extracted stage |
-| fastest over slowest 3.3 V edge, calibrated | at most 2.0 (stretch) | | 1.47 | sign-off run, extracted stage |
+| fastest over slowest 3.3 V edge, calibrated | at most 2.0 (stretch) | | 1.51 | sign-off run, extracted stage |
 | same, codes held at tt (uncompensated) | | | 3.53 | `make spread`, schematic |
-| duty cycle, 3.3 V / 1.8 V mode | 44-56 % | 48.2-48.6 / 50.0 | 48.2-52.7 / 50.0-52.3 | sign-off run, extracted stage |
+| duty cycle, 3.3 V / 1.8 V mode | 44-56 % | 48.2-48.6 / 50.0 | 48.2-52.3 / 50.0-52.3 | sign-off run, extracted stage |
 | duty cycle over the mismatch run (10 samples a mode, tt), 3.3 V / 1.8 V mode | 44-56 % | | 46.9-50.4 / 49.7-50.7 | sign-off run, extracted stage |
 | RESETn release to READY, 3.3 V mode | at most 2 us | 0.84 us | 0.62-1.29 us | sign-off run, extracted stage |
 | power, 3.3 V mode, 200 Mb/s, 10 pF | at most 30 mW | 17.8 mW | tt only | sign-off run, extracted stage |
-| peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 V | 2.03-2.18 V (missed) | sign-off run, extracted stage |
+| peak device voltage, 3.3 V mode | at most 2.0 V | 2.03 V | 2.03-2.17 V (missed) | sign-off run, extracted stage |
 | peak device voltage, 3.3 V mode | at most 2.0 V | 1.94 V | 1.85-2.14 V (missed) | sign-off run, schematic |
 | VMID - VDDIO/2, 0.5 mA load | within 30 mV | 8.7 mV | -8.6 to 22.0 mV | sign-off run, schematic |
 | VDDIO detector quiescent current | at most 1 mA | 0.68 mA | 0.46-0.997 mA | sign-off run, schematic |
-| VMID ripple with PAD toggling | at most 60 mV | 36.8 mV | up to 51.3 mV | sign-off run, extracted stage |
+| VMID ripple with PAD toggling | at most 60 mV | 36.7 mV | up to 51.3 mV | sign-off run, extracted stage |
 | model slew against transistors, every code | at most 10 % | 2.0 % | 1.1-8.1 % | sign-off run (model bench), extracted stage |
 | bit errors, every corner and both modes | 0 | 0 | 0 | sign-off run, extracted stage |
-| logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 0.621 / 0.141 ns | sign-off run (flow bench) |
+| logic: route violations, setup / hold slack at 100 MHz | 0, at least 0 | | 0, 1.054 / 0.121 ns | sign-off run (flow bench) |
 | PRBS-7 eye width, 1,016 bits, 3.3 V mode | | 5.00 ns | 4.79-5.00 ns | `make records` of 2026-12-25, model |
 
-The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.18 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle holds 45.4-54.7 % in the 3.3 V mode, also with DATA toggling through calibration, and 47.7-55.7 % in the 1.8 V mode at the tt, ss and ff corners (`doc/crossings.md`). At sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. These items stand open in `signoff/pending` with their causes.
+The peak device voltage misses its 2.0 V limit. In the 3.3 V mode the stage's N cascode MN2 reaches 2.17 V at ss_cold at the start of a fall, and core gates on VDD overshoot 1.98 V by more than the 20 mV left. At the supply crossings the duty cycle holds 45.4-54.7 % in the 3.3 V mode, also with DATA toggling through calibration, and 47.7-55.7 % in the 1.8 V mode at the tt, ss and ff corners (`doc/crossings.md`). At sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. These items stand open in `signoff/pending` with their causes.
 
 ## Curves
 
@@ -96,11 +96,11 @@ VDD and VDDIO may come up in either order. HOLD, made from VDDIO alone, holds ev
 
 ## Area and power
 
-The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,869 um2 of cells on a 120 x 120 um block, with no routing violation and 0.621 ns of setup and 0.141 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (sign-off run, flow bench; the area is from the flow run of 2026-12-25). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.8 mW (sign-off run). The VDDIO detector draws 0.46-0.997 mA from VDDIO at rest (sign-off run, schematic).
+The output stage is drawn and takes 44,864 um2. The calibration logic, placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd, takes 5,869 um2 of cells on a 120 x 120 um block, with no routing violation and 1.054 ns of setup and 0.121 ns of hold slack at 100 MHz over its slow and fast corners with a 5 % derate (sign-off run, flow bench; the area is from the flow run of 2026-12-25). The other analog blocks are not drawn yet, so no total area is given. Total VDD and VDDIO power at tt in the 3.3 V mode with 200 Mb/s into 10 pF is 17.8 mW (sign-off run). The VDDIO detector draws 0.46-0.997 mA from VDDIO at rest (sign-off run, schematic).
 
 ## Duty cycle and why there is no corrector
 
-At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-52.7 % over the corners and 46.9 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, the N detector's count follows VDD as the N legs do, and where the N legs run out at VDD 1.62 V the P code gives up steps with them. So the duty cycle holds 45.4-54.7 % (3.3 V) and 47.7-55.7 % (1.8 V) at the tt, ss and ff corners (`doc/crossings.md`). At sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. At high VDDIO the 3.3 V duty cycle stays within 51.9-54.7 % when DATA toggles through calibration, which can move the P code by a step.
+At 200 Mb/s the 44-56 % window leaves 0.6 ns of difference between the rise and fall propagation delays. We spend it by matching rather than correcting. The N path carries a replica of the P path's level shifter and runs its delay stages on a copy of the P side's supply, and the P and N paths from DATA to the leg gates match within 73 ps at tt and 110 ps at the low-VDDIO crossing (top33 with the stage on its schematic, timed from DATA to PG1 and NG1). The non-overlap dead time is equal on both edges within 40 ps at the five corners (predriver and nonoverlap benches, schematic). The binary legs step the drive by 8 % or less, so the two codes leave the edges apart by at most half a step. On a 10 ns period these spend about 0.7 % of duty for the paths at tt (1.1 % at the low-VDDIO crossing), 0.4 % for the dead time and about 0.6 % for half a code step (4 % of a 1.4 ns half-swing time), some 1.7 % of the 6 % each way, worked out from the figures above rather than simulated as a sum. In the sign-off run the 3.3 V duty cycle is 48.2-52.3 % over the corners and 46.9 % at worst over the mismatch run. An analog corrector would add a feedback loop whose stability and start-up must be shown at every corner, and its integrator would settle over many bits, well after READY. It is planned together with closed-loop slew feedback. The supply crossings, where VDD and VDDIO sit at opposite ends of their ranges, are where matching runs out. There the N path's early stages run on a copy of the P side's supply in both modes, the N detector's count follows VDD as the N legs do, and where the N legs run out at VDD 1.62 V the P code gives up steps with them. So the duty cycle holds 45.4-54.7 % (3.3 V) and 47.7-55.7 % (1.8 V) at the tt, ss and ff corners (`doc/crossings.md`). At sf and -40 C the 3.3 V duty cycle fails the 44-56 % window at both crossings. At high VDDIO the 3.3 V duty cycle stays within 51.9-54.7 % when DATA toggles through calibration, which can move the P code by a step.
 
 ## The model
 
