@@ -3,12 +3,12 @@
 // After RESETn is released and BIAS_OK is seen, GO starts both PVT detector
 // ramps and we count CLK cycles until each trip output rises. Each count is
 // mapped with MODE33 to a 4-bit leg code (a long ramp means weak silicon, so
-// more legs), and READY rises once the enables have settled. In the 3.3 V mode
-// an N ramp that runs well past full N drive also takes P legs off, so that the
-// rise slows with a fall that cannot reach its aim. Until then the
-// compensation legs are off and PAD follows DATA on the base legs. A ramp with
-// VREF missing (VREF_OK low) or a count too short to be real is a calibration
-// fault: the middle code is used and READY stays low.
+// more legs), and READY rises once the enables have settled. Until then the
+// compensation legs are off and PAD follows DATA on the base legs. In the 3.3 V
+// mode an N ramp that runs past full N drive also takes P legs off, so that the
+// rise slows with a fall that cannot reach its aim. A ramp with VREF missing
+// (VREF_OK low) or a count too short to be real is a calibration fault: the
+// middle code is used and READY stays low.
 
 module pislew_ctrl #(
     parameter int unsigned COUNT_BITS = 8,
@@ -36,7 +36,7 @@ module pislew_ctrl #(
     // TRADE33_OFFSET and TRADE33_GAIN, one step for every eight counts past
     // the 54 at which every N leg is on (ss_cold counts 60, ss_hot 79). There
     // the fall stays slow whatever VDDIO does, and at high VDDIO the rise ran
-    // ahead of it. Set from runs with the codes held at ss_hot.
+    // ahead of it. Set from runs at ss_hot with the codes held, and at ss_cold.
     parameter int unsigned TRADE33_OFFSET = 54,
     parameter int unsigned TRADE33_GAIN   = 2
 ) (
