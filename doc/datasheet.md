@@ -110,7 +110,7 @@ In the PRBS-7 records (`doc/records.md`) the eye is 2.92-3.61 V high and 4.79-5.
 
 ## What is not verified
 
-- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.40 V) and through power-up (up to 2.15 V, VDD first, with a 200 ns VDDIO ramp). A slower VDDIO ramp overstresses the replica rail and the P side further. Long-term reliability at these levels is not assessed.
+- The peak device voltage misses 2.0 V at every corner, on the schematic and with the stage extracted, at the supply crossings (up to 2.39 V) and through power-up (up to 2.15 V, VDD first, with a 200 ns VDDIO ramp). A slower VDDIO ramp overstresses the replica rail and the P side further. Long-term reliability at these levels is not assessed.
 - With every leg off, PAD drifts by up to 1.15 V over 40 ns because nothing holds it (quiet-stage bench, extracted).
 - Only the output stage is drawn. Every other block is simulated from its schematic with estimated wire loads.
 - Noise is not simulated, and the comparator offsets are untrimmed and judged only through the ten mismatch samples.

@@ -307,9 +307,9 @@ Attempt 3 (kept): the N detector's ramp capacitor. It was a PMOS capacitor to VD
 
 **Duty at the 1.8 V supply crossings.** In the 1.8 V mode VREP was VDD, so the N path's early stages ran on VDD while the P path ran on VDDIO. From DATA to the input of each pre-driver's last stage, the N path took 153 and 318 ps longer than the P path at VDD 1.62 V with VDDIO 1.98 V (tt, ss_cold) and 232 and 400 ps less at VDD 1.98 V with VDDIO 1.62 V, and the duty cycle was 55.6 and 58.9 % and 46.1 and 43.7 % (the raw files of `make crossings` of 2026-12-23, alternating stretch, stage extracted). Fix: once the VDDIO detector has decided the 1.8 V mode (LOW), VREP is VDDIO, which in that mode is VDDIO - VMID just as VMID is in the 3.3 V mode. A copy of the HOLD translator turns LOW into IOSW in the VDDIO domain, so the VDDIO switch is off in the 3.3 V mode, while VDDIO ramps and while VDD is absent, and the VDD switch now holds VREP only until a mode is decided. The first version had one PMOS from VDDIO to VREP, and it saw 2.19 V from drain to source as VDD arrived after VDDIO (power_up_vddio_first, ss_cold, stage extracted); a second PMOS in series with its gate on VMID keeps the middle node a threshold over VMID. Both 1.8 V crossing rows are now met at the five corners, at 52.4-55.7 % (VDD 1.62 V with VDDIO 1.98 V) and 46.3-48.8 % (VDD 1.98 V with VDDIO 1.62 V), while the nominal 1.8 V duty, the 3.3 V figures at tt and both power-up peaks moved by under 5 mV or 0.1 points (top18 at the five corners, top33 at tt, power-up at their worst corners, runs of 2026-12-24, stage extracted).
 
-**Duty at the high-VDDIO crossing with DATA toggling through calibration.** The whole-circuit decks held DATA low until 1.65 us, after READY, so no run calibrated while PAD toggled. In a deck that sends DATA at 200 Mb/s from just after RESETn release (`top33_busy`), PAD switching on the base legs lengthened the P ramp by one clock period at ss_hot with VDD 1.62 V and VDDIO 3.63 V (460 to 470 ns), the logic took P code 5 instead of 4, and the duty cycle was 56.2-56.7 % against 55.6-55.7 % with DATA quiet. At ss_cold at the same crossing the P code went from 5 to 6 and the duty cycle to 55.1-55.8 %. Cause: at VDD 1.62 V the N legs run out. Every N leg is on from an N count of 54, and ss_hot counts 79, so the fall stays at 0.98 V/ns while the rise follows VDDIO (1.39-1.51 V/ns at P codes 4-5), and each P step moves the duty cycle by 0.6-2.0 points. With the codes held at ss_hot and that crossing (DATA quiet), P codes 1, 2 and 3 gave 50.3-50.7, 52.3-52.6 and 53.9-54.2 %. At ss_hot's own supplies P codes 8, 9 and 11 gave 48.5-48.8, 49.2-49.5 and 50.8-51.0 %, with the rise at 1.02-1.06 V/ns at code 8 (top33, stage extracted, runs of 2026-12-25).
+**Duty at the high-VDDIO crossing with DATA toggling through calibration.** The whole-circuit decks held DATA low until 1.65 us, after READY, so no run calibrated while PAD toggled. In a deck that sends DATA at 200 Mb/s from just after RESETn release (`top33_busy`), PAD switching on the base legs lengthened the P ramp by one clock period at ss_hot with VDD 1.62 V and VDDIO 3.63 V (460 to 470 ns), the logic took P code 5 instead of 4, and the duty cycle was 56.2-56.7 % against 55.6-55.7 % with DATA quiet. At ss_cold at the same crossing the P code went from 5 to 6 and the duty cycle to 55.1-55.8 %. Cause: at VDD 1.62 V the N legs run out. Every N leg is on from an N count of 54, and ss_hot counts 79, so the fall stays at 0.98 V/ns while the rise follows VDDIO (1.39-1.51 V/ns at P codes 4-5), and each P step moves the duty cycle by 0.6-2.0 points. With the codes held at ss_hot and that crossing (DATA quiet), P codes 1, 2 and 3 gave 50.3-50.7, 52.3-52.6 and 53.9-54.2 %. At ss_hot's own supplies P codes 8, 9 and 11 gave 48.5-48.8, 49.2-49.5 and 50.8-51.0 %, with the rise at 1.02-1.06 V/ns at code 8 (whole circuit with the legs held at those codes after READY, stage extracted, runs of 2026-12-25).
 Attempt 1: in the 3.3 V mode the logic takes P steps off for an N count past 63 (three steps at 77-81), so only ss_hot moved. There the crossing gave P code 1 and 50.3-50.7 % with DATA quiet, P code 2 and 51.9-52.3 % with DATA toggling, and ss_hot's own supplies P code 8 and 48.5-48.8 %. ss_cold, at 60 counts, kept 55.1-55.8 % with DATA toggling. The logic then missed setup in the flow by 1.3-1.5 ns at the slow corner, because the trade's map and subtraction sat in the same clock period as the code maps. The maps now run in two register stages ahead of the choices and the subtraction.
-Attempt 2 (kept): one P step off for every eight counts past the 54 at which every N leg is on, so ss_cold (60 counts) gives up one step and ss_hot (79) three. At VDD 1.62 V with VDDIO 3.63 V the duty cycle is now 52.1-52.5 % at ss_cold (P code 4) and 53.3-54.1 % with DATA toggling (P code 5), and ss_hot is as in attempt 1. At ss_cold's own supplies the P code is 14 instead of 15, the rise 0.92-1.07 V/ns against 0.96 V/ns at worst before, and the duty cycle 49.6-52.3 %. No other corner or crossing of `make crossings` counts past 57, and the low-VDDIO crossing, where the N count is 51 at ss_hot, did not move (`make crossings` of 2026-12-25, which now runs `top33_busy` at the high-VDDIO crossing at every corner). The peak device voltage at those points did not rise: 2.17 V at ss_cold and 2.18 V there with high VDDIO (2.18 and 2.20 V before), 2.09 V at ss_hot (2.13 V in the last sign-off run) and 2.39 V there with high VDDIO, as before. The flow's setup slack is 1.054 ns at the slow corner. At the skewed corners on the schematic, fs_hot counts 69 and gives up two P steps, for 46.2-46.6 % (sign-off run of 2026-12-25, `signoff/schematic.toml`), and sf_hot counts 59 and gives up one.
+Attempt 2 (kept): one P step off for every eight counts past the 54 at which every N leg is on, so ss_cold (60 counts) gives up one step and ss_hot (79) three. At VDD 1.62 V with VDDIO 3.63 V the duty cycle is now 52.1-52.5 % at ss_cold (P code 4) and 53.3-54.1 % with DATA toggling (P code 5), and ss_hot is as in attempt 1. At ss_cold's own supplies the P code is 14 instead of 15, the rise 0.92-1.07 V/ns against 0.96 V/ns at worst before, and the duty cycle 49.6-52.3 %. No other corner or crossing of `make crossings` counts past 57, and the low-VDDIO crossing, where the N count is 51 at ss_hot, did not move (`make crossings` of 2026-12-25, which now runs `top33_busy` at the high-VDDIO crossing at every corner). The peak device voltage at those points did not rise: 2.17 V at ss_cold and 2.18 V there with high VDDIO (2.18 and 2.20 V before), 2.09 V at ss_hot (2.13 V in the last sign-off run) and 2.39 V there with high VDDIO, as before. On the schematic ss_hot went from 2.02 to 2.05 V (MP2), under that row's worst of 2.14 V at ff_cold. The flow's setup slack is 1.054 ns at the slow corner. At the skewed corners on the schematic, fs_hot counts 69 and gives up two P steps, for 46.2-46.6 % (sign-off run of 2026-12-25, `signoff/schematic.toml`), and sf_hot counts 59 and gives up one.
 
 **Peak device voltage in operation (open).** vpeak33 is judged from RESETn release on, over every device, with the stage extracted. Its history in the sign-off runs of this tree: 2.02-2.50 V over the corners (2.13 V at tt) with the stage first extracted, where the stage's PAD-high sense (ss_cold), the P level shifter's stack race (tt and ff_cold, 2.36 V) and core gates led.
 Attempt 1: the level shifter's MNC as a diode ("Stack collapse under a high latch node", attempt 1). It removed the race, but broke the replica and 1.8 V instances, and was reverted.
